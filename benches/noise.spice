@@ -1,5 +1,10 @@
 * Input-referred noise at 10 kHz and 100 nA, high range
 .include ../cells/photoamp.spice
+* every block is named here, so that a configuration that lists only the core still finds
+* the reference and the mirror; signoff swaps in its own copy of each block it lists
+.include ../cells/bias.spice
+.include ../cells/core.spice
+.include ../cells/mirror.spice
 .include photodiode.spice
 vsupply vdd 0 {vdd}
 .include channel.spice

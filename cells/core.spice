@@ -4,8 +4,9 @@
 * transimpedance amplifier
 * g1 and xf are joined to pd and x one level up; a stability bench breaks its loop there
 * M1 runs at the reference unit's current density (20 x 16/2 at 20 Iref), so VSG1 tracks the unit
-xm1 tia_out g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=2 nf=16
-+ ad=46.4 as=52.2 pd=322.3 ps=362.6
+* drawn as 40 fingers of 8/2 split around M2's six in one common-centroid row
+xm1 tia_out g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=2 nf=40
++ ad=46.4 as=46.4 pd=331.6 ps=331.6
 * load is 20 NMOS current units with Rs/20; gm*Rs about 4 keeps nbias noise off the gate
 xmload tia_out nbias nsl vss sky130_fd_pr__nfet_01v8 w=160 l=8 nf=20
 + ad=23.2 as=25.5 pd=165.8 ps=182.4
@@ -48,7 +49,7 @@ xinvn lo_b lo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * flipped voltage follower
 * M2 matches the reference's K device (3 units at Iref) in its own well at s
 xm2 d2 tia_out s s sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=6
-+ ad=6.96 as=9.28 pd=64.6 ps=84.9
++ ad=6.96 as=6.96 pd=49.74 ps=49.74
 * cascode on M2's drain raises the follower's loop gain from about 20 to 110 or more;
 * it matches the bias block's pfc replica in density and has its own well
 xmc2 xf pfc d2 d2 sky130_fd_pr__pfet_01v8_lvt w=16 l=1
@@ -56,11 +57,19 @@ xmc2 xf pfc d2 d2 sky130_fd_pr__pfet_01v8_lvt w=16 l=1
 * one NMOS unit; its noise reaches the output one to one, hence the long L and degeneration
 xmsink xf nbias nss vss sky130_fd_pr__nfet_01v8 w=8 l=8
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrss nss vss vss sky130_fd_pr__res_high_po w=1.41 l=693.5
+* 160 kOhm in five strips, shortened so the four extra heads keep the reference's value
+xrssa nss rss1 vss sky130_fd_pr__res_high_po w=1.41 l=137.74
+xrssb rss1 rss2 vss sky130_fd_pr__res_high_po w=1.41 l=137.74
+xrssc rss2 rss3 vss sky130_fd_pr__res_high_po w=1.41 l=137.74
+xrssd rss3 rss4 vss sky130_fd_pr__res_high_po w=1.41 l=137.74
+xrsse rss4 vss vss sky130_fd_pr__res_high_po w=1.41 l=137.74
 * degenerated like the mirror's copy, so its noise and the copy ratio rest on the resistors
 xmfb s x nfb vss sky130_fd_pr__nfet_01v8 w=8 l=8
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrfb nfb vss vss sky130_fd_pr__res_high_po w=1.41 l=346.16
+* 80 kOhm in three strips, split exactly like the mirror's copy
+xrfba nfb rfb1 vss sky130_fd_pr__res_high_po w=1.41 l=114.58
+xrfbb rfb1 rfb2 vss sky130_fd_pr__res_high_po w=1.41 l=114.58
+xrfbc rfb2 vss vss sky130_fd_pr__res_high_po w=1.41 l=114.58
 xcx xf vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * Rg with its trim
@@ -83,16 +92,4 @@ xsw1 rg2 trim1 rg1 vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=8
 xsw0 rg1 trim0 rg0 vdd sky130_fd_pr__pfet_01v8 w=144 l=0.15 nf=16
 + ad=20.88 as=23.49 pd=148.6 ps=167.2
 
-* wire load estimate
-cw1 pd vss 30f
-cw2 tia_out vss 30f
-cw3 rf_mid vss 10f
-cw4 s vss 20f
-cw5 xf vss 10f
-cw6 nsl vss 5f
-cw7 nss vss 5f
-cw10 nfb vss 5f
-cw11 d2 vss 5f
-cw8 lo_b vss 3f
-cw9 rg0 vss 5f
 .ends core

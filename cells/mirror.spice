@@ -5,7 +5,10 @@
 * same size as MNfb in the core, gate on x
 xmcopy pgm x ncopy vss sky130_fd_pr__nfet_01v8 w=8 l=8
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrcopy ncopy vss vss sky130_fd_pr__res_high_po w=1.41 l=346.16
+* split like MNfb's resistor in the core, so the heads keep the copy 1:1
+xrcopya ncopy rcopy1 vss sky130_fd_pr__res_high_po w=1.41 l=114.58
+xrcopyb rcopy1 rcopy2 vss sky130_fd_pr__res_high_po w=1.41 l=114.58
+xrcopyc rcopy2 vss vss sky130_fd_pr__res_high_po w=1.41 l=114.58
 
 * PMOS diode side
 * lvt, since pfet_01v8 would need about 1.3 V of VSG at 2.5 uA
