@@ -37,14 +37,46 @@ xcc tia_out vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * range switch
 * sits at the input common mode (0.9 to 1.5 V), where the lvt PMOS does the conducting;
 * 80/0.35 keeps Ron under 250 Ohm at ss_cold and 0 C
-xswp pd lo_b rf_mid vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8
+xswp pd gate_p rf_mid vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8
 + ad=11.6 as=14.5 pd=82 ps=102.6
-xswn pd lo rf_mid vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4
+xswn pd gate_n rf_mid vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4
 + ad=2.9 as=4.35 pd=21.2 ps=31.7
 xinvp lo_b lo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinvn lo_b lo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* switch gate ramps
+* Each gate is driven by a current-starved inverter at about 13 nA, so it swings in 15 to
+* 40 us and the switch's gate charge reaches pd as a few nA instead of one pulse.
+* With its gate at pfc a pfet_01v8 sees an lvt VSG plus about 0.4 V, which keeps it in weak
+* inversion at 12 to 17 nA over the corners. The diode copies that current 1:1 to both sinks.
+xrampref ramp_n pfc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrampdiode ramp_n ramp_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gate_p falls as lo rises
+xpsource p_up pfc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpup gate_p lo p_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpdown gate_p lo p_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpsink p_down ramp_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 128 fF beside the PMOS gate cuts the slew by a third while its channel is on
+xcgatep gate_p vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* gate_n rises as lo rises
+xnsource n_up pfc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnup gate_n lo_b n_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xndown gate_n lo_b n_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnsink n_down ramp_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the NMOS gate alone is about 30 fF and would swing in a few us
+xcgaten gate_n vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * flipped voltage follower
 * M2 matches the reference's K device (3 units at Iref) in its own well at s
