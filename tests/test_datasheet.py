@@ -49,3 +49,53 @@ def test_results_block_replaced_between_markers():
     assert datasheet.replace_block(text, "new\n") == f"intro\n{datasheet.BEGIN}\nnew\n{datasheet.END}\noutro\n"
     with pytest.raises(datasheet.DatasheetError):
         datasheet.replace_block("no markers\n", "new\n")
+
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def values_file(netlist, gain, bandwidth, noise, corners=datasheet.CORNERS):
+    lines = [HEADER.strip()]
+    for corner in corners:
+        lines += [f"gain_untrimmed,{corner},{gain},A/A,{netlist}", f"bandwidth,{corner},{bandwidth},kHz,{netlist}",
+                  f"noise,{corner},{noise},fA/rtHz,{netlist}", f"supply,{corner} lowrange=0,70,uA,{netlist}"]
+    return "\n".join(lines) + "\n"
+
+
+def comparison(schematic_text, extracted_text):
+    schematic = datasheet.read_values(schematic_text, "schematic")
+    extracted = datasheet.read_values(extracted_text, "configured")
+    return {(words, corner): (change, within)
+            for words, corner, _, _, change, _, within in datasheet.extraction_rows(schematic, extracted)}
+
+
+def test_extraction_changes_have_their_sign_and_scale():
+    rows = comparison(values_file("schematic", 100.0, 120.0, 240.0), values_file("configured", 100.4, 118.0, 243.0))
+    change, within = rows[("untrimmed gain at code 16", "ss_cold")]
+    assert change == pytest.approx(0.4) and within
+    assert rows[("-3 dB bandwidth", "tt")] == (pytest.approx(2.0), True)
+    assert rows[("input noise at 10 kHz", "ff_hot")] == (pytest.approx(3.0), True)
+
+
+def test_extraction_over_budget_in_either_direction():
+    rows = comparison(values_file("schematic", 100.0, 120.0, 240.0), values_file("configured", 99.4, 116.0, 246.0))
+    assert rows[("untrimmed gain at code 16", "tt")] == (pytest.approx(-0.6), False)
+    assert rows[("-3 dB bandwidth", "tt")] == (pytest.approx(4.0), False)
+    assert rows[("input noise at 10 kHz", "tt")] == (pytest.approx(6.0), False)
+    rows = comparison(values_file("schematic", 99.4, 116.0, 246.0), values_file("configured", 100.0, 120.0, 240.0))
+    assert rows[("untrimmed gain at code 16", "tt")][1] is False
+    assert rows[("-3 dB bandwidth", "tt")] == (pytest.approx(-4.0), True)
+    assert rows[("input noise at 10 kHz", "tt")] == (pytest.approx(-6.0), True)
+
+
+def test_extraction_runs_swapped_or_missing_fail():
+    schematic = values_file("schematic", 100.0, 120.0, 240.0)
+    extracted = values_file("configured", 100.0, 120.0, 240.0)
+    with pytest.raises(datasheet.DatasheetError, match="netlist"):
+        comparison(extracted, schematic)
+    with pytest.raises(datasheet.DatasheetError, match="ff_hot"):
+        comparison(schematic, values_file("configured", 100.0, 120.0, 240.0, corners=("tt", "ss_cold")))
+    with pytest.raises(datasheet.DatasheetError, match="no number"):
+        comparison(schematic, extracted.replace("120.0", "n/a", 1))
+    with pytest.raises(datasheet.DatasheetError, match="header"):
+        comparison("row;where\n", extracted)

@@ -2,6 +2,7 @@
 """Writes the README's results table, doc/datasheet.md and its plots from signoff's output."""
 
 import argparse
+import csv
 import datetime
 import re
 import subprocess
@@ -25,6 +26,15 @@ GROUPS = (
     ("bias block", r"xbias\."),
     ("photodiode shunt", r"xpd\."),
 )
+
+
+# schematic against extraction: row, words, unit, how the change is taken, budget
+EXTRACTION_BUDGET = (
+    ("gain_untrimmed", "untrimmed gain at code 16", "A/A", "moved", 0.55),
+    ("bandwidth", "-3 dB bandwidth", "kHz", "lost", 3.0),
+    ("noise", "input noise at 10 kHz", "fA/rtHz", "added", 5.0),
+)
+CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
 class DatasheetError(Exception):
@@ -80,6 +90,57 @@ def noise_breakdown(text):
     return values["inoise_spectrum"] * 1e15, gain, rows
 
 
+def read_values(text, netlist):
+    """Row values of one run's values.csv, keyed by (row, where); every line must be of that netlist."""
+    reader = csv.DictReader(text.splitlines())
+    if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
+        raise DatasheetError("the values file has no row,where,value,unit,netlist header")
+    values = {}
+    for record in reader:
+        if record["netlist"] != netlist:
+            raise DatasheetError(f"{record['row']} at {record['where']} comes from the {record['netlist']} "
+                                 f"netlist, not the {netlist} one")
+        try:
+            values[(record["row"], record["where"])] = float(record["value"])
+        except (TypeError, ValueError):
+            raise DatasheetError(f"{record['row']} at {record['where']} has no number") from None
+    return values
+
+
+def extraction_rows(schematic, extracted):
+    """(words, corner, schematic, extracted, change, unit of change, within budget) for each budget row."""
+    rows = []
+    for row, words, unit, kind, budget in EXTRACTION_BUDGET:
+        for corner in CORNERS:
+            key = (row, corner)
+            for values, netlist in ((schematic, "schematic"), (extracted, "extracted")):
+                if key not in values:
+                    raise DatasheetError(f"the {netlist} run has no {row} at {corner}")
+            before, after = schematic[key], extracted[key]
+            if kind == "moved":
+                change, change_unit = (after - before) / before * 100, "%"
+                within = abs(change) < budget
+            elif kind == "lost":
+                change, change_unit = before - after, unit
+                within = change <= budget
+            else:
+                change, change_unit = after - before, unit
+                within = change <= budget
+            rows.append((words, corner, before, after, change, change_unit, within))
+    return rows
+
+
+def extraction_table(rows):
+    budget = {words: (kind, limit) for _, words, _, kind, limit in EXTRACTION_BUDGET}
+    lines = ["| Figure | Corner | Schematic | Extracted | Change | Budget | Status |", "|---" * 7 + "|"]
+    for words, corner, before, after, change, change_unit, within in rows:
+        kind, limit = budget[words]
+        bound = f"under {limit} %" if kind == "moved" else f"at most {limit} {change_unit} {kind}"
+        lines.append(f"| {words} | {corner} | {before:.5g} | {after:.5g} | {change:+.3g} {change_unit} ({kind}) | "
+                     f"{bound} | {'within' if within else 'over budget'} |")
+    return lines
+
+
 def read_curve(path):
     points = []
     for line in read_text(path).splitlines():
@@ -113,9 +174,9 @@ def plot(curves, folder):
         pyplot.close(figure)
 
     folder.mkdir(parents=True, exist_ok=True)
-    draw("gain.png", "Output current gain, tt, 50 nA, 70 pF (schematic)", "gain (A/A)",
+    draw("gain.png", "Output current gain, tt, 50 nA, 70 pF (extracted core)", "gain (A/A)",
          [("high range", curves["gain_high.txt"], 1), ("low range", curves["gain_low.txt"], 1)])
-    draw("noise.png", "Input-referred noise, tt, 100 nA, 70 pF (schematic)", "input noise (fA/rtHz)",
+    draw("noise.png", "Input-referred noise, tt, 100 nA, 70 pF (extracted core)", "input noise (fA/rtHz)",
          [("input noise", curves["noise.txt"], 1e15)], limit=300)
 
 
@@ -144,21 +205,32 @@ def main():
     args = parser.parse_args()
     run = args.build / "signoff" / "photoamp"
     curves_folder = args.build / "signoff" / "photoamp.sim.curves" / "spec" / "curves" / "tt"
+    breakdown_file = args.build / "breakdown" / "noise_breakdown.txt"
+    schematic_run = args.build / "signoff" / "photoamp.sim.trim+bandwidth+noise" / "spec" / "values.csv"
+    core_run = args.build / "signoff" / "core" / "spec" / "table.md"
     try:
         source = commit(args.build.resolve().parent)
         today = datetime.date.today().isoformat()
-        final = verdict(read_text(args.build / "signoff.log"))
+        final = verdict(read_text(args.build / "signoff-photoamp.log"))
         rows = results_table(read_text(run / "spec" / "table.md"))
-        total, gain, breakdown = noise_breakdown(read_text(curves_folder / "noise_breakdown.txt"))
+        core_final = verdict(read_text(args.build / "signoff-core.log"))
+        core_rows = results_table(read_text(core_run))
+        total, gain, breakdown = noise_breakdown(read_text(breakdown_file))
         curves = {name: read_curve(curves_folder / name) for name in ("gain_high.txt", "gain_low.txt", "noise.txt")}
+        comparison = extraction_rows(read_values(read_text(schematic_run), "schematic"),
+                                     read_values(read_text(run / "spec" / "values.csv"), "configured"))
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
 
     run_line = (f"From `signoff run signoff/photoamp.toml` at commit {source} on {today}, which ended "
-                f"`{final}`. Every figure is simulated on the schematic netlists, since no block is drawn yet. "
-                "Worst is the value with the least margin over the row's corners, conditions and samples.\n")
-    block = run_line + "\n" + "\n".join(rows) + "\n"
+                f"`{final}`. The core is simulated from its drawn layout, extracted by Magic with wiring "
+                "capacitance; the reference and the mirror are schematics. Worst is the value with the least "
+                "margin over the row's corners, conditions and samples.\n")
+    core_line = (f"From `signoff run signoff/core.toml` at commit {source} on {today}, which ended "
+                 f"`{core_final}`: DRC (KLayout and Magic), LVS and extraction of the drawn core, and the noise "
+                 "row on the whole channel with the extracted core.\n")
+    block = run_line + "\n" + "\n".join(rows) + "\n\n" + core_line + "\n" + "\n".join(core_rows) + "\n"
     readme = ROOT / "README.md"
     readme.write_text(replace_block(readme.read_text(), block))
 
@@ -172,10 +244,13 @@ def main():
         run_line,
         *rows,
         "",
+        core_line,
+        *core_rows,
+        "",
         "## Frequency response and noise",
         "",
         f"From `signoff sim signoff/photoamp.toml curves --corner tt` at commit {source} on {today}, "
-        "on the schematic netlists, code 16.",
+        "with the extracted core, code 16.",
         "",
         "![gain](plots/gain.png)",
         "",
@@ -183,12 +258,30 @@ def main():
         "",
         "## Noise at 10 kHz by block",
         "",
-        f"Input-referred, at tt, 100 nA, high range, 70 pF, from the same run. The total is {total:.1f} fA/rtHz "
-        f"at a gain of {gain:.4g} A/A from the diode current to the output current. The groups add in power.",
+        f"Input-referred, at tt, 100 nA, high range, 70 pF, from `signoff sim signoff/photoamp.toml curves "
+        f"--corner tt --schematic` at commit {source}, on the schematic netlists, because the extracted core's "
+        f"devices are renumbered and cannot be grouped by name. The total is {total:.1f} fA/rtHz at a gain of "
+        f"{gain:.4g} A/A from the diode current to the output current. The groups add in power.",
         "",
         "| Group | fA/rtHz |",
         "|---|---|",
         *[f"| {label} | {value:.1f} |" for label, value in breakdown],
+        "",
+        "## Extraction against schematic",
+        "",
+        f"Schematic figures from `signoff sim signoff/photoamp.toml trim bandwidth noise --schematic --samples 0`, "
+        f"extracted figures from the sign-off run above, both at commit {source}. The budget is a move of the "
+        "untrimmed gain under one trim step (0.55 %), at most 3 kHz of bandwidth lost and at most 5 fA/rtHz of "
+        "noise added. The trimmed gain is not compared, because the trim search reruns on the extraction.",
+        "",
+        *extraction_table(comparison),
+        "",
+        "## Layout",
+        "",
+        "The drawn core, rendered from `build/gds/core.gds` by `tools/plot_layout.py`. Its area is in the "
+        "sign-off table of the core above.",
+        "",
+        "![core layout](plots/core_layout.png)",
         "",
     ]
     (ROOT / "doc" / "datasheet.md").write_text("\n".join(lines))
