@@ -26,10 +26,11 @@ xcpg pg vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcng ng vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * start-up
-* two long PMOS in series keep the pull-up at 0.15 to 0.45 uA over corners
-xmpu1 pu vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20
+* two long PMOS in series keep the pull-up at 0.15 to 0.45 uA over corners; L stays under
+* 20 um, where the ss model of this bin has a negative Pclm
+xmpu1 pu vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=19.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmpu2 st vss pu vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20
+xmpu2 st vss pu vdd sky130_fd_pr__pfet_01v8 w=0.42 l=19.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmsense st ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
