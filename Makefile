@@ -39,6 +39,7 @@ datasheet:
 	cp build/signoff/photoamp.sim.curves/spec/curves/tt/noise_breakdown.txt build/breakdown/
 	signoff sim $(CONFIG) curves --corner tt
 	signoff sim $(CONFIG) trim bandwidth noise --schematic --samples 0
+	signoff sim $(CONFIG) powerup
 	python3 tools/plot_layout.py
 	python3 tools/datasheet.py
 

@@ -99,3 +99,15 @@ def test_extraction_runs_swapped_or_missing_fail():
         comparison(schematic, extracted.replace("120.0", "n/a", 1))
     with pytest.raises(datasheet.DatasheetError, match="header"):
         comparison("row;where\n", extracted)
+
+
+def test_printed_figures_take_the_named_values():
+    text = "powerup tt\nsettle_us = 1.4674e+03\nother = 3\nfinal_ua = 1.0108e+01\n"
+    assert datasheet.printed_figures(text, ("settle_us", "final_ua")) == {"settle_us": 1467.4, "final_ua": 10.108}
+
+
+def test_printed_figures_missing_or_garbled_fail():
+    with pytest.raises(datasheet.DatasheetError, match="final_ua"):
+        datasheet.printed_figures("settle_us = 1.4674e+03\n", ("settle_us", "final_ua"))
+    with pytest.raises(datasheet.DatasheetError, match="settle_us"):
+        datasheet.printed_figures("settle_us = nan\nfinal_ua = 10\n", ("settle_us", "final_ua"))

@@ -141,6 +141,19 @@ def extraction_table(rows):
     return lines
 
 
+def printed_figures(text, names):
+    """The last value printed as 'name = number' for each of names."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match and match[1] in names:
+            values[match[1]] = float(match[2])
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise DatasheetError(f"the run printed no {', '.join(missing)}")
+    return values
+
+
 def read_curve(path):
     points = []
     for line in read_text(path).splitlines():
@@ -217,6 +230,9 @@ def main():
         core_rows = results_table(read_text(core_run))
         total, gain, breakdown = noise_breakdown(read_text(breakdown_file))
         curves = {name: read_curve(curves_folder / name) for name in ("gain_high.txt", "gain_low.txt", "noise.txt")}
+        powerup = {corner: printed_figures(read_text(args.build / "signoff" / "photoamp.sim.powerup" / "spec" / "powerup"
+                                                    / corner / "run.log"), ("settle_us", "final_ua"))
+                   for corner in CORNERS}
         comparison = extraction_rows(read_values(read_text(schematic_run), "schematic"),
                                      read_values(read_text(run / "spec" / "values.csv"), "configured"))
     except DatasheetError as error:
@@ -275,6 +291,17 @@ def main():
         "noise added. The trimmed gain is not compared, because the trim search reruns on the extraction.",
         "",
         *extraction_table(comparison),
+        "",
+        "## Power-up",
+        "",
+        f"From `signoff sim signoff/photoamp.toml powerup` at commit {source}, with the extracted core: the whole "
+        "channel from a 10 us supply ramp at 50 nA and code 16. The settling time runs from the start of the ramp "
+        "to the last moment the output is more than 1 % away from its final level (the average over the last "
+        "50 us of a 4 ms run). Most of it is the nbias filter, whose time constant is 235 us.",
+        "",
+        "| Corner | Final output (uA) | Settled within 1 % after (us) |",
+        "|---|---|---|",
+        *[f"| {corner} | {powerup[corner]['final_ua']:.3f} | {powerup[corner]['settle_us']:.0f} |" for corner in CORNERS],
         "",
         "## Layout",
         "",
