@@ -2,11 +2,14 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reviewers who had only the
-requirements and the plan, and a second review of the plan added R12 and R13. Each finding
+requirements and the plan, and a second review of the plan added R12 and R13. A third
+round read the first cut and the plan of the drawn core and the model, and added R14 to
+R20. Each finding
 was worked by hand as a concrete case, so the figures in the failing cases are hand
 calculations on the plan, not simulations. The table keeps the case, how bad it was, what
 we changed, and the run that now covers it. Bench and row names are those of
-``signoff/photoamp.toml``, and every covering run is part of ``make test``.
+``signoff/photoamp.toml`` and ``signoff/core.toml``, and every covering run is part of
+``make test`` unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +88,8 @@ we changed, and the run that now covers it. Bench and row names are those of
      - medium
      - The drawn core gets a configuration of kind analog and its layout key in the models
        configuration.
-     - not built yet; listed in ``signoff/pending``
+     - ``signoff/core.toml``: drc (KLayout and Magic), lvs and pex of the core; the planted
+       fault ``tests/faults/layout_dropped_via.patch`` must fail its lvs
    * - R11
      - "Rb" named both the reference resistor and two thirds of Rf.
      - low
@@ -108,3 +112,58 @@ we changed, and the run that now covers it. Bench and row names are those of
        300 nA low range) and prints the lower margin.
      - ``fvf_phase_margin`` at every corner, both diode sizes and both ranges; own rows
        ``fvf_phase_margin_dark`` and ``fvf_phase_margin_full_scale``
+   * - R14
+     - A fault inside one block moves the model and the transistors alike. With a mirror
+       output one unit short the trim picks code 0, both read about 90 A/A and
+       ``model_agreement`` still passes.
+     - medium
+     - The model bench also prints the model's own trimmed gain, held to 98 to 102 A/A by a
+       project row that the planted circuit fault must fail. The layout fault is built with
+       ``make layout``.
+     - Model part not built yet (``model`` and ``model_fault`` in ``signoff/pending``). The
+       layout fault fails lvs of the core.
+   * - R15
+     - MNfb's current read as a voltage over a nominal 80 kOhm is 10.8 % low at ss_cold and
+       13.6 % high at ff_hot, so ``model_agreement`` would fail on a correct design.
+     - medium
+     - Block currents are read at ports or through bench copies of MNcopy and MNfb.
+     - not built yet (``model`` in ``signoff/pending``)
+   * - R16
+     - A configuration that lists only the core writes only the core into the run, so a noise
+       deck of the whole channel finds no ``bias`` or ``mirror``.
+     - medium
+     - ``benches/noise.spice`` includes the bias, core and mirror schematics itself. signoff
+       keeps the unlisted ones and swaps the listed core for its extraction.
+     - ``noise`` of ``signoff/core.toml`` at every corner
+   * - R17
+     - A budget of one trim step on the trimmed gain cannot fail, since the trim search reruns
+       on the extraction and lands within 0.28 % whatever the layout adds.
+     - low
+     - The extraction budget is on the untrimmed gain at code 16 (under 0.55 %), with 3 kHz
+       of bandwidth and 5 fA/rtHz of noise, from a schematic run and the extracted run.
+     - The extraction table of ``doc/datasheet.md``, written by ``make datasheet`` from
+       ``signoff sim --schematic`` and the sign-off run; not part of ``make test``
+   * - R18
+     - The model is linear by construction, so a linearity record on it shows a straight
+       line whatever the transistors do.
+     - low
+     - Linearity and the noise spectrum run on transistors; the model carries the long
+       Doppler-like record.
+     - not built yet (``model`` in ``signoff/pending``)
+   * - R19
+     - A range change drove the switch gates rail to rail in about a nanosecond. The output
+       spiked by 1.9 and 3.1 uA at tt and by 4.1 and 10 uA at ff_hot, above full scale.
+     - medium
+     - Each switch gate is driven by a current-starved inverter at about 13 nA into 128 fF
+       plus the gate, so it ramps over 15 to 40 us.
+     - Own rows ``range_spike_up``, ``range_spike_down``, ``range_settle_up``,
+       ``range_settle_down`` and ``range_step`` at every corner; the planted fault
+       ``tests/faults/range_pmos_on_lo.patch`` must fail ``range_step``
+   * - R20
+     - At power-up the stage stays dead for about 100 us while nbias charges through
+       4 MOhm, pd rises above vdd, and the output settles only about 1.7 ms after the ramp.
+     - low
+     - No change to the circuit, since the 50 to 300 nA junction current is harmless. The
+       datasheet states the power-up settling time.
+     - ``powerup`` bench at every corner, in the datasheet's power-up table (``make
+       datasheet``; not part of ``make test``)

@@ -1,11 +1,13 @@
 Design failures
 ===============
 
-Each entry is a failure that a simulation showed while the first cut was built, with its
-cause and the fix. The figures are from the schematic at the corner named, from
-single-bench runs (``signoff sim signoff/photoamp.toml BENCH --corner ...``) or from
-hand-run copies of the same decks with the kit's models, made while the block was being
-designed. CI does not repeat them; the figures that hold now are in the README's results.
+Each entry is a failure that a simulation, DRC or LVS showed while the channel was built
+and its core drawn, with its cause and the fix. The figures are from the corner named, from
+single-bench runs (``signoff sim signoff/photoamp.toml BENCH --corner ...``), from hand-run
+copies of the same decks with the kit's models, or from ``signoff run`` and ``signoff
+extract`` on the core or on a scratch cell holding one group of it, made while the block was
+being designed or drawn. CI does not repeat them; the figures that hold now are in the
+README's results.
 
 Reference current 3.5 uA instead of 2 uA
    The beta multiplier was first drawn with 8/2 lvt units and K = 4 on 34 kOhm. At L = 2 um
@@ -97,3 +99,62 @@ AC gain read twice the input
    The photodiode model's own AC source and the forcing source both carried 1 A, so gains
    read about 191 A/A. The model's AC magnitude now defaults to zero and a bench that uses
    it sets it.
+
+Range change threw the output above full scale
+   A range change swung the transmission gate's gates rail to rail in about 1 ns. The
+   range-change bench showed the output leaving the band between its two settled levels by
+   1.9 uA after lo rose and 3.1 uA after it fell at tt, and by 4.1 and 10 uA at ff_hot,
+   settling in about 5 us. Each gate is now driven by a current-starved inverter at about
+   13 nA into 128 fF, which ramps it over 15 to 40 us. The excursions on the extracted core
+   are 0.22 and 0.03 uA at tt and 0.32 and 0.02 uA at ff_hot.
+
+Ramp current from nbias far too large
+   The first starved inverters took their current from nbias. Even three 0.42/16 NMOS in
+   series carried 180 to 340 nA, because nbias sits about 0.35 V above the VGS of an
+   undegenerated device. The ramp reference is now a pfet_01v8 with its gate at pfc, which
+   runs in weak inversion at 12.5 to 17.1 nA over the corners.
+
+Negative Pclm at W/L = 0.42/20 in the ss models
+   A trial drive with 0.42/20 devices failed its operating point at ss_cold. That bin of
+   nfet_01v8 and pfet_01v8 has a negative Pclm at exactly L = 20 um in the ss corner, and
+   signoff's ngspice setup hides the model check. The drive uses L = 4 um, and the
+   reference's two start-up pull-ups went from 0.42/20 to 0.42/19.5 (start-up 7.1, 10.2 and
+   6.8 us at tt, ss_cold and ff_hot afterwards).
+
+Range-change margin of two on the first drive
+   With only the gate capacitance on each node, the PMOS gate moved slowly while its channel
+   was off and fast once it formed, which is when the charge reaches pd. The excursion was
+   0.51 uA at ff_hot, and 0.46 uA when the NMOS gate (about 30 fF) swung in a few us. A
+   128 fF MIM on each gate brought it to 0.35 uA on the schematic.
+
+Bandwidth lost 4.6 kHz on the extraction
+   The first extracted core read 119.9 kHz at tt against 124.6 kHz on the schematic, over the
+   3 kHz budget. Magic's extraction added 334 fF between rf_mid and tia_out and 189 fF between
+   pd and rf_mid, about 4 % of Cf1 and Cf2. It was the met4 over each MIM's met3 bottom
+   plate, counted at 0.084 fF/um2, although the capm top plate lies between the two. The
+   top plates are now contacted by two met4 straps along their sides, and the loss is 1.3 kHz
+   at tt, 1.1 kHz at ss_cold and 1.5 kHz at ff_hot.
+
+MIM bottom plates too close
+   Two MIM blocks placed 1.0 um apart had their met3 bottom plates 1.06 um apart, under the
+   1.2 um that capm.2b (KLayout) and capm.11 (Magic) ask for. MIM blocks are now kept 1.2 um
+   apart.
+
+Drawing slips found by DRC
+   The implants of neighbouring devices left narrow gaps (nsdm.1, psdm.1, 0.25 to 0.35 um
+   where 0.38 is needed), so each device row now has one implant box. A gate pad's met1,
+   grown sideways for minimum area, came within 0.125 um of a source column (m1.2); it now
+   grows along the poly, and a floating-point comparison that flipped that choice at one
+   place was replaced by a rounded one. A via2 on Cx's top-plate pin overlapped the
+   capacitor's own cuts (via2.1a), and a via on a switch gate pad overlapped the pad's via
+   array (via.2); both lines now land on the existing metal. Two via pads sat next to
+   diffusion columns (m1.2) and were moved.
+
+Drawing slips found by LVS
+   The met4 vdd spine stopped 10 nm short of its bar, which left the trim well and Rg's vdd
+   end open. The n-well bridge to the range PMOS stopped below its turned group's well, which
+   left that well apart from vdd. A vss via pad on the drive's p-tap touched gate_n's met2
+   line, and the vdd met4 drop into the drive ran through a gate capacitor's met4 top plate,
+   which shorted gate_n to vss and gate_p to vdd. M2's cascode well tap was not tied to d2,
+   and trim nets shared by neighbouring rows were not joined. Each was redrawn, and the core
+   now matches its schematic.

@@ -5,7 +5,9 @@ transistor level on SKY130 with the 1.8 V devices. It turns a photodiode's curre
 output current with a trimmed AC gain of 100 A/A (33.3 A/A in the low range), adds under
 300 fA/rtHz of input noise at 10 kHz, and passes at least 80 kHz. It runs from 1.62 to 1.98 V
 and 0 to 70 C. The output carries the AC gain, the DC photocurrent times the same gain, and a
-standing current of about 5 uA, into a node held between 0.1 and 0.5 V.
+standing current of about 5 uA, into a node held between 0.1 and 0.5 V. The core
+(transimpedance stage, follower and trim array) is drawn, and every figure of the channel is
+simulated with its extracted layout; the reference and the mirror are schematics.
 
 ```
             vdd
@@ -22,7 +24,8 @@ standing current of about 5 uA, into a node held between 0.1 and 0.5 V.
    | constant-gm reference: lvt beta multiplier (K = 3, Rref = 34k), start-up,       |
    | filtered nbias, cascode gate lines                                                |
    +-----------------------------------------------------------------------------------+
-                core = transimpedance stage + follower + trim (cells/core.spice)
+      core = transimpedance stage + follower + trim: drawn (layout/core.py), DRC and LVS clean,
+             simulated from its extraction; bias and mirror are schematics
 ```
 
 ## Results
@@ -64,14 +67,16 @@ From `signoff run signoff/photoamp.toml` at commit f54d7f1 on 2026-12-19, which 
 | command | what it does |
 |---|---|
 | `make` | the main job: the whole channel at tt from power-up (chain, standing and supply benches), printing its gain, standing current and supply current |
-| `make test` | the pytest tests, then `signoff run signoff/photoamp.toml` whole, then the open items; `.ci/run` calls it after installing what it needs |
-| `make datasheet` | the datasheet curves at tt, then `doc/datasheet.md`, its plots and the results above, from the last `make test` |
+| `make test` | draws the core, runs the pytest tests, then `signoff run` whole on every configuration in `signoff/` (`core.toml`, then `photoamp.toml`), then prints the open items; `.ci/run` calls it after installing what it needs |
+| `make layout` | draws the core into `build/gds/core.gds` (never committed) |
+| `make datasheet` | after `make test`: the datasheet curves, the schematic runs for the extraction table and the power-up runs, then `doc/datasheet.md`, its plots and the results above |
 
-The project needs `signoff`, the sign-off command on this machine's PATH, ngspice 45, the
-SKY130 kit (sky130A) under `$PDK_ROOT`, and Python 3.11 with pytest and numpy
-(`make datasheet` also installs matplotlib). The last line of `signoff run` is its
-verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed is on the pending list.
+The project needs `signoff`, the sign-off command on this machine's PATH, ngspice 45,
+Magic and netgen (which signoff runs for DRC, LVS and extraction), KLayout, the SKY130 kit
+(sky130A) under `$PDK_ROOT`, and Python 3.11 with pytest, numpy and the klayout module
+(`make datasheet` also installs matplotlib). The last line of `signoff run` is its verdict,
+and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
+on the pending list.
 
 ## How it works
 
@@ -122,7 +127,7 @@ A few choices that a reader may not expect:
 | block | file | contents |
 |---|---|---|
 | bias | `cells/bias.spice` | lvt beta multiplier (K = 3, Rref = 34 kOhm), start-up, nbias filter, pcasc and pfc gate lines |
-| core | `cells/core.spice` | transimpedance stage (M1 320/2, Rf1 + Rf2 = 400 kOhm, Cf1 and Cf2), range switch and its inverter, follower with cascode, Rg with its 5-bit trim |
+| core | `cells/core.spice`, drawn by `layout/core.py` | transimpedance stage (M1 40 fingers of 8/2, Rf1 + Rf2 = 400 kOhm in twelve strips, Cf1 and Cf2), range switch with its ramped gate drive, follower with cascode, Rg with its 5-bit trim |
 | mirror | `cells/mirror.spice` | MNcopy, then the low-voltage cascoded PMOS 1:6 mirror |
 | photoamp | `cells/photoamp.spice` | the three blocks wired together |
 
@@ -143,17 +148,41 @@ design (`benches/opcheck.ctl`).
 | supply | idd_ua | transient from a supply ramp at full-scale light in each range |
 | startup | time_us | 10 us supply ramp; the time at which Iref first passes half its final value, or the run length when that value is under 0.5 uA |
 | chain | gain | transient from a supply ramp, 50 nA with a 10 nA 10 kHz signal, code 16 |
+| range_change | spike_up_ua, spike_down_ua, settle_up_us, settle_down_us, step_ua | transient from a supply ramp at 50 nA; lo steps up and back down through 10 kOhm with 5 ns edges |
 | curves | files only | the datasheet's gain and noise curves and the noise breakdown |
+| powerup | settle_us, final_ua | the datasheet's power-up settling at 50 nA, no row |
 
-The planted fault `tests/faults/no_startup.patch` removes the start-up device and must fail
-the start-up row. `doc/design_review.rst` keeps the review findings and the runs that cover
-them, and `doc/failures.rst` the design failures met so far.
+Three planted faults must each fail a check: `tests/faults/no_startup.patch` removes the
+start-up device (start-up row), `tests/faults/range_pmos_on_lo.patch` drives the range
+PMOS's ramp inverter from the wrong phase of lo (the `range_step` row), and
+`tests/faults/layout_dropped_via.patch` drops the via that joins M2's island to s (LVS of
+the core). `doc/design_review.rst` keeps the review findings and the runs that cover them,
+and `doc/failures.rst` the design failures met so far.
+
+## Layout
+
+![drawn core](doc/plots/core_layout.png)
+
+The core is 214 x 221 um, drawn by `layout/core.py` with klayout.db and no kit PCells, and
+checked by `signoff/core.toml` (DRC with KLayout's and Magic's rules, LVS with netgen,
+extraction with Magic). The NMOS load row with the sink at its centre runs along the bottom.
+Above it sit M2's cascode, MNfb and Cx, then the matched pair: M1's 40 fingers split around
+M2's six, which sit in three n-well islands tied to s, with a dummy at each end and one
+guard ring. The resistor array holds every long resistor as equal 1.41 um strips, with Rf1's
+strips interleaved among Rf2's and a dummy strip at each end. The trim segments and their
+five PMOS switches sit to its left above Cc, with the trim pins on the top edge, and Cf2 and Cf1 sit to its
+right. pd, g1 and tia_out run on met3 so that no other wire passes over them. The MIM top
+plates are contacted by two met4 straps each rather than a full plate, because Magic counts
+met4 over the met3 bottom plate as wiring capacitance even where the capm plate shields it.
+The PNG is rendered from the GDS by `tools/plot_layout.py`.
 
 ## Known limits of this cut
 
-- No block is drawn yet, and the Verilog-A model does not exist yet. Both are on the
-  pending list with the model row.
+- The Verilog-A model does not exist yet. It is on the pending list with the model row and
+  its planted circuit fault.
 - The noise stretch row (250 fA/rtHz) is stated at tt only. The noise at ff_hot is about
-  267 fA/rtHz in the results above, inside the 300 fA/rtHz row but not the stretch goal.
+  267 fA/rtHz, inside the 300 fA/rtHz row but not the stretch goal.
 - The bias block holds a 59 pF MOS capacitor and long resistors, and is meant to stay
   schematic; its area has not been estimated.
+- Magic's extraction counts the MIM top-plate straps over the bottom plates, a few tens of fF
+  that the capm plate shields in silicon, so the extracted bandwidth is slightly pessimistic.
