@@ -54,51 +54,71 @@ def test_results_block_replaced_between_markers():
 HEADER = "row,where,value,unit,netlist\n"
 
 
-def values_file(netlist, gain, bandwidth, noise, corners=datasheet.CORNERS):
+def values_file(gain, bandwidth, noise, corners=datasheet.CORNERS):
     lines = [HEADER.strip()]
     for corner in corners:
-        lines += [f"gain_untrimmed,{corner},{gain},A/A,{netlist}", f"bandwidth,{corner},{bandwidth},kHz,{netlist}",
-                  f"noise,{corner},{noise},fA/rtHz,{netlist}", f"supply,{corner} lowrange=0,70,uA,{netlist}"]
+        lines += [f"gain_untrimmed,{corner},{gain},A/A,schematic", f"bandwidth,{corner},{bandwidth},kHz,schematic",
+                  f"noise,{corner},{noise},fA/rtHz,schematic", f"supply,{corner} lowrange=0,70,uA,schematic"]
     return "\n".join(lines) + "\n"
 
 
-def comparison(schematic_text, extracted_text):
-    schematic = datasheet.read_values(schematic_text, "schematic")
-    extracted = datasheet.read_values(extracted_text, "configured")
+def run_folder(folder, core, values):
+    """A signoff run folder with its core netlist and values.csv."""
+    (folder / "netlists").mkdir(parents=True)
+    (folder / "spec").mkdir()
+    if core == "extracted":
+        (folder / "netlists" / "core.spice").write_text("* core, extracted by Magic\n.subckt core vdd vss\n")
+    elif core == "schematic":
+        (folder / "netlists" / "core.schematic.spice").write_text("* core\n.subckt core vdd vss\n")
+    (folder / "spec" / "values.csv").write_text(values)
+    return folder
+
+
+def comparison(tmp_path, schematic_text, extracted_text, cores=("schematic", "extracted")):
+    schematic = datasheet.run_values(run_folder(tmp_path / "schematic", cores[0], schematic_text), "schematic")
+    extracted = datasheet.run_values(run_folder(tmp_path / "extracted", cores[1], extracted_text), "extracted")
     return {(words, corner): (change, within)
             for words, corner, _, _, change, _, within in datasheet.extraction_rows(schematic, extracted)}
 
 
-def test_extraction_changes_have_their_sign_and_scale():
-    rows = comparison(values_file("schematic", 100.0, 120.0, 240.0), values_file("configured", 100.4, 118.0, 243.0))
+def test_extraction_changes_have_their_sign_and_scale(tmp_path):
+    rows = comparison(tmp_path, values_file(100.0, 120.0, 240.0), values_file(100.4, 118.0, 243.0))
     change, within = rows[("untrimmed gain at code 16", "ss_cold")]
     assert change == pytest.approx(0.4) and within
     assert rows[("-3 dB bandwidth", "tt")] == (pytest.approx(2.0), True)
     assert rows[("input noise at 10 kHz", "ff_hot")] == (pytest.approx(3.0), True)
 
 
-def test_extraction_over_budget_in_either_direction():
-    rows = comparison(values_file("schematic", 100.0, 120.0, 240.0), values_file("configured", 99.4, 116.0, 246.0))
+def test_extraction_over_budget_in_either_direction(tmp_path):
+    rows = comparison(tmp_path / "a", values_file(100.0, 120.0, 240.0), values_file(99.4, 116.0, 246.0))
     assert rows[("untrimmed gain at code 16", "tt")] == (pytest.approx(-0.6), False)
     assert rows[("-3 dB bandwidth", "tt")] == (pytest.approx(4.0), False)
     assert rows[("input noise at 10 kHz", "tt")] == (pytest.approx(6.0), False)
-    rows = comparison(values_file("schematic", 99.4, 116.0, 246.0), values_file("configured", 100.0, 120.0, 240.0))
+    rows = comparison(tmp_path / "b", values_file(99.4, 116.0, 246.0), values_file(100.0, 120.0, 240.0))
     assert rows[("untrimmed gain at code 16", "tt")][1] is False
     assert rows[("-3 dB bandwidth", "tt")] == (pytest.approx(-4.0), True)
     assert rows[("input noise at 10 kHz", "tt")] == (pytest.approx(-6.0), True)
 
 
-def test_extraction_runs_swapped_or_missing_fail():
-    schematic = values_file("schematic", 100.0, 120.0, 240.0)
-    extracted = values_file("configured", 100.0, 120.0, 240.0)
-    with pytest.raises(datasheet.DatasheetError, match="netlist"):
-        comparison(extracted, schematic)
+def test_extraction_runs_swapped_or_missing_fail(tmp_path):
+    good = values_file(100.0, 120.0, 240.0)
+    with pytest.raises(datasheet.DatasheetError, match="simulated the extracted core"):
+        comparison(tmp_path / "a", good, good, cores=("extracted", "schematic"))
+    with pytest.raises(datasheet.DatasheetError, match="no core netlist"):
+        comparison(tmp_path / "b", good, good, cores=("schematic", None))
     with pytest.raises(datasheet.DatasheetError, match="ff_hot"):
-        comparison(schematic, values_file("configured", 100.0, 120.0, 240.0, corners=("tt", "ss_cold")))
+        comparison(tmp_path / "c", good, values_file(100.0, 120.0, 240.0, corners=("tt", "ss_cold")))
     with pytest.raises(datasheet.DatasheetError, match="no number"):
-        comparison(schematic, extracted.replace("120.0", "n/a", 1))
+        comparison(tmp_path / "d", good, good.replace("120.0", "n/a", 1))
     with pytest.raises(datasheet.DatasheetError, match="header"):
-        comparison("row;where\n", extracted)
+        comparison(tmp_path / "e", "row;where\n", good)
+
+
+def test_core_netlist_that_does_not_say_extracted_fails(tmp_path):
+    folder = run_folder(tmp_path / "run", None, values_file(100.0, 120.0, 240.0))
+    (folder / "netlists" / "core.spice").write_text("* core\n")
+    with pytest.raises(datasheet.DatasheetError, match="does not say"):
+        datasheet.core_netlist(folder)
 
 
 def test_printed_figures_take_the_named_values():

@@ -90,21 +90,42 @@ def noise_breakdown(text):
     return values["inoise_spectrum"] * 1e15, gain, rows
 
 
-def read_values(text, netlist):
-    """Row values of one run's values.csv, keyed by (row, where); every line must be of that netlist."""
+def read_values(text):
+    """Row values of one run's values.csv, keyed by (row, where)."""
     reader = csv.DictReader(text.splitlines())
     if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
         raise DatasheetError("the values file has no row,where,value,unit,netlist header")
     values = {}
     for record in reader:
-        if record["netlist"] != netlist:
-            raise DatasheetError(f"{record['row']} at {record['where']} comes from the {record['netlist']} "
-                                 f"netlist, not the {netlist} one")
         try:
             values[(record["row"], record["where"])] = float(record["value"])
         except (TypeError, ValueError):
             raise DatasheetError(f"{record['row']} at {record['where']} has no number") from None
     return values
+
+
+def core_netlist(folder):
+    """'extracted' or 'schematic': the core netlist that a signoff run folder simulated.
+
+    values.csv cannot tell, since the reference and the mirror are schematics in both."""
+    netlists = folder / "netlists"
+    extracted, schematic = netlists / "core.spice", netlists / "core.schematic.spice"
+    if extracted.is_file():
+        first = extracted.read_text().split("\n", 1)[0]
+        if "extracted" in first:
+            return "extracted"
+        raise DatasheetError(f"{extracted} does not say that it is extracted")
+    if schematic.is_file():
+        return "schematic"
+    raise DatasheetError(f"{netlists} holds no core netlist")
+
+
+def run_values(folder, netlist):
+    """Row values of a run folder, which must have simulated the named core netlist."""
+    found = core_netlist(folder)
+    if found != netlist:
+        raise DatasheetError(f"{folder} simulated the {found} core, not the {netlist} one")
+    return read_values(read_text(folder / "spec" / "values.csv"))
 
 
 def extraction_rows(schematic, extracted):
@@ -219,7 +240,7 @@ def main():
     run = args.build / "signoff" / "photoamp"
     curves_folder = args.build / "signoff" / "photoamp.sim.curves" / "spec" / "curves" / "tt"
     breakdown_file = args.build / "breakdown" / "noise_breakdown.txt"
-    schematic_run = args.build / "signoff" / "photoamp.sim.trim+bandwidth+noise" / "spec" / "values.csv"
+    schematic_run = args.build / "signoff" / "photoamp.sim.trim+bandwidth+noise"
     core_run = args.build / "signoff" / "core" / "spec" / "table.md"
     try:
         source = commit(args.build.resolve().parent)
@@ -233,16 +254,16 @@ def main():
         powerup = {corner: printed_figures(read_text(args.build / "signoff" / "photoamp.sim.powerup" / "spec" / "powerup"
                                                     / corner / "run.log"), ("settle_us", "final_ua"))
                    for corner in CORNERS}
-        comparison = extraction_rows(read_values(read_text(schematic_run), "schematic"),
-                                     read_values(read_text(run / "spec" / "values.csv"), "configured"))
+        comparison = extraction_rows(run_values(schematic_run, "schematic"), run_values(run, "extracted"))
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
 
     run_line = (f"From `signoff run signoff/photoamp.toml` at commit {source} on {today}, which ended "
                 f"`{final}`. The core is simulated from its drawn layout, extracted by Magic with wiring "
-                "capacitance; the reference and the mirror are schematics. Worst is the value with the least "
-                "margin over the row's corners, conditions and samples.\n")
+                "capacitance; the reference and the mirror are schematics, which is why signoff marks each row "
+                "\"on the schematic\". Worst is the value with the least margin over the row's corners, conditions "
+                "and samples.\n")
     core_line = (f"From `signoff run signoff/core.toml` at commit {source} on {today}, which ended "
                  f"`{core_final}`: DRC (KLayout and Magic), LVS and extraction of the drawn core, and the noise "
                  "row on the whole channel with the extracted core.\n")
