@@ -123,6 +123,9 @@ A few choices that a reader may not expect:
   wait 2 ms.
 - `core` has two pairs of ports that the top level joins (pd with g1, x with xf). The
   stability benches open the loops there with a Tian probe.
+- The range switch's gates are ramped over 15 to 40 us by current-starved inverters at about
+  13 nA (set by a pfet_01v8 whose gate sits at pfc) into 128 fF each. A fast edge would throw
+  the switch's channel charge onto pd and the output above full scale.
 
 ### Pins
 
@@ -175,15 +178,17 @@ and `doc/failures.rst` the design failures met so far.
 
 ![drawn core](doc/plots/core_layout.png)
 
-The core is 214 x 221 um, drawn by `layout/core.py` with klayout.db and no kit PCells, and
-checked by `signoff/core.toml` (DRC with KLayout's and Magic's rules, LVS with netgen,
-extraction with Magic). The NMOS load row with the sink at its centre runs along the bottom.
-Above it sit M2's cascode, MNfb and Cx, then the matched pair: M1's 40 fingers split around
-M2's six, which sit in three n-well islands tied to s, with a dummy at each end and one
-guard ring. The resistor array holds every long resistor as equal 1.41 um strips, with Rf1's
-strips interleaved among Rf2's and a dummy strip at each end. The trim segments and their
-five PMOS switches sit to its left above Cc, with the trim pins on the top edge, and Cf2 and Cf1 sit to its
-right. pd, g1 and tia_out run on met3 so that no other wire passes over them. The MIM top
+The core is 214 x 221 um (47,203 um2 in the core's sign-off run above), drawn by
+`layout/core.py` with klayout.db and no kit PCells, and checked by `signoff/core.toml` (DRC
+with KLayout's and Magic's rules, LVS with netgen, extraction with Magic). The NMOS load row
+with the sink at its centre runs along the bottom. Above it sit M2's cascode, MNfb and Cx,
+then the matched pair: M1's 40 fingers split in two halves around M2's six, which sit in
+one n-well island tied to s with its own n-taps, 1.27 um clear of M1's well. A dummy finger
+closes each end, and one n-tap guard ring surrounds the row. The resistor array holds every
+long resistor as equal 1.41 um strips, with Rf1's strips interleaved among Rf2's and a dummy
+strip at each end. The trim segments and their five PMOS switches sit to its left above Cc,
+with the trim pins on the top edge, and Cf2 and Cf1 sit to its right. pd, g1 and tia_out
+run on met3 so that no other wire passes over them. The MIM top
 plates are contacted by two met4 straps each rather than a full plate, because Magic counts
 met4 over the met3 bottom plate as wiring capacitance even where the capm plate shields it.
 The PNG is rendered from the GDS by `tools/plot_layout.py`.
@@ -193,7 +198,7 @@ The PNG is rendered from the GDS by `tools/plot_layout.py`.
 - The Verilog-A model does not exist yet. It is on the pending list with the model row and
   its planted circuit fault.
 - The noise stretch row (250 fA/rtHz) is stated at tt only. The noise at ff_hot is about
-  267 fA/rtHz, inside the 300 fA/rtHz row but not the stretch goal.
+  267 fA/rtHz in the results above, inside the 300 fA/rtHz row but not the stretch goal.
 - The bias block holds a 59 pF MOS capacitor and long resistors, and is meant to stay
   schematic; its area has not been estimated.
 - Magic's extraction counts the MIM top-plate straps over the bottom plates, a few tens of fF
