@@ -17,6 +17,10 @@ onoise_r.xdut.xcore.xrf2a.rbody = 4.0e-12
 onoise.m.xdut.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt = 1.0e-12
 onoise.m.xdut.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt.1overf = 0.9e-12
 onoise.m.xdut.xbias.xmna.msky130_fd_pr__nfet_01v8 = 6.0e-12
+onoise_r.xdut.xcore.xrssc.rbody = 3.0e-12
+onoise.m.xdut.xcore.xmsink.msky130_fd_pr__nfet_01v8 = 4.0e-12
+onoise.m.xdut.xcore.xswp.msky130_fd_pr__pfet_01v8_lvt = 2.0e-12
+onoise.m.xdut.xcore.xsw3.msky130_fd_pr__pfet_01v8 = 1.0e-12
 onoise.m.xdut.xunknown.xq.msky130_fd_pr__nfet_01v8 = 2.0e-12
 """
 
@@ -30,6 +34,9 @@ def test_groups_add_in_power_and_refer_to_the_input():
     assert groups["M1"] == pytest.approx(10.0)
     assert groups["bias block"] == pytest.approx(60.0)
     assert groups["everything else"] == pytest.approx(20.0)
+    assert groups["follower sink and its resistor"] == pytest.approx(50.0)
+    assert groups["range switch and its gate drive"] == pytest.approx(20.0)
+    assert groups["Rg with its trim segments and switches"] == pytest.approx(10.0)
     assert groups["mirror"] == 0
 
 

@@ -61,13 +61,14 @@ Input-referred, at tt, 100 nA, high range, 70 pF, from `signoff sim signoff/phot
 | M1 | 35.6 |
 | TIA load and its resistor | 15.2 |
 | M2 and its cascode | 54.8 |
+| range switch and its gate drive | 0.1 |
 | Rg with its trim segments and switches | 50.4 |
-| follower sink and its resistor | 32.4 |
-| MNfb and its resistor | 26.3 |
+| follower sink and its resistor | 48.4 |
+| MNfb and its resistor | 33.5 |
 | mirror | 49.4 |
 | bias block | 25.8 |
 | photodiode shunt | 1.3 |
-| everything else | 41.5 |
+| everything else | 1.0 |
 
 ## Extraction against schematic
 
