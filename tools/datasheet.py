@@ -10,6 +10,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from photoamp.trim import TrimError, read_figures  # noqa: E402
+
 BEGIN = "<!-- results: written by tools/datasheet.py -->"
 END = "<!-- end of results -->"
 
@@ -164,16 +168,11 @@ def extraction_table(rows):
 
 
 def printed_figures(text, names):
-    """The last value printed as 'name = number' for each of names."""
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if match and match[1] in names:
-            values[match[1]] = float(match[2])
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise DatasheetError(f"the run printed no {', '.join(missing)}")
-    return values
+    """The value printed once as 'name = number' for each of names."""
+    try:
+        return read_figures(text, names)
+    except TrimError as error:
+        raise DatasheetError(f"the run printed no usable figure: {error}") from None
 
 
 def read_curve(path):
