@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from photoamp import trim  # noqa: E402
+from photoamp import spice, trim  # noqa: E402
 
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP",
                "SIGNOFF_LOWRANGE", "SIGNOFF_VOUT")
@@ -20,13 +20,13 @@ def standing_control(code, vdd, temp, lowrange, vout):
     lines = []
 
     # same draw as the search
-    lines += trim.condition_control(trim.SEARCH_VDD, trim.SEARCH_TEMP, trim.NOMINAL_CODE)
+    lines += spice.condition_control(trim.SEARCH_VDD, trim.SEARCH_TEMP, trim.NOMINAL_CODE)
     lines += trim.sweep_control(trim.NOMINAL_CODE)
 
     # zero light, from a supply ramp
     end = SETTLE + AVERAGE
     lines.append(f"alterparam vout={vout:g}")
-    lines += trim.condition_control(vdd, temp, code, lowrange)
+    lines += spice.condition_control(vdd, temp, code, lowrange)
     lines += [
         "alter iforce dc=0",
         "option method=gear",
@@ -43,29 +43,29 @@ def standing_control(code, vdd, temp, lowrange, vout):
 
 def run(environ):
     folder = Path(environ["SIGNOFF_DIR"])
-    vdd = trim.number(environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
-    temp = trim.number(environ["SIGNOFF_TEMP"], "SIGNOFF_TEMP")
-    lowrange = trim.number(environ["SIGNOFF_LOWRANGE"], "SIGNOFF_LOWRANGE")
-    vout = trim.number(environ["SIGNOFF_VOUT"], "SIGNOFF_VOUT")
-    netlist = trim.netlist_text(ROOT, environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"],
+    vdd = spice.number(environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
+    temp = spice.number(environ["SIGNOFF_TEMP"], "SIGNOFF_TEMP")
+    lowrange = spice.number(environ["SIGNOFF_LOWRANGE"], "SIGNOFF_LOWRANGE")
+    vout = spice.number(environ["SIGNOFF_VOUT"], "SIGNOFF_VOUT")
+    netlist = spice.netlist_text(ROOT, environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"],
                                 title="photoamp standing current")
 
     # trim search
     search_deck = folder / "standing_search.spice"
-    search_deck.write_text(trim.deck_text(netlist, trim.search_control()))
-    search_points = trim.read_points(trim.run_ngspice(search_deck, folder))
+    search_deck.write_text(spice.deck_text(netlist, trim.search_control()))
+    search_points = trim.read_points(spice.run_ngspice(search_deck, folder))
     code = trim.pick_code(trim.slopes_from_points(search_points))
 
     # transient at the trimmed code
     # The netlist text is the one searched, so a mismatch sample with the same seed draws the same devices.
     run_deck = folder / "standing_run.spice"
-    run_deck.write_text(trim.deck_text(netlist, standing_control(code, vdd, temp, lowrange, vout)))
-    text = trim.run_ngspice(run_deck, folder)
+    run_deck.write_text(spice.deck_text(netlist, standing_control(code, vdd, temp, lowrange, vout)))
+    text = spice.run_ngspice(run_deck, folder)
     repeat = trim.read_points(text)
     trim.slopes_from_points(repeat, codes=[trim.NOMINAL_CODE])
     if not trim.points_agree(search_points[trim.NOMINAL_CODE], repeat[trim.NOMINAL_CODE]):
         raise trim.TrimError("the search and the transient drew different devices")
-    figures = trim.read_figures(text, ("standing_iout", "standing_iref_end"))
+    figures = spice.read_figures(text, ("standing_iout", "standing_iref_end"))
 
     # reference started
     low, high = trim.BIAS_WINDOW
@@ -80,4 +80,4 @@ def run(environ):
 
 
 if __name__ == "__main__":
-    sys.exit(trim.bench_main("standing", ENVIRONMENT, run))
+    sys.exit(spice.bench_main("standing", ENVIRONMENT, run))

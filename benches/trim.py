@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from photoamp import trim  # noqa: E402
+from photoamp import spice, trim  # noqa: E402
 
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
 FIGURES = ("gain_hi", "gain_lo", "gain_untrimmed", "switch_ohm")
@@ -19,36 +19,36 @@ def measure_control(code, vdd, temp):
     lines = []
 
     # same draw as the search
-    lines += trim.condition_control(trim.SEARCH_VDD, trim.SEARCH_TEMP, nominal)
+    lines += spice.condition_control(trim.SEARCH_VDD, trim.SEARCH_TEMP, nominal)
     lines += trim.sweep_control(nominal)
     lines += trim.bias_control("search")
 
     # trimmed, high range
-    lines += trim.condition_control(vdd, temp, code)
+    lines += spice.condition_control(vdd, temp, code)
     lines += trim.bias_control("measure")
     lines += trim.gain_control("gain_hi")
 
     # trimmed, low range
-    lines += trim.condition_control(vdd, temp, code, lowrange=1)
+    lines += spice.condition_control(vdd, temp, code, lowrange=1)
     lines += trim.gain_control("gain_lo", "150n")
     lines += trim.switch_control("switch_ohm", "150n")
 
     # untrimmed
-    lines += trim.condition_control(vdd, temp, nominal)
+    lines += spice.condition_control(vdd, temp, nominal)
     lines += trim.gain_control("gain_untrimmed")
     return lines
 
 
 def run(environ):
     folder = Path(environ["SIGNOFF_DIR"])
-    vdd = trim.number(environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
-    temp = trim.number(environ["SIGNOFF_TEMP"], "SIGNOFF_TEMP")
-    netlist = trim.netlist_text(ROOT, environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"])
+    vdd = spice.number(environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
+    temp = spice.number(environ["SIGNOFF_TEMP"], "SIGNOFF_TEMP")
+    netlist = spice.netlist_text(ROOT, environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"])
 
     # search
     search_deck = folder / "trim_search.spice"
-    search_deck.write_text(trim.deck_text(netlist, trim.search_control()))
-    search_text = trim.run_ngspice(search_deck, folder)
+    search_deck.write_text(spice.deck_text(netlist, trim.search_control()))
+    search_text = spice.run_ngspice(search_deck, folder)
     search_points = trim.read_points(search_text)
     slopes = trim.slopes_from_points(search_points)
     code = trim.pick_code(slopes)
@@ -56,8 +56,8 @@ def run(environ):
     # measurement
     # The netlist text is the one searched, so a mismatch sample with the same seed draws the same devices.
     measure_deck = folder / "trim_measure.spice"
-    measure_deck.write_text(trim.deck_text(netlist, measure_control(code, vdd, temp)))
-    measure_text = trim.run_ngspice(measure_deck, folder)
+    measure_deck.write_text(spice.deck_text(netlist, measure_control(code, vdd, temp)))
+    measure_text = spice.run_ngspice(measure_deck, folder)
 
     # same draw as the search
     repeat = trim.read_points(measure_text)
@@ -67,7 +67,7 @@ def run(environ):
             f"code {trim.NOMINAL_CODE} differs between the search and the measurement;"
             " the two runs drew different devices"
         )
-    figures = trim.read_figures(measure_text, FIGURES + BIAS)
+    figures = spice.read_figures(measure_text, FIGURES + BIAS)
 
     # operating point
     search_condition = f"{trim.SEARCH_VDD:g} V, {trim.SEARCH_TEMP:g} C"
@@ -86,4 +86,4 @@ def run(environ):
 
 
 if __name__ == "__main__":
-    sys.exit(trim.bench_main("trim", ENVIRONMENT, run))
+    sys.exit(spice.bench_main("trim", ENVIRONMENT, run))

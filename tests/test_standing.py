@@ -6,14 +6,14 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import standing  # noqa: E402
-from photoamp import trim  # noqa: E402
+from photoamp import spice, trim  # noqa: E402
 
 
 def test_repeat_at_nominal_precedes_the_transient():
     lines = standing.standing_control(code=21, vdd=1.62, temp=0, lowrange=1, vout=0.5)
     first_sweep = lines.index("dc iforce 40n 60n 20n")
     transient = next(index for index, line in enumerate(lines) if line.startswith("tran "))
-    assert lines[:first_sweep] == trim.condition_control(trim.SEARCH_VDD, trim.SEARCH_TEMP, trim.NOMINAL_CODE)
+    assert lines[:first_sweep] == spice.condition_control(trim.SEARCH_VDD, trim.SEARCH_TEMP, trim.NOMINAL_CODE)
     assert first_sweep < transient
 
 

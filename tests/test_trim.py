@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from photoamp import trim  # noqa: E402
+from photoamp import spice, trim  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -74,7 +74,7 @@ def test_garbled_reading_raises(reading):
     text = case("search_synthetic.log").replace(
         "trim_iout = 7.400000000000e-06", f"trim_iout = {reading}", 1
     )
-    with pytest.raises(trim.TrimError):
+    with pytest.raises(spice.SpiceError):
         trim.slopes_from_text(text)
 
 
@@ -113,8 +113,8 @@ def test_bias_window():
 
 
 def test_missing_figure_raises():
-    with pytest.raises(trim.TrimError, match="gain_lo"):
-        trim.read_figures("gain_hi = 1.0e+02\n", ["gain_hi", "gain_lo"])
+    with pytest.raises(spice.SpiceError, match="gain_lo"):
+        spice.read_figures("gain_hi = 1.0e+02\n", ["gain_hi", "gain_lo"])
 
 
 # deck
@@ -126,7 +126,7 @@ def write_cells(folder, *names):
 
 
 def test_pins_decode_every_code(tmp_path):
-    netlist = trim.netlist_text(ROOT, tmp_path / "header.spice", write_cells(tmp_path, "bias"))
+    netlist = spice.netlist_text(ROOT, tmp_path / "header.spice", write_cells(tmp_path, "bias"))
     assert f'.include "{ROOT / "benches" / "channel.spice"}"' in netlist
     assert ".include pins.spice" in (ROOT / "benches" / "channel.spice").read_text()
     expressions = {}
@@ -143,7 +143,7 @@ def test_pins_decode_every_code(tmp_path):
 
 @pytest.mark.parametrize("names, included", [(("bias", "core"), True), (("bias", "photoamp"), False)])
 def test_top_level_included_once(tmp_path, names, included):
-    netlist = trim.netlist_text(ROOT, tmp_path / "header.spice", write_cells(tmp_path, *names))
+    netlist = spice.netlist_text(ROOT, tmp_path / "header.spice", write_cells(tmp_path, *names))
     assert ('cells/photoamp.spice"' in netlist) == included
     assert 'benches/photodiode.spice"' in netlist
 
@@ -173,6 +173,6 @@ def test_captured_measurement():
     assert trim.points_agree(search[trim.NOMINAL_CODE], repeat[trim.NOMINAL_CODE])
     shifted = [(force, iout * (1 + 1e-5)) for force, iout in repeat[trim.NOMINAL_CODE]]
     assert not trim.points_agree(search[trim.NOMINAL_CODE], shifted)
-    figures = trim.read_figures(text, ["gain_hi", "gain_lo", "gain_untrimmed", "switch_ohm"])
+    figures = spice.read_figures(text, ["gain_hi", "gain_lo", "gain_untrimmed", "switch_ohm"])
     assert figures["gain_hi"] == pytest.approx(100, rel=0.02)
     assert figures["gain_lo"] == pytest.approx(100 / 3, rel=0.03)

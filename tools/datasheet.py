@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from photoamp.trim import TrimError, read_figures  # noqa: E402
+from photoamp.spice import SpiceError, read_figures  # noqa: E402
 
 BEGIN = "<!-- results: written by tools/datasheet.py -->"
 END = "<!-- end of results -->"
@@ -171,7 +171,7 @@ def printed_figures(text, names):
     """The value printed once as 'name = number' for each of names."""
     try:
         return read_figures(text, names)
-    except TrimError as error:
+    except SpiceError as error:
         raise DatasheetError(f"the run printed no usable figure: {error}") from None
 
 

@@ -1,0 +1,146 @@
+"""ngspice runs and printed figures, shared by the channel's command benches."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+NGSPICE_TIMEOUT = 1800
+
+_NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+_ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.IGNORECASE)
+
+
+class SpiceError(Exception):
+    """A reading, a table or a run that a procedure cannot use."""
+
+
+class SimulationError(SpiceError):
+    """ngspice failed or reported an error."""
+
+
+# channel deck
+
+def netlist_text(root, header, cells, title="photoamp gain trim"):
+    root = Path(root).resolve()
+    cells = Path(cells).resolve()
+    includes = [Path(header).resolve(), cells]
+    # A netlist that already holds the top level (an extracted one, say) keeps its own photoamp.
+    if not _defines_subckt(cells, "photoamp"):
+        includes.append(root / "cells" / "photoamp.spice")
+    includes += [root / "benches" / "photodiode.spice", root / "benches" / "channel.spice"]
+    lines = [title]
+    lines += [f'.include "{path}"' for path in includes]
+    lines += [
+        "",
+        "* The supply ramps in a transient and holds its DC value in operating points.",
+        "vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})",
+        "",
+        "* forcing source",
+        "* The diode's own DC and AC sources are zeroed so that iforce alone carries the input.",
+        "* ngspice counts i(vhold) positive into its + node, which is the current the channel sources.",
+        ".param iph=0 iac=0",
+        "iforce vdd pd dc 50n ac 1",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def _defines_subckt(path, name):
+    pattern = re.compile(rf"^\s*\.subckt\s+{re.escape(name)}\s", re.IGNORECASE)
+    with open(path, errors="replace") as netlist:
+        return any(pattern.match(line) for line in netlist)
+
+
+def deck_text(netlist, control):
+    # Twelve digits keep the code-16 repeat comparable between runs to well under 1e-6.
+    body = ["", ".control", "set numdgt=12", *control, ".endc", ".end"]
+    return netlist + "\n".join(body) + "\n"
+
+
+# conditions
+
+def condition_control(vdd, temp, code, lowrange=0):
+    # reset restores the deck's .temp, so the temperature is set again after every reset.
+    return [
+        f"alterparam vdd={vdd:g}",
+        f"alterparam code={int(code)}",
+        f"alterparam lowrange={int(lowrange)}",
+        "reset",
+        f"option temp={temp:g}",
+    ]
+
+
+# running ngspice
+
+def run_ngspice(deck, folder, timeout=NGSPICE_TIMEOUT):
+    folder = Path(folder)
+    deck = Path(deck)
+    log = folder / (deck.stem + ".log")
+    messages = folder / (deck.stem + ".err")
+    # Standard error keeps its own pipe: merged into standard output, ngspice's unbuffered notes
+    # land in the middle of printed values.
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", str(deck)],
+            cwd=folder,
+            stdin=subprocess.DEVNULL,
+            capture_output=True,
+            text=True,
+            errors="replace",
+            timeout=timeout,
+        )
+    except FileNotFoundError as error:
+        raise SimulationError(f"ngspice could not be started: {error}") from error
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"ngspice ran past {timeout} s on {deck}") from error
+    log.write_text(result.stdout)
+    messages.write_text(result.stderr)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited with {result.returncode} on {deck}; see {messages}")
+    for line in (result.stderr + "\n" + result.stdout).splitlines():
+        if _ERROR_LINE.search(line):
+            raise SimulationError(f"ngspice reported an error on {deck}: {line.strip()} (see {messages})")
+    return result.stdout
+
+
+# reading the output
+
+def number(text, name="value"):
+    if not isinstance(text, str) or not _NUMBER.fullmatch(text.strip()):
+        raise SpiceError(f"{name} is not a number: {text!r}")
+    value = float(text)
+    if not math.isfinite(value):
+        raise SpiceError(f"{name} is out of range: {text!r}")
+    return value
+
+
+def read_figures(text, names):
+    found = {name: [] for name in names}
+    for line in text.splitlines():
+        name, sep, value = line.partition("=")
+        name = name.strip()
+        if sep and name in found:
+            found[name].append(value.strip())
+    figures = {}
+    for name, values in found.items():
+        if len(values) != 1:
+            raise SpiceError(f"{name} printed {len(values)} times; one value is needed")
+        figures[name] = number(values[0], name)
+    return figures
+
+
+# command benches
+
+def bench_main(name, required, run):
+    """Run a command bench: exit 1 when its environment is short or a run or reading fails."""
+    missing = [key for key in required if not os.environ.get(key)]
+    if missing:
+        print(f"{name}: {', '.join(missing)} not set", file=sys.stderr)
+        return 1
+    try:
+        return run(os.environ)
+    except SpiceError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+    return 1

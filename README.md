@@ -149,7 +149,8 @@ A few choices that a reader may not expect:
 ## Benches
 
 The benches in `benches/` are plain ngspice decks, except `trim` and `standing`, which are
-Python command benches built on `photoamp/trim.py`. Every bench that starts from an
+Python command benches. They share the ngspice runner, the figure reader and the channel
+netlist in `photoamp/spice.py`, and the trim search in `photoamp/trim.py`. Every bench that starts from an
 operating point prints no figure unless Iref and M1's current are within 50 to 150 % of
 design (`benches/opcheck.ctl`).
 
