@@ -1,0 +1,13 @@
+* Sweep with no output vector, for the straight-line fit
+vin x 0 dc 0
+rx x 0 1k
+
+.control
+dc vin 0 100n 5n
+let light = v(x)
+.include ../../benches/linearity_fit.ctl
+if fitted
+  print slope nonlin_pct
+end
+.endc
+.end
