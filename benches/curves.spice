@@ -1,4 +1,4 @@
-* Datasheet curves at tt: gain of both ranges at 50 nA, input noise at 100 nA
+* Datasheet curves at tt: gain of both ranges at 50 nA, noise breakdown at 100 nA
 .include ../cells/photoamp.spice
 .include photodiode.spice
 vsupply vdd 0 {vdd}
@@ -21,10 +21,6 @@ if biased
   alterparam lowrange=0
   alterparam iph=100n
   reset
-  noise v(sense) i.xpd.ilight dec 20 100 1meg
-  * a swept .noise leaves its integrated plot current; the spectrum is the one before
-  setplot previous
-  wrdata noise.txt inoise_spectrum
   noise v(sense) i.xpd.ilight lin 1 10k 10k 1
   print all > noise_breakdown.txt
 end

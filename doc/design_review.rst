@@ -120,14 +120,22 @@ we changed, and the run that now covers it. Bench and row names are those of
      - The model bench also prints the model's own trimmed gain, held to 98 to 102 A/A by a
        project row that the planted circuit fault must fail. The layout fault is built with
        ``make layout``.
-     - Model part not built yet (``model`` and ``model_fault`` in ``signoff/pending``). The
+     - Own row ``model_gain`` at every corner, from the ``model`` bench; the planted fault
+       ``tests/faults/mirror_unit_short.patch`` must fail it (with it, at tt, the trim picks
+       code 0, the model reads 90.8 A/A and the transistors 91.1 A/A, 0.32 % apart, in
+       ``signoff sim signoff/photoamp.toml model --corner tt`` on a patched copy). The
        layout fault fails lvs of the core.
    * - R15
      - MNfb's current read as a voltage over a nominal 80 kOhm is 10.8 % low at ss_cold and
        13.6 % high at ff_hot, so ``model_agreement`` would fail on a correct design.
      - medium
-     - Block currents are read at ports or through bench copies of MNcopy and MNfb.
-     - not built yet (``model`` in ``signoff/pending``)
+     - Block currents are read at ports or through bench copies of MNcopy and MNfb. The
+       core run senses the drain current of a copy of MNcopy on x, the mirror run drives x
+       with a copy of MNfb from a current source, and each copy's own noise is taken out of
+       its run. The fitting code (``photoamp/fit.py``) has known-answer tests.
+     - ``model_agreement`` and the own rows ``model_gain``, ``model_bandwidth``,
+       ``model_standing`` and ``model_noise`` at every corner; ``tests/test_fit.py`` and
+       ``tests/test_model.py``
    * - R16
      - A configuration that lists only the core writes only the core into the run, so a noise
        deck of the whole channel finds no ``bias`` or ``mirror``.

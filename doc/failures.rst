@@ -158,3 +158,12 @@ Drawing slips found by LVS
    which shorted gate_n to vss and gate_p to vdd. M2's cascode well tap was not tied to d2,
    and trim nets shared by neighbouring rows were not joined. Each was redrawn, and the core
    now matches its schematic.
+
+Model noise 2.5 % above the transistors at ff_hot
+   The model's input noise was first fitted as a white floor with a 1/f corner over 10 Hz to
+   10 kHz. The channel's low-frequency noise does not fall as 1/f (the excess power falls
+   about 6 times per decade between 10 and 100 Hz), so the least-squares floor settled
+   above the 10 kHz figure: the model read 272.6 fA/rtHz against 265.8 for the transistors
+   at ff_hot, although the two block runs added up to 265.9. The fit now takes 100 Hz,
+   1 kHz and 10 kHz, which leaves the model within 0.2 % at 10 kHz at the three corners;
+   below 100 Hz the model reads high (about 17 % at 10 Hz).

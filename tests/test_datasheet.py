@@ -138,3 +138,101 @@ def test_printed_figures_missing_or_garbled_fail():
         datasheet.printed_figures("settle_us = 1.4674e+03\n", ("settle_us", "final_ua"))
     with pytest.raises(datasheet.DatasheetError, match="settle_us"):
         datasheet.printed_figures("settle_us = nan\nfinal_ua = 10\n", ("settle_us", "final_ua"))
+
+
+# trim, range change and model tables
+
+def search_text(slope_of):
+    lines = []
+    for code in range(32):
+        for force in (40e-9, 60e-9):
+            lines += [f"trim_code = {code}", f"trim_force = {force:.6e}", f"trim_iout = {slope_of(code) * force:.9e}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_trim_table_gives_each_code_its_slope():
+    lines = datasheet.trim_table(search_text(lambda code: 110 - 0.6 * code), chosen=17)
+    body = "\n".join(lines[2:])
+    assert len(lines) == 10
+    assert "| 0 | 110.000 " in body and "| 31 | 91.400 " in body
+    assert "| 17 (chosen) | 99.800 " in body
+    assert body.count("(chosen)") == 1
+
+
+def test_trim_table_with_a_code_missing_or_not_in_the_search_fails():
+    text = search_text(lambda code: 100.0)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.trim_table(text.replace("trim_code = 9\n", "trim_code = 99\n"), chosen=16)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.trim_table(text, chosen=32)
+
+
+def test_range_table_keeps_corners_apart_and_fails_on_a_gap():
+    values = {(row, corner): index * 10 + place
+              for index, (row, _, _) in enumerate(datasheet.RANGE_ROWS)
+              for place, corner in enumerate(datasheet.CORNERS)}
+    lines = datasheet.figure_table(values, datasheet.RANGE_ROWS)
+    assert lines[2].startswith("| spike after lo rises | uA | 0 | 1 | 2 |")
+    del values[("range_step", "ff_hot")]
+    with pytest.raises(datasheet.DatasheetError, match="range_step"):
+        datasheet.figure_table(values, datasheet.RANGE_ROWS)
+
+
+def model_log(offset):
+    names = ["code"] + [name for row in datasheet.MODEL_AGAINST for name in row[2:]]
+    names += [name for name, *_ in datasheet.MODEL_PARAMETERS]
+    return "".join(f"{name} = {index + offset}\n" for index, name in enumerate(names))
+
+
+def test_model_tables_read_each_corner_log(tmp_path):
+    for offset, corner in enumerate(datasheet.CORNERS):
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / "command.log").write_text("model: start\n" + model_log(100 * offset))
+    against, parameters = datasheet.model_tables(datasheet.model_figures(tmp_path))
+    assert against[2] == "| trimmed gain at 10 kHz (A/A) | tt | 1 | 2 | 3.00 % |"
+    assert against[3] == "| trimmed gain at 10 kHz (A/A) | ss_cold | 101 | 102 | 103.00 % |"
+    assert parameters[2].startswith("| trim code | | 0 | 100 | 200 |")
+
+
+def test_model_log_missing_or_short_fails(tmp_path):
+    for corner in datasheet.CORNERS[:2]:
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / "command.log").write_text(model_log(0))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.model_figures(tmp_path)
+    (tmp_path / "ff_hot").mkdir()
+    (tmp_path / "ff_hot" / "command.log").write_text(model_log(0).replace("gain_error_pct", "gain_error"))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.model_figures(tmp_path)
+
+
+def doppler_text(failed_corner=None):
+    lines = ["# Verilog-A model of the channel, from python3 tools/doppler_record.py, with the model cards tt: x"]
+    for offset, corner in enumerate(datasheet.CORNERS):
+        if corner == failed_corner:
+            lines.append(f"{corner}.failed = ngspice exited with 1")
+            continue
+        lines += [f"{corner}.{name} = {index + 10 * offset + 0.5}"
+                  for index, (name, *_) in enumerate(datasheet.DOPPLER_FIGURES)]
+    return "\n".join(lines) + "\n"
+
+
+def test_doppler_record_keeps_corners_apart():
+    command, results = datasheet.doppler_record(doppler_text())
+    assert command == "python3 tools/doppler_record.py"
+    assert results["tt"]["gain_10k"] == 0.5 and results["ff_hot"]["gain_10k"] == 20.5
+    assert results["ss_cold"]["m1_ratio"] == 13.5
+
+
+def test_doppler_failure_is_shown_not_dropped():
+    _, results = datasheet.doppler_record(doppler_text(failed_corner="ss_cold"))
+    lines = datasheet.doppler_table(results)
+    assert lines[2].startswith("| model gain at 10 kHz | A/A | 0.50 | failed | 20.50 |")
+    assert lines[-1] == "The record failed at ss_cold: ngspice exited with 1"
+
+
+def test_doppler_record_without_header_or_figure_fails():
+    with pytest.raises(datasheet.DatasheetError, match="header"):
+        datasheet.doppler_record(doppler_text().split("\n", 1)[1])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.doppler_record(doppler_text().replace("tt.m1_ratio", "tt.m1_rate"))

@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from photoamp import trim  # noqa: E402
 from photoamp.spice import SpiceError, read_figures  # noqa: E402
 
 BEGIN = "<!-- results: written by tools/datasheet.py -->"
@@ -40,6 +41,70 @@ EXTRACTION_BUDGET = (
     ("noise", "input noise at 10 kHz", "fA/rtHz", "added", 5.0),
 )
 CORNERS = ("tt", "ss_cold", "ff_hot")
+
+PINS = (
+    ("vdd, vss", "supply", "1.62 to 1.98 V"),
+    ("pd", "analog in", "photodiode anode, cathode at vdd; held one VSG below vdd"),
+    ("iout", "analog out", "current into a node held at 0.1 to 0.5 V"),
+    ("lo", "digital in", "1 selects the low range (33.3 A/A)"),
+    ("trim4..trim0", "digital in", "static gain code; a larger code gives a lower gain, 16 is mid-scale, "
+                                   "one step is about 0.55 %"),
+)
+
+CONDITIONS = (
+    ("supply", "1.62 to 1.98 V"),
+    ("temperature", "0 to 70 C"),
+    ("photodiode capacitance", "4.7 to 70 pF"),
+    ("photocurrent, high range", "0 to 100 nA"),
+    ("photocurrent, low range", "0 to 300 nA"),
+    ("output node", "held at 0.1 to 0.5 V"),
+    ("corners judged", "tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high), "
+                       "ff_hot (ff, 1.98 V, 70 C, res and cap low)"),
+)
+
+# model bench figures: transistors against the model, then the fitted parameters
+MODEL_AGAINST = (
+    ("trimmed gain at 10 kHz", "A/A", "chain_gain", "model_gain", "gain_error_pct"),
+    ("-3 dB bandwidth", "kHz", "chain_f3db_khz", "model_f3db_khz", "f3db_error_pct"),
+    ("standing current", "uA", "chain_standing_ua", "model_standing_ua", "standing_error_pct"),
+    ("input noise at 10 kHz", "fA/rtHz", "chain_noise_fa", "model_noise_fa", "noise_error_pct"),
+)
+MODEL_PARAMETERS = (
+    ("vsg_v", "vsg", "V", "pd below vdd at zero light (core run)"),
+    ("rin_kohm", "rin", "kOhm", "input resistance at low frequency (core run)"),
+    ("rin_hf_kohm", "rin_hf", "kOhm", "input resistance above fin (core run)"),
+    ("fin_khz", "fin", "kHz", "where the input resistance steps down (core run)"),
+    ("fit_gain", "gain", "A/A", "core times mirror at low frequency, at the trimmed code"),
+    ("core_f0_khz", "core_f0", "kHz", "natural frequency of the core's section"),
+    ("core_q", "core_q", "", "quality factor of the core's section"),
+    ("mirror_f0_khz", "mirror_f0", "kHz", "natural frequency of the mirror's section"),
+    ("mirror_q", "mirror_q", "", "quality factor of the mirror's section"),
+    ("i0_ua", "i0", "uA", "mirror output at the core's dark copy current"),
+    ("in_white_fa", "in_white", "fA/rtHz", "white input noise (both blocks, 100 Hz to 10 kHz fit)"),
+    ("f_corner_hz", "f_corner", "Hz", "1/f corner of the input noise"),
+)
+NOISE_POINTS = (
+    ("noise_density_10hz", "input noise at 10 Hz", "fA/rtHz"),
+    ("noise_density_100hz", "input noise at 100 Hz", "fA/rtHz"),
+    ("noise_density_1khz", "input noise at 1 kHz", "fA/rtHz"),
+    ("noise_density_10khz", "input noise at 10 kHz", "fA/rtHz"),
+    ("noise_density_100khz", "input noise at 100 kHz", "fA/rtHz"),
+    ("noise_density_1mhz", "input noise at 1 MHz", "fA/rtHz"),
+    ("noise_band", "input noise over 20 Hz to 40 kHz", "pA rms"),
+)
+LINEARITY_POINTS = (
+    ("dc_slope_high", "DC slope, high range", "A/A"),
+    ("nonlinearity_high", "largest deviation, high range", "% of span"),
+    ("dc_slope_low", "DC slope, low range", "A/A"),
+    ("nonlinearity_low", "largest deviation, low range", "% of span"),
+)
+RANGE_ROWS = (
+    ("range_spike_up", "spike after lo rises", "uA"),
+    ("range_spike_down", "spike after lo falls", "uA"),
+    ("range_settle_up", "settling to 1 % after lo rises", "us"),
+    ("range_settle_down", "settling to 1 % after lo falls", "us"),
+    ("range_step", "settled step at 50 nA", "uA"),
+)
 
 
 class DatasheetError(Exception):
@@ -175,6 +240,102 @@ def printed_figures(text, names):
         raise DatasheetError(f"the run printed no usable figure: {error}") from None
 
 
+def model_figures(folder):
+    """The model bench's printed figures at each corner, from its command logs."""
+    names = ["code"] + [name for row in MODEL_AGAINST for name in row[2:]]
+    names += [name for name, *_ in MODEL_PARAMETERS]
+    return {corner: printed_figures(read_text(folder / corner / "command.log"), names) for corner in CORNERS}
+
+
+def model_tables(figures):
+    against = ["| Figure | Corner | Transistors | Model | Apart |", "|---|---|---|---|---|"]
+    for words, unit, chain, model, apart in MODEL_AGAINST:
+        for corner in CORNERS:
+            values = figures[corner]
+            against.append(f"| {words} ({unit}) | {corner} | {values[chain]:.5g} | {values[model]:.5g} | "
+                           f"{values[apart]:.2f} % |")
+    parameters = ["| Parameter | Unit | " + " | ".join(CORNERS) + " | From |", "|---" * (len(CORNERS) + 3) + "|"]
+    parameters.append("| trim code | | " + " | ".join(f"{figures[corner]['code']:.0f}" for corner in CORNERS) +
+                      " | the trim search at 1.8 V and 27 C |")
+    for name, parameter, unit, words in MODEL_PARAMETERS:
+        cells = " | ".join(f"{figures[corner][name]:.4g}" for corner in CORNERS)
+        parameters.append(f"| {parameter} | {unit} | {cells} | {words} |")
+    return against, parameters
+
+
+def trim_table(search_text, chosen):
+    """Slope of every code from the trim search, in four columns of eight codes."""
+    try:
+        slopes = trim.slopes_from_text(search_text)
+    except SpiceError as error:
+        raise DatasheetError(f"the trim search log cannot be read: {error}") from None
+    if chosen not in slopes:
+        raise DatasheetError(f"the chosen code {chosen} is not in the search")
+    lines = ["| Code | Slope (A/A) " * 4 + "|", "|---|---" * 4 + "|"]
+    for first in range(8):
+        cells = []
+        for code in range(first, 32, 8):
+            mark = " (chosen)" if code == chosen else ""
+            cells.append(f"| {code}{mark} | {slopes[code]:.3f} ")
+        lines.append("".join(cells) + "|")
+    return lines
+
+
+def figure_table(values, rows):
+    """One line a row of values.csv, a column a corner."""
+    lines = ["| Figure | Unit | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 2) + "|"]
+    for row, words, unit in rows:
+        cells = []
+        for corner in CORNERS:
+            if (row, corner) not in values:
+                raise DatasheetError(f"the sign-off run has no {row} at {corner}")
+            cells.append(f"{values[(row, corner)]:.4g}")
+        lines.append(f"| {words} | {unit} | " + " | ".join(cells) + " |")
+    return lines
+
+
+DOPPLER_FIGURES = (
+    ("gain_10k", "model gain at 10 kHz", "A/A", "{:.2f}"),
+    ("m1_in_hz", "signal M1 at the input", "Hz", "{:.1f}"),
+    ("m1_out_hz", "signal M1 at the output, referred to the input", "Hz", "{:.1f}"),
+    ("m1_ratio", "M1 kept, output over input", "", "{:.4f}"),
+    ("mean_freq_in_hz", "mean Doppler frequency at the input", "Hz", "{:.0f}"),
+    ("mean_freq_out_hz", "mean Doppler frequency at the output", "Hz", "{:.0f}"),
+    ("noise_rms_pa", "input noise over 20 Hz to 40 kHz", "pA rms", "{:.2f}"),
+    ("noise_m1_hz", "noise M1", "Hz", "{:.4g}"),
+    ("noise_to_signal_m1", "noise M1 over signal M1", "", "{:.3g}"),
+)
+
+
+def doppler_record(text):
+    """The command line and, for each corner, its figures or the reason it failed."""
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("# ") or " from " not in lines[0]:
+        raise DatasheetError("the Doppler record has no header naming its command")
+    command = lines[0].split(" from ", 1)[1].split(", with the model cards", 1)[0]
+    results = {}
+    for corner in CORNERS:
+        failed = [line.partition("=")[2].strip() for line in lines if line.startswith(f"{corner}.failed ")]
+        if failed:
+            results[corner] = failed[0] or "no reason given"
+            continue
+        names = [f"{corner}.{name}" for name, *_ in DOPPLER_FIGURES]
+        figures = printed_figures(text, names)
+        results[corner] = {name: figures[f"{corner}.{name}"] for name, *_ in DOPPLER_FIGURES}
+    return command, results
+
+
+def doppler_table(results):
+    lines = ["| Figure | Unit | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 2) + "|"]
+    for name, words, unit, form in DOPPLER_FIGURES:
+        cells = ["failed" if isinstance(results[corner], str) else form.format(results[corner][name])
+                 for corner in CORNERS]
+        lines.append(f"| {words} | {unit} | " + " | ".join(cells) + " |")
+    failures = [f"The record failed at {corner}: {reason}" for corner, reason in results.items()
+                if isinstance(reason, str)]
+    return lines + ([""] + failures if failures else [])
+
+
 def read_curve(path):
     points = []
     for line in read_text(path).splitlines():
@@ -186,7 +347,7 @@ def read_curve(path):
     return points
 
 
-def plot(curves, folder):
+def plot(curves, spectra, folder):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -210,8 +371,8 @@ def plot(curves, folder):
     folder.mkdir(parents=True, exist_ok=True)
     draw("gain.png", "Output current gain, tt, 50 nA, 70 pF (extracted core)", "gain (A/A)",
          [("high range", curves["gain_high.txt"], 1), ("low range", curves["gain_low.txt"], 1)])
-    draw("noise.png", "Input-referred noise, tt, 100 nA, 70 pF (extracted core)", "input noise (fA/rtHz)",
-         [("input noise", curves["noise.txt"], 1e15)], limit=300)
+    draw("noise.png", "Input-referred noise, 100 nA, 70 pF (extracted core)", "input noise (fA/rtHz)",
+         [(corner, spectra[corner], 1e15) for corner in CORNERS], limit=300)
 
 
 def commit(tree):
@@ -250,11 +411,20 @@ def main():
         core_final = verdict(read_text(args.build / "signoff-core.log"))
         core_rows = results_table(read_text(core_run))
         total, gain, breakdown = noise_breakdown(read_text(breakdown_file))
-        curves = {name: read_curve(curves_folder / name) for name in ("gain_high.txt", "gain_low.txt", "noise.txt")}
+        curves = {name: read_curve(curves_folder / name) for name in ("gain_high.txt", "gain_low.txt")}
+        spectra = {corner: read_curve(run / "spec" / "noise_spectrum" / corner / "noise_spectrum.txt")
+                   for corner in CORNERS}
         powerup = {corner: printed_figures(read_text(args.build / "signoff" / "photoamp.sim.powerup" / "spec" / "powerup"
                                                     / corner / "run.log"), ("settle_us", "final_ua"))
                    for corner in CORNERS}
         comparison = extraction_rows(run_values(schematic_run, "schematic"), run_values(run, "extracted"))
+        values = run_values(run, "extracted")
+        trim_folder = run / "spec" / "trim" / "tt"
+        chosen = printed_figures(read_text(trim_folder / "command.log"), ("code",))["code"]
+        trim_lines = trim_table(read_text(trim_folder / "trim_search.log"), int(chosen))
+        range_lines = figure_table(values, RANGE_ROWS)
+        model_against, model_parameters = model_tables(model_figures(run / "spec" / "model"))
+        doppler_command, doppler = doppler_record(read_text(args.build / "records" / "doppler.txt"))
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
@@ -276,6 +446,23 @@ def main():
         "",
         "This page is written by `tools/datasheet.py`; edit the generator, not the page.",
         "",
+        "hoop-photoamp turns a photodiode's current into an output current with a trimmed gain of 100 A/A "
+        "(33.3 A/A in the low range) for a laser Doppler perfusion probe, on SKY130 with the 1.8 V devices. "
+        "Every figure below names the run that made it and says whether it comes from the extracted core, the "
+        "schematic or the Verilog-A model.",
+        "",
+        "## Pins",
+        "",
+        "| Pin | Kind | Function |",
+        "|---|---|---|",
+        *[f"| {pin} | {kind} | {words} |" for pin, kind, words in PINS],
+        "",
+        "## Operating conditions",
+        "",
+        "| Condition | Range |",
+        "|---|---|",
+        *[f"| {name} | {value} |" for name, value in CONDITIONS],
+        "",
         "## Figures against the specification",
         "",
         run_line,
@@ -286,12 +473,30 @@ def main():
         "",
         "## Frequency response and noise",
         "",
-        f"From `signoff sim signoff/photoamp.toml curves --corner tt` at commit {source} on {today}, "
-        "with the extracted core, code 16.",
+        f"Gain from `signoff sim signoff/photoamp.toml curves --corner tt` at commit {source} on {today}, "
+        "with the extracted core, code 16, 50 nA.",
         "",
         "![gain](plots/gain.png)",
         "",
+        f"Input noise from the noise_spectrum bench of `signoff run signoff/photoamp.toml` at commit {source}, "
+        "with the extracted core, code 16, 100 nA, high range, diode shot noise excluded: `.noise` from 10 Hz "
+        "to 1 MHz at 20 points a decade. The band figure is the input noise integrated over the Doppler band, "
+        "20 Hz to 40 kHz, from a second sweep in 10 Hz steps; its row holds it to 300 fA/rtHz over the band "
+        "(59.98 pA).",
+        "",
         "![noise](plots/noise.png)",
+        "",
+        *figure_table(values, NOISE_POINTS),
+        "",
+        "## DC linearity",
+        "",
+        f"From the linearity bench of `signoff run signoff/photoamp.toml` at commit {source}, with the extracted "
+        "core: the whole channel at DC with the 70 pF photodiode, output at 0.3 V, code 16, swept from 0 to "
+        "100 nA in 1 nA steps in the high range and 0 to 300 nA in 3 nA steps in the low range. The deviation "
+        "is the largest distance of the output from its least-squares line, in % of the fitted span (the slope "
+        "times 100 nA or 300 nA).",
+        "",
+        *figure_table(values, LINEARITY_POINTS),
         "",
         "## Noise at 10 kHz by block",
         "",
@@ -303,6 +508,14 @@ def main():
         "| Group | fA/rtHz |",
         "|---|---|",
         *[f"| {label} | {value:.1f} |" for label, value in breakdown],
+        "",
+        "## Trim",
+        "",
+        f"Output slope for every code between 40 and 60 nA at 1.8 V and 27 C, from the trim search of "
+        f"`signoff run signoff/photoamp.toml` at tt, commit {source}, with the extracted core. The search picks "
+        "the code whose slope is nearest 100 A/A, and the gain rows above are measured at that code.",
+        "",
+        *trim_lines,
         "",
         "## Extraction against schematic",
         "",
@@ -324,6 +537,15 @@ def main():
         "|---|---|---|",
         *[f"| {corner} | {powerup[corner]['final_ua']:.3f} | {powerup[corner]['settle_us']:.0f} |" for corner in CORNERS],
         "",
+        "## Range change",
+        "",
+        f"From the range_change bench of `signoff run signoff/photoamp.toml` at commit {source}, with the "
+        "extracted core: the whole channel at 50 nA and code 16, 70 pF, lo stepped up and back down through "
+        "10 kOhm with 5 ns edges. The switch gates ramp over 15 to 40 us, so the switch's channel charge reaches "
+        "pd as a few nA. The spike is the excursion beyond the band between the settled levels.",
+        "",
+        *range_lines,
+        "",
         "## Layout",
         "",
         "The drawn core, rendered from `build/gds/core.gds` by `tools/plot_layout.py`. Its area is in the "
@@ -331,10 +553,47 @@ def main():
         "",
         "![core layout](plots/core_layout.png)",
         "",
+        "## Behavioural model",
+        "",
+        "`model/photoamp.va` is one Verilog-A module compiled by OpenVAF (`make model`). Its input node sits vsg "
+        "below vdd through an input resistance rin that steps down to rin_hf above fin. The output current is "
+        "`i0 + gain * H(s) * iin`, where H is the core's second-order section times the mirror's, and an "
+        "input-referred noise current with a white part and a 1/f corner sits in parallel with the photodiode.",
+        "",
+        f"The model bench (`benches/model.py`, in `signoff run signoff/photoamp.toml` at commit {source}) fits "
+        "every parameter at each corner from two block runs at the code that the trim search picks there. The "
+        "core run has the reference and the extracted core, with x loaded by a bench copy of the mirror's MNcopy "
+        "whose drain current is sensed, and gives the input impedance, the core's gain and section, and its noise. "
+        "The mirror run has the reference and the mirror schematic, with x driven by a bench copy of MNfb fed "
+        "from a current source, and gives the mirror's ratio, its section, its noise and i0. Each bench copy's "
+        "own noise is taken out of its run, since it stands for a device of the other block. The fitted card is "
+        "then simulated and compared with the whole channel on transistors at the same corner and code, at 50 nA "
+        "and 70 pF.",
+        "",
+        *model_parameters,
+        "",
+        "Model against transistors (the transistors are the whole channel with the extracted core):",
+        "",
+        *model_against,
+        "",
+        "## Doppler record",
+        "",
+        "The model carries the record that is too long for the transistors. The photodiode bench (70 pF, shot "
+        "noise off, output at 0.3 V) is driven by 50 nA DC plus 5 nA rms of a random-phase multisine, flat from "
+        "20 Hz to 40 kHz (seed 1, 50 ms at 1 MHz, as a PWL source), through the model fitted at each corner by "
+        f"the sign-off run above. The command was `{doppler_command}` (`make doppler`). The output's AC part is "
+        "referred to the input by the model's gain at 10 kHz, and its first moment, M1 = integral of f P(f) df "
+        "over 20 Hz to 40 kHz divided by the DC photocurrent squared, is compared with the input's. M1 is the "
+        "perfusion estimate of laser Doppler flowmetry, so the ratio is what the channel's own roll-off takes "
+        "from it. The noise figures are the same moments of the model's input-referred noise from `.noise`. "
+        "All figures on this table come from the model.",
+        "",
+        *doppler_table(doppler),
+        "",
     ]
     (ROOT / "doc" / "datasheet.md").write_text("\n".join(lines))
     if not args.no_plots:
-        plot(curves, ROOT / "doc" / "plots")
+        plot(curves, spectra, ROOT / "doc" / "plots")
     return 0
 
 
