@@ -3,13 +3,13 @@
 SHELL := /bin/bash
 CONFIG := signoff/photoamp.toml
 
-.PHONY: channel test pytest signoff pending datasheet layout clean
+.PHONY: channel test pytest signoff pending datasheet layout model crossed doppler clean
 
 # whole channel at tt: gain, standing current and supply current
 channel:
 	signoff sim $(CONFIG) chain standing supply --corner tt --samples 0
 
-test: layout pytest signoff pending
+test: layout model pytest signoff pending
 
 pytest:
 	python3 -m pytest -q tests
@@ -17,7 +17,7 @@ pytest:
 # every configuration in signoff/, each ending in its verdict line; FAIL and ERROR stop the build
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: layout
+signoff: layout model
 	@mkdir -p build
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -40,12 +40,43 @@ datasheet:
 	signoff sim $(CONFIG) curves --corner tt
 	signoff sim $(CONFIG) trim bandwidth noise --schematic --samples 0
 	signoff sim $(CONFIG) powerup
+	$(MAKE) doppler
 	python3 tools/plot_layout.py
 	python3 tools/datasheet.py
 
 # drawn core
 layout:
 	python3 layout/core.py
+
+# behavioural model, loaded by every sign-off run through [spice] osdi
+model: build/photoamp.osdi
+
+build/photoamp.osdi: model/photoamp.va
+	@mkdir -p build
+	openvaf model/photoamp.va -o $@
+
+# crossed corners of records/crossed.toml, outside CI, on the drawn core already built by
+# make layout. Every corner is run to its end even after a miss, and the misses are listed last.
+CROSSED := records/crossed.toml
+CROSSED_CORNERS := ss_cold_high_vdd ss_cold_low_rc ss_hot ff_hot_low_vdd ff_hot_high_rc \
+  ff_cold sf_cold sf_hot fs_cold fs_hot
+CROSSED_BENCHES := startup tia_loop fvf_loop noise bandwidth trim standing linearity
+
+crossed: model
+	@mkdir -p build/crossed
+	@status=0; for corner in $(CROSSED_CORNERS); do \
+	  signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner $$corner --samples 0 -j 2 \
+	    --out build/crossed/$$corner 2>&1 | tee build/crossed/$$corner.log; \
+	  test $${PIPESTATUS[0]} -eq 0 || status=1; \
+	done; \
+	echo "Crossed corners, rows missed or not measured:"; \
+	grep -H -E '^row [^,]*, (missed|not measured)' build/crossed/*.log || echo "none"; \
+	exit $$status
+
+# Doppler-like record and the noise first moment on the model, outside CI, from the model
+# cards of the last 'make test' or of the run folders in DOPPLER_RUNS ([CORNER=]FOLDER ...)
+doppler: model
+	python3 tools/doppler_record.py $(DOPPLER_RUNS)
 
 clean:
 	rm -rf build

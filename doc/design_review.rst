@@ -156,8 +156,13 @@ we changed, and the run that now covers it. Bench and row names are those of
        line whatever the transistors do.
      - low
      - Linearity and the noise spectrum run on transistors; the model carries the long
-       Doppler-like record.
-     - not built yet (``model`` in ``signoff/pending``)
+       Doppler-like record and the noise first moment. The model's noise parameters come
+       from the block runs' ``.noise``, not from the channel's.
+     - Own rows ``nonlinearity_high``, ``nonlinearity_low`` (at most 1 % of span) and
+       ``noise_band`` (at most 59.98 pA over 20 Hz to 40 kHz) at every corner, from the
+       ``linearity`` and ``noise_spectrum`` benches, with printed slopes and spectrum points;
+       the Doppler record and noise first moment by ``make doppler`` into the datasheet
+       (not part of ``make test``)
    * - R19
      - A range change drove the switch gates rail to rail in about a nanosecond. The output
        spiked by 1.9 and 3.1 uA at tt and by 4.1 and 10 uA at ff_hot, above full scale.

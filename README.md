@@ -7,7 +7,9 @@ output current with a trimmed AC gain of 100 A/A (33.3 A/A in the low range), ad
 and 0 to 70 C. The output carries the AC gain, the DC photocurrent times the same gain, and a
 standing current of about 5 uA, into a node held between 0.1 and 0.5 V. The core
 (transimpedance stage, follower and trim array) is drawn, and every figure of the channel is
-simulated with its extracted layout; the reference and the mirror are schematics.
+simulated with its extracted layout; the reference and the mirror are schematics. A
+Verilog-A model of the whole channel, fitted at each corner from block runs, carries the
+records that are too long for transistors.
 
 ```
             vdd
@@ -81,12 +83,17 @@ From `signoff run signoff/core.toml` at commit 346d950 on 2026-12-19, which ende
 | `make` | the main job: the whole channel at tt from power-up (chain, standing and supply benches), printing its gain, standing current and supply current |
 | `make test` | draws the core, runs the pytest tests, then `signoff run` whole on every configuration in `signoff/` (`core.toml`, then `photoamp.toml`), then prints the open items; `.ci/run` calls it after installing what it needs |
 | `make layout` | draws the core into `build/gds/core.gds` (never committed) |
-| `make datasheet` | after `make test`: the datasheet curves, the schematic runs for the extraction table and the power-up runs, then `doc/datasheet.md`, its plots and the results above |
+| `make model` | compiles `model/photoamp.va` with OpenVAF into `build/photoamp.osdi`, which every sign-off run loads |
+| `make datasheet` | after `make test`: the datasheet curves, the schematic runs for the extraction table, the power-up runs and the Doppler record, then `doc/datasheet.md`, its plots and the results above |
+| `make doppler` | the Doppler-like record and the noise first moment through the model fitted by the last `make test` (about a minute; not in CI) |
+| `make crossed` | each block's shortest benches at the crossed corners of `records/crossed.toml` (not in CI) |
 
 The project needs `signoff`, the sign-off command on this machine's PATH, ngspice 45,
-Magic and netgen (which signoff runs for DRC, LVS and extraction), KLayout, the SKY130 kit
-(sky130A) under `$PDK_ROOT`, and Python 3.11 with pytest, numpy and the klayout module
-(`make datasheet` also installs matplotlib). The last line of `signoff run` is its verdict,
+OpenVAF (for the model), Magic and netgen (which signoff runs for DRC, LVS and extraction),
+KLayout, the SKY130 kit (sky130A) under `$PDK_ROOT`, and Python 3.11 with pytest, numpy and
+the klayout module (`make datasheet` also installs matplotlib). The only logic in the channel
+is the range inverter and its gate drive, drawn at transistor level in the core, so there is
+no synthesised logic, no logic testbench and no OpenROAD flow. The last line of `signoff run` is its verdict,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
 on the pending list.
 
@@ -148,8 +155,8 @@ A few choices that a reader may not expect:
 
 ## Benches
 
-The benches in `benches/` are plain ngspice decks, except `trim` and `standing`, which are
-Python command benches. They share the ngspice runner, the figure reader and the channel
+The benches in `benches/` are plain ngspice decks, except `trim`, `standing` and `model`,
+which are Python command benches. They share the ngspice runner, the figure reader and the channel
 netlist in `photoamp/spice.py`, and the trim search in `photoamp/trim.py`. Every bench that starts from an
 operating point prints no figure unless Iref and M1's current are within 50 to 150 % of
 design (`benches/opcheck.ctl`).
@@ -167,12 +174,16 @@ design (`benches/opcheck.ctl`).
 | range_change | spike_up_ua, spike_down_ua, settle_up_us, settle_down_us, step_ua | transient from a supply ramp at 50 nA; lo steps up and back down through 10 kOhm with 5 ns edges |
 | curves | files only | the datasheet's gain and noise curves and the noise breakdown |
 | powerup | settle_us, final_ua | the datasheet's power-up settling at 50 nA, no row |
+| linearity | slope_hi, nonlin_hi_pct, slope_lo, nonlin_lo_pct | DC sweep 0 to 100 nA (high range) and 0 to 300 nA (low range) at code 16; least-squares line and largest deviation in % of its span (`benches/linearity_fit.ctl`) |
+| noise_spectrum | in_10hz_fa .. in_1mhz_fa, in_band_pa | `.noise` at 100 nA from 10 Hz to 1 MHz, and the input noise integrated over 20 Hz to 40 kHz |
+| model | model_gain, chain_gain, gain_error_pct and the model's bandwidth, standing current and noise beside the transistors', with the fitted parameters | see the model section below |
 
-Three planted faults must each fail a check: `tests/faults/no_startup.patch` removes the
-start-up device (start-up row), `tests/faults/range_pmos_on_lo.patch` drives the range
-PMOS's ramp inverter from the wrong phase of lo (the `range_step` row), and
-`tests/faults/layout_dropped_via.patch` drops the via that joins M2's island to s (LVS of
-the core). `doc/design_review.rst` keeps the review findings and the runs that cover them,
+Four planted faults must each fail a check: `tests/faults/no_startup.patch` removes the
+start-up device (start-up row), `tests/faults/mirror_unit_short.patch` leaves the mirror's
+output one unit short, which no trim code covers (the model's own `model_gain` row),
+`tests/faults/range_pmos_on_lo.patch` drives the range PMOS's ramp inverter from the wrong
+phase of lo (the `range_step` row), and `tests/faults/layout_dropped_via.patch` drops the
+via that joins M2's island to s (LVS of the core). `doc/design_review.rst` keeps the review findings and the runs that cover them,
 and `doc/failures.rst` the design failures met so far.
 
 ## Layout
@@ -194,10 +205,41 @@ plates are contacted by two met4 straps each rather than a full plate, because M
 met4 over the met3 bottom plate as wiring capacitance even where the capm plate shields it.
 The PNG is rendered from the GDS by `tools/plot_layout.py`.
 
+## Model
+
+`model/photoamp.va` is a Verilog-A model of the whole channel, compiled by OpenVAF into
+`build/photoamp.osdi` (`make model`) and loaded by every sign-off run through `[spice] osdi`.
+It reads like the chain's equations. The input node is held `vsg` below vdd through the
+stage's closed-loop input resistance (`rin`, stepping down to `rin_hf` above `fin`). The
+output current is `i0 + gain * H(s) * iin`, where H is the core's second-order section
+(`core_f0`, `core_q`) times the mirror's (`mirror_f0`, `mirror_q`), written with `ddt` on
+internal nodes. An input-referred noise current (`in_white` with a 1/f corner `f_corner`)
+sits in parallel with the photodiode.
+
+The parameters are not typed in anywhere. At each corner the `model` bench
+(`benches/model.py`) trims the channel, then fits them from two block runs at that code:
+
+| run | what it holds | what it gives |
+|---|---|---|
+| core | reference, core, photodiode at 70 pF; x loaded by a bench copy of the mirror's MNcopy (its drain held by a copy of the diode side) whose drain current is sensed | vsg, input impedance, the core's gain and section, its input noise |
+| mirror | reference, mirror; x driven by a bench copy of MNfb as a diode from a current source at the core's copy current | the mirror's ratio and section, its output noise, i0 at the dark current |
+
+No block current is read as a voltage over a nominal resistor, since the resistors move
+14 % over the corners. Each bench copy's own noise is taken out of its run, because it stands
+for a device of the other block. The fits are in `photoamp/fit.py`. The bench then runs the
+fitted card and the whole channel on transistors at the same corner and code, and prints
+both. `model_agreement` holds the two gains at 10 kHz within 2 %, and own rows hold the
+model's own gain to 98 to 102 A/A and its bandwidth, standing current and noise within 10 %
+of the transistors'. A fault inside one block moves the model and the transistors alike, so
+the planted mirror fault is caught by the model's own gain, not by the agreement.
+
 ## Known limits of this cut
 
-- The Verilog-A model does not exist yet. It is on the pending list with the model row and
-  its planted circuit fault.
+- The model's noise is a white floor with one 1/f corner, fitted at 100 Hz, 1 kHz and
+  10 kHz. The channel's excess noise falls more slowly than 1/f below 100 Hz, so the model
+  reads high there (about 17 % at 10 Hz at ff_hot).
+- The model is linear and fitted at 50 nA in the high range with 70 pF. It does not model the
+  low range, the range change, start-up or the trim pins; those stay on transistors.
 - The noise stretch row (250 fA/rtHz) is stated at tt only. The noise at ff_hot is about
   267 fA/rtHz in the results above, inside the 300 fA/rtHz row but not the stretch goal.
 - The bias block holds a 59 pF MOS capacitor and long resistors, and is meant to stay
