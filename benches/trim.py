@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 from photoamp import spice, trim  # noqa: E402
 
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
-FIGURES = ("gain_hi", "gain_lo", "gain_untrimmed", "switch_ohm")
+FIGURES = ("gain_hi", "gain_full", "gain_lo", "gain_untrimmed", "switch_ohm")
 BIAS = ("search_iref", "search_im1", "measure_iref", "measure_im1")
 
 
@@ -27,6 +27,7 @@ def measure_control(code, vdd, temp):
     lines += spice.condition_control(vdd, temp, code)
     lines += trim.bias_control("measure")
     lines += trim.gain_control("gain_hi")
+    lines += trim.gain_control("gain_full", "100n")
 
     # trimmed, low range
     lines += spice.condition_control(vdd, temp, code, lowrange=1)

@@ -50,12 +50,14 @@ xmnc pcasc ng snc vss sky130_fd_pr__nfet_01v8 w=4 l=8
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrnc1 snc smid vss sky130_fd_pr__res_high_po w=1.41 l=693.5
 xrnc2 smid vss vss sky130_fd_pr__res_high_po w=1.41 l=693.5
-* two stacked lvt diodes, the lower one in its own well, so that vdd - pcasc falls by
-* about 0.27 V from tt to ff_hot; the mirror's window there is under 0.1 V wide
+* two stacked lvt diodes, the lower one in its own well; its 1/2 puts vdd - pcasc at about
+* 1.16 V at tt, 0.93 V at ff_hot and 0.78 V at fs_hot, so the mirror's output PMOS keeps 0.4 V
+* of VSD at full scale where the fast PMOS corners pull the line up, and the cascode still
+* has 0.5 V at ss_cold with the output at 0.5 V
 xmpc1 pcm pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1
 + ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmpc2 pcasc pcasc pcm pcm sky130_fd_pr__pfet_01v8_lvt w=2 l=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpc2 pcasc pcasc pcm pcm sky130_fd_pr__pfet_01v8_lvt w=1 l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * follower cascode gate line
 * pfc sits one replica VSG below vdd - Iref*182k (about 0.4 V, 5.35 times the VSG step of the
