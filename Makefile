@@ -28,7 +28,7 @@ signoff: layout model
 
 pending:
 	@echo "Open items (signoff/pending):"
-	@grep -v '^#' signoff/pending
+	@grep -v '^#' signoff/pending || echo "none"
 
 # needs a finished 'make test'; the noise breakdown is taken on the schematic, whose
 # device names survive, and the extraction table needs the schematic's own figures

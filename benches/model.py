@@ -203,9 +203,7 @@ def model_deck(environ, vdd, temp):
         "let model_noise = inoise_spectrum",
         "print model_noise",
     ]
-    # read back from the run, since a misspelled parameter on the card only warns
-    for name in PARAMETERS:
-        control += [f"let card_{name} = @amp[{name}]", f"print card_{name}"]
+    control += spice.card_control("amp", PARAMETERS)
     return spice.deck_text("\n".join(lines) + "\n", control)
 
 
@@ -262,9 +260,7 @@ def run(environ):
                                  title="photoamp model against transistors")
 
     # trim code at this corner
-    search_deck = folder / "model_search.spice"
-    search_deck.write_text(spice.deck_text(netlist, trim.search_control()))
-    code = trim.pick_code(trim.slopes_from_points(trim.read_points(spice.run_ngspice(search_deck, folder))))
+    code = trim.pick_code(trim.slopes_from_points(trim.run_search(netlist, folder, "model_search")))
 
     # whole channel on transistors
     chain_deck = folder / "model_chain.spice"

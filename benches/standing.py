@@ -51,9 +51,7 @@ def run(environ):
                                 title="photoamp standing current")
 
     # trim search
-    search_deck = folder / "standing_search.spice"
-    search_deck.write_text(spice.deck_text(netlist, trim.search_control()))
-    search_points = trim.read_points(spice.run_ngspice(search_deck, folder))
+    search_points = trim.run_search(netlist, folder, "standing_search")
     code = trim.pick_code(trim.slopes_from_points(search_points))
 
     # transient at the trimmed code

@@ -47,10 +47,7 @@ def run(environ):
     netlist = spice.netlist_text(ROOT, environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"])
 
     # search
-    search_deck = folder / "trim_search.spice"
-    search_deck.write_text(spice.deck_text(netlist, trim.search_control()))
-    search_text = spice.run_ngspice(search_deck, folder)
-    search_points = trim.read_points(search_text)
+    search_points = trim.run_search(netlist, folder, "trim_search")
     slopes = trim.slopes_from_points(search_points)
     code = trim.pick_code(slopes)
 

@@ -167,3 +167,17 @@ Model noise 2.5 % above the transistors at ff_hot
    at ff_hot, although the two block runs added up to 265.9. The fit now takes 100 Hz,
    1 kHz and 10 kHz, which leaves the model within 0.2 % at 10 kHz at the three corners;
    below 100 Hz the model reads high (about 17 % at 10 Hz).
+
+Gain rising with the carrier at fs_hot
+   The crossed-corner runs (``make crossed``) found the mirror's bottom output PMOS (xmpo)
+   out of saturation at 100 nA at fs_hot (VSD less VDSAT at -0.027 V). The fs corner has
+   the fastest lvt PMOS of the kit, and the pcasc line, two stacked lvt diodes below vdd,
+   rose to 0.57 V below vdd there. The trimmed gain at 10 kHz rose from 98.7 A/A at zero
+   light to 102.9 at 100 nA, and 3.2 % of the same spread showed at the locked ff_hot. No
+   row read it, since the gain rows are taken at 50 nA. The lower diode of the pcasc line
+   went from 2/1 to 1/2, which puts vdd - pcasc at about 0.93 V at ff_hot and 0.78 V at
+   fs_hot and keeps 0.5 V across the output cascode at ss_cold with the output at 0.5 V.
+   The trimmed gain at 100 nA and 70 C then read 100.18 A/A at ff_hot and 99.89 at fs_hot
+   (``signoff sim ... trim --corner ff_hot --at temp=70``, and the same on
+   ``records/crossed.toml`` at fs_hot), and the own row ``gain_hi_full_scale`` now holds
+   the trimmed gain at full scale over 0 to 70 C at every corner.

@@ -72,6 +72,15 @@ def condition_control(vdd, temp, code, lowrange=0):
     ]
 
 
+def card_control(model, names):
+    """Print every parameter of a model card back from the run as card_NAME, since a misspelled
+    parameter on a .model card only warns and runs with its default."""
+    lines = []
+    for name in names:
+        lines += [f"let card_{name} = @{model}[{name}]", f"print card_{name}"]
+    return lines
+
+
 # running ngspice
 
 def run_ngspice(deck, folder, timeout=NGSPICE_TIMEOUT):

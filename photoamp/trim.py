@@ -2,8 +2,9 @@
 
 import math
 import re
+from pathlib import Path
 
-from photoamp.spice import SpiceError, condition_control, number
+from photoamp.spice import SpiceError, condition_control, deck_text, number, run_ngspice
 
 CODES = tuple(range(32))
 NOMINAL_CODE = 16
@@ -135,6 +136,15 @@ def points_agree(first, second, rel_tol=1e-6):
         if force_a != force_b or not math.isclose(iout_a, iout_b, rel_tol=rel_tol):
             return False
     return True
+
+
+# search
+
+def run_search(netlist, folder, stem):
+    """Run the search of every code on the channel netlist; the points of each code."""
+    deck = Path(folder) / f"{stem}.spice"
+    deck.write_text(deck_text(netlist, search_control()))
+    return read_points(run_ngspice(deck, folder))
 
 
 # choice and checks

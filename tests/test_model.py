@@ -119,3 +119,8 @@ def test_model_card_carries_every_parameter():
     assert card.startswith(".model amp photoamp_model ")
     for name in model.PARAMETERS:
         assert f" {name}={parameters[name]:.9e}" in card
+
+
+def test_card_is_read_back_under_its_own_names():
+    lines = spice.card_control("amp", ("gain", "i0"))
+    assert lines == ["let card_gain = @amp[gain]", "print card_gain", "let card_i0 = @amp[i0]", "print card_i0"]

@@ -106,9 +106,7 @@ def deck_text(card, header, parameters):
         "let response = mag(i(vhold))",
         "wrdata response.txt response",
     ]
-    # read back, since a card the model does not know only warns
-    for name in parameters:
-        lines += [f"let card_{name} = @amp[{name}]", f"print card_{name}"]
+    lines += spice.card_control("amp", parameters)
     lines += [
         f"noise v(sense) isignal lin {POINTS} {doppler.BAND[0]:g} {doppler.BAND[1]:g}",
         "let noise_total = inoise_total",
