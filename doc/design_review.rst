@@ -180,3 +180,135 @@ we changed, and the run that now covers it. Bench and row names are those of
        datasheet states the power-up settling time.
      - ``powerup`` bench at every corner, in the datasheet's power-up table (``make
        datasheet``; not part of ``make test``)
+
+Crossed corners
+---------------
+
+Before the corners were closed, the shortest benches of each block (start-up, both loop
+margins, noise, bandwidth, trim, standing current and linearity) were run once at ten
+crossings of the specification's ranges with ``make crossed``, which runs ``signoff sim
+records/crossed.toml ... --corner NAME --samples 0`` on the extracted core.
+``records/crossed.toml`` includes the channel's configuration and adds the corners below;
+it lies outside ``signoff/``, so CI does not run it, and the locked corners are unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - ss_cold_high_vdd
+     - ss
+     - 1.98
+     - 0
+     - high
+   * - ss_cold_low_rc
+     - ss
+     - 1.62
+     - 0
+     - low
+   * - ss_hot
+     - ss
+     - 1.62
+     - 70
+     - high
+   * - ff_hot_low_vdd
+     - ff
+     - 1.62
+     - 70
+     - low
+   * - ff_hot_high_rc
+     - ff
+     - 1.98
+     - 70
+     - high
+   * - ff_cold
+     - ff
+     - 1.98
+     - 0
+     - low
+   * - sf_cold, sf_hot
+     - sf
+     - 1.8
+     - 0 and 70
+     - typical
+   * - fs_cold, fs_hot
+     - fs
+     - 1.8
+     - 0 and 70
+     - typical
+
+The first run found the mirror's output PMOS out of saturation at full scale at fs_hot,
+with the gain rising by 4.9 % from zero light to 100 nA (see ``doc/failures.rst``). The
+pcasc line was mended, and the case is kept as the own row ``gain_hi_full_scale`` (trimmed
+gain at 100 nA over 0 to 70 C at every locked corner). fs_hot and ff_hot_high_rc cannot be
+reached from the locked corners with ``at`` conditions, so they stay listed here and in
+``make crossed``.
+
+After the mend, ``make crossed`` at commit 71b0d80 met every binding row at every crossed
+corner. The extremes over the ten corners were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Least
+     - Greatest
+   * - ``gain_hi_27c`` (A/A)
+     - 98 to 102
+     - 99.06 (ss_cold_high_vdd at 1.62 V)
+     - 100.0 (ff_cold at 1.98 V)
+   * - ``gain_hi_temp`` (A/A)
+     - 97 to 103
+     - 98.97 (ss_hot, 0 C)
+     - 100.0 (ff_cold)
+   * - ``gain_hi_full_scale`` (A/A)
+     - 97 to 103
+     - 98.83 (ss_hot, 0 C)
+     - 100.2 (ff_cold, 70 C)
+   * - ``gain_lo`` (A/A)
+     - 32.33 to 34.33
+     - 33.04 (ss_hot)
+     - 33.30 (ff_cold)
+   * - ``trim_covers``
+     - 1 to 30
+     - 15
+     - 16
+   * - ``noise`` (fA/rtHz)
+     - at most 300
+     - 212.7 (ss_cold_high_vdd)
+     - 267.9 (ff_hot_low_vdd)
+   * - ``bandwidth`` (kHz)
+     - at least 80
+     - 92.49 (ff_hot_high_rc)
+     - 162.3 (ss_cold_low_rc)
+   * - ``tia_phase_margin`` (deg)
+     - at least 50
+     - 88.11 (ss_cold_low_rc, 4.7 pF, low range)
+     - 102.3
+   * - ``fvf_phase_margin`` (deg)
+     - at least 50
+     - 85.29 (ff_hot_low_vdd, 70 pF, high range)
+     - 87.34
+   * - ``standing`` (uA)
+     - 2.5 to 10
+     - 3.626 (ss_cold_high_vdd, low range, 0.5 V)
+     - 7.69 (ff_hot_low_vdd, high range, 0.1 V)
+   * - ``startup`` (us)
+     - at most 20
+     - 6.23 (ff_hot_high_rc)
+     - 9.22 (fs_cold)
+   * - ``nonlinearity_high`` and ``_low`` (%)
+     - at most 1
+     - 0.017 (ss_cold_low_rc)
+     - 0.125 (ff_hot_high_rc)
+
+Three stretch rows, which gate nothing, were missed. ``bandwidth_stretch`` (100 kHz)
+read 98.24 kHz at ss_hot and 92.49 kHz at ff_hot_high_rc, where resistors and capacitors
+are both high at 70 C, so Rf*Cf is at its largest; at ff the stage's lower loop gain takes
+a further 6 %. ``noise_stretch`` (250 fA/rtHz, stated at tt only) read 267.9 fA/rtHz at
+ff_hot_low_vdd, which is Rf's thermal noise at low resistance and 70 C, as at the locked
+ff_hot.

@@ -33,48 +33,67 @@ records that are too long for transistors.
 ## Results
 
 <!-- results: written by tools/datasheet.py -->
-From `signoff run signoff/photoamp.toml` at commit 346d950 on 2026-12-19, which ended `SIGNOFF OPEN photoamp (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The core is simulated from its drawn layout, extracted by Magic with wiring capacitance; the reference and the mirror are schematics, which is why signoff marks each row "on the schematic". Worst is the value with the least margin over the row's corners, conditions and samples.
+From `signoff run signoff/photoamp.toml` at commit 2aa5dfa on 2026-12-19, which ended `SIGNOFF PASS photoamp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The core is simulated from its drawn layout, extracted by Magic with wiring capacitance; the reference and the mirror are schematics, which is why signoff marks each row "on the schematic". Worst is the value with the least margin over the row's corners, conditions and samples.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| trimmed gain at 10 kHz and 50 nA, high range, 70 pF, at 27 C at every process and supply corner | at least 98, at most 102 | 99.074 | A/A | ss_cold temp=27 vdd=1.62 | 99.074 | 100.18 | met on the schematic |
-| trimmed gain at 10 kHz and 50 nA, high range, 70 pF, over 0 to 70 C | at least 97, at most 103 | 98.976 | A/A | ss_cold temp=0 | 98.976 | 100.53 | met on the schematic |
-| low-range gain at 10 kHz with the high range's trim code, 33.33 A/A within 3% | at least 32.33, at most 34.33 | 32.994 | A/A | ss_cold | 32.994 | 33.482 | met on the schematic |
-| chosen trim code stays inside the 5-bit range, so the range covers the untrimmed error | at least 1, at most 30 | 16 |  | tt | 15 | 16 | met on the schematic |
+| trimmed gain at 10 kHz and 50 nA, high range, 70 pF, at 27 C at every process and supply corner | at least 98, at most 102 | 99.059 | A/A | ss_cold temp=27 vdd=1.62 | 99.059 | 100.11 | met on the schematic |
+| trimmed gain at 10 kHz and 50 nA, high range, 70 pF, over 0 to 70 C | at least 97, at most 103 | 98.969 | A/A | ss_cold temp=0 | 98.969 | 100.01 | met on the schematic |
+| low-range gain at 10 kHz with the high range's trim code, 33.33 A/A within 3% | at least 32.33, at most 34.33 | 32.992 | A/A | ss_cold | 32.992 | 33.293 | met on the schematic |
+| chosen trim code stays inside the 5-bit range, so the range covers the untrimmed error | at least 1, at most 30 | 15 |  | tt | 15 | 16 | met on the schematic |
 | chosen trim code over the fixed-seed mismatch run | at least 1, at most 30 | 14 |  | tt sample 5 | 14 | 17 | met on the schematic |
-| gain at 10 kHz before trim (mid-scale code), printed for the datasheet | no limit | 99.423 | A/A | tt | 98.976 | 99.919 | measured on the schematic (stretch) |
-| input-referred noise at 10 kHz and 100 nA, high range, 70 pF, diode shot noise excluded | at most 300 | 266.85 | fA/rtHz | ff_hot | 213.52 | 266.85 | met on the schematic |
-| noise_stretch | at most 250 | 235.09 | fA/rtHz | tt | 235.09 | 235.09 | met on the schematic (stretch) |
-| -3 dB frequency of the output current, high range, 70 pF | at least 80 | 102.6 | kHz | ss_cold | 102.6 | 143.39 | met on the schematic |
-| bandwidth_stretch | at least 100 | 102.6 | kHz | ss_cold | 102.6 | 143.39 | met on the schematic (stretch) |
+| gain at 10 kHz before trim (mid-scale code), printed for the datasheet | no limit | 99.372 | A/A | tt | 98.969 | 99.372 | measured on the schematic (stretch) |
+| input-referred noise at 10 kHz and 100 nA, high range, 70 pF, diode shot noise excluded | at most 300 | 267.22 | fA/rtHz | ff_hot | 213.55 | 267.22 | met on the schematic |
+| noise_stretch | at most 250 | 235.19 | fA/rtHz | tt | 235.19 | 235.19 | met on the schematic (stretch) |
+| -3 dB frequency of the output current, high range, 70 pF | at least 80 | 102.6 | kHz | ss_cold | 102.6 | 143.71 | met on the schematic |
+| bandwidth_stretch | at least 100 | 102.6 | kHz | ss_cold | 102.6 | 143.71 | met on the schematic (stretch) |
 | phase margin of the transimpedance loop, 4.7 and 70 pF, both ranges | at least 50 | 88.528 | deg | ff_hot cpd=4.7p lowrange=1 | 88.528 | 99.202 | met on the schematic |
-| phase margin of the flipped voltage follower's local loop, 4.7 and 70 pF, both ranges | at least 50 | 85.199 | deg | ff_hot cpd=70p lowrange=0 | 85.199 | 86.966 | met on the schematic |
-| output current at zero photocurrent, both ranges, output at 0.1 and 0.5 V | at least 2.5, at most 10 | 3.9246 | uA | ss_cold lowrange=1 vout=0.5 | 3.9246 | 7.3748 | met on the schematic |
-| standing output current over the fixed-seed mismatch run | at least 2.5, at most 10 | 4.2625 | uA | tt lowrange=1 vout=0.5 sample 1 | 4.2625 | 5.6554 | met on the schematic |
-| supply current, output included, at full-scale photocurrent in each range | at most 150 | 74.079 | uA | tt lowrange=0 | 74.058 | 74.079 | met on the schematic |
-| time from the start of a 10 us supply ramp until the reference current first exceeds half its settled value; the run length if it settles under 0.5 uA | at most 20 | 10.177 | us | ss_cold | 6.7822 | 10.177 | met on the schematic |
-| whole channel in transient from power-up, 50 nA DC and 10 kHz signal, mid-scale trim code | at least 95, at most 105 | 99.702 | A/A | tt | 99.702 | 99.702 | met on the schematic |
-| whole channel in transient from power-up at every corner, mid-scale trim code | at least 90, at most 110 | 99.383 | A/A | ss_cold | 99.383 | 100.09 | met on the schematic |
-| Verilog-A model's trimmed gain at 10 kHz against the transistors at the same corner | at most 2 |  | % |  |  |  | not measured |
-| standing current at the trimmed code of each mismatch sample at ss_cold, low range, output at 0.5 V | at least 2.5, at most 10 | 3.1301 | uA | ss_cold lowrange=1 vout=0.5 sample 1 | 3.1301 | 4.3809 | met on the schematic |
-| follower phase margin at full-scale photocurrent (100 nA high range, 300 nA low range) | at least 50 | 85.199 | deg | ff_hot cpd=70p lowrange=0 | 85.199 | 87.056 | met on the schematic |
-| follower phase margin at zero photocurrent | at least 50 | 85.894 | deg | ff_hot cpd=70p lowrange=0 | 85.894 | 87.03 | met on the schematic |
-| output excursion beyond the band between its settled levels after lo rises, 50 nA, 70 pF | at most 1 | 0.3199 | uA | ff_hot | 0.17344 | 0.3199 | met on the schematic |
-| output excursion beyond the band between its settled levels after lo falls, 50 nA, 70 pF | at most 1 | 0.033719 | uA | ss_cold | 0.021958 | 0.033719 | met on the schematic |
+| phase margin of the flipped voltage follower's local loop, 4.7 and 70 pF, both ranges | at least 50 | 85.198 | deg | ff_hot cpd=70p lowrange=0 | 85.198 | 86.965 | met on the schematic |
+| output current at zero photocurrent, both ranges, output at 0.1 and 0.5 V | at least 2.5, at most 10 | 3.9252 | uA | ss_cold lowrange=1 vout=0.5 | 3.9252 | 7.378 | met on the schematic |
+| standing output current over the fixed-seed mismatch run | at least 2.5, at most 10 | 4.2657 | uA | tt lowrange=1 vout=0.5 sample 1 | 4.2657 | 5.6575 | met on the schematic |
+| supply current, output included, at full-scale photocurrent in each range | at most 150 | 74.074 | uA | tt lowrange=0 | 74.052 | 74.074 | met on the schematic |
+| time from the start of a 10 us supply ramp until the reference current first exceeds half its settled value; the run length if it settles under 0.5 uA | at most 20 | 10.177 | us | ss_cold | 6.3288 | 10.177 | met on the schematic |
+| whole channel in transient from power-up, 50 nA DC and 10 kHz signal, mid-scale trim code | at least 95, at most 105 | 99.658 | A/A | tt | 99.658 | 99.658 | met on the schematic |
+| whole channel in transient from power-up at every corner, mid-scale trim code | at least 90, at most 110 | 99.371 | A/A | ss_cold | 99.371 | 99.658 | met on the schematic |
+| Verilog-A model's trimmed gain at 10 kHz against the transistors at the same corner | at most 2 | 0.3572 | % | ss_cold | 0.2573 | 0.3572 | met on the schematic |
+| the model's own trimmed gain at 10 kHz, so that a fault inside one block, which moves the model and the transistors alike, still fails | at least 98, at most 102 | 98.616 | A/A | ss_cold | 98.616 | 99.64 | met on the schematic |
+| the model's -3 dB frequency against the transistors', at 50 nA, high range, trimmed code | at most 10 | 1.196 | % | ss_cold | 0.56 | 1.196 | met on the schematic |
+| the model's standing current at zero light against the transistors', output at 0.3 V | at most 10 | 1.278 | % | ff_hot | 0.7524 | 1.278 | met on the schematic |
+| the model's input-referred noise at 10 kHz and 50 nA against the transistors' | at most 10 | 0.3878 | % | ff_hot | 0.02829 | 0.3878 | met on the schematic |
+| standing current at the trimmed code of each mismatch sample at ss_cold, low range, output at 0.5 V | at least 2.5, at most 10 | 3.1308 | uA | ss_cold lowrange=1 vout=0.5 sample 1 | 3.1308 | 4.3814 | met on the schematic |
+| trimmed gain at 10 kHz and 100 nA (full scale), high range, 70 pF, over 0 to 70 C | at least 97, at most 103 | 98.826 | A/A | ss_cold temp=0 | 98.826 | 100.18 | met on the schematic |
+| follower phase margin at full-scale photocurrent (100 nA high range, 300 nA low range) | at least 50 | 85.198 | deg | ff_hot cpd=70p lowrange=0 | 85.198 | 87.055 | met on the schematic |
+| follower phase margin at zero photocurrent | at least 50 | 85.893 | deg | ff_hot cpd=70p lowrange=0 | 85.893 | 87.029 | met on the schematic |
+| output excursion beyond the band between its settled levels after lo rises, 50 nA, 70 pF | at most 1 | 0.31877 | uA | ff_hot | 0.17341 | 0.31877 | met on the schematic |
+| output excursion beyond the band between its settled levels after lo falls, 50 nA, 70 pF | at most 1 | 0.033718 | uA | ss_cold | 0.021855 | 0.033718 | met on the schematic |
 | time from the rising edge of lo until the output stays within 1% of its low-range level | at most 100 | 43.649 | us | tt | 34.019 | 43.649 | met on the schematic |
 | time from the falling edge of lo until the output stays within 1% of its high-range level | at most 100 | 35.048 | us | ff_hot | 18.031 | 35.048 | met on the schematic |
-| fall of the settled output when lo rises at 50 nA, mid-scale code: 50 nA times 100 less 33.3 A/A, within 10% | at least 3, at most 3.67 | 3.3316 | uA | ss_cold | 3.3316 | 3.3362 | met on the schematic |
+| fall of the settled output when lo rises at 50 nA, mid-scale code: 50 nA times 100 less 33.3 A/A, within 10% | at least 3, at most 3.67 | 3.3189 | uA | ff_hot | 3.3189 | 3.3343 | met on the schematic |
+| largest deviation of the DC output from its best-fit line over 0 to 100 nA, high range, mid-scale code, in % of the fitted span (slope times 100 nA) | at most 1 | 0.14838 | % | ff_hot | 0.013263 | 0.14838 | met on the schematic |
+| largest deviation of the DC output from its best-fit line over 0 to 300 nA, low range, mid-scale code, in % of the fitted span (slope times 300 nA) | at most 1 | 0.14819 | % | ff_hot | 0.012502 | 0.14819 | met on the schematic |
+| slope of the best-fit line of the DC output over 0 to 100 nA, high range, mid-scale code, printed for the datasheet | no limit | 99.633 | A/A | tt | 99.37 | 99.633 | measured on the schematic (stretch) |
+| slope of the best-fit line of the DC output over 0 to 300 nA, low range, mid-scale code, printed for the datasheet | no limit | 33.173 | A/A | tt | 33.097 | 33.173 | measured on the schematic (stretch) |
+| input-referred noise integrated over 20 Hz to 40 kHz at 100 nA, high range, 70 pF, diode shot noise excluded, against 300 fA/rtHz over the band | at most 59.98 | 55.747 | pA | ff_hot | 45.082 | 55.747 | met on the schematic |
+| input-referred noise density at 10 Hz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 1269 | fA/rtHz | tt | 1149.9 | 1436.6 | measured on the schematic (stretch) |
+| input-referred noise density at 100 Hz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 516.95 | fA/rtHz | tt | 468.12 | 586.21 | measured on the schematic (stretch) |
+| input-referred noise density at 1 kHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 274.92 | fA/rtHz | tt | 248.84 | 313.43 | measured on the schematic (stretch) |
+| input-referred noise density at 10 kHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 235.19 | fA/rtHz | tt | 213.55 | 267.22 | measured on the schematic (stretch) |
+| input-referred noise density at 100 kHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 361.36 | fA/rtHz | tt | 347.24 | 387.11 | measured on the schematic (stretch) |
+| input-referred noise density at 1 MHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 2967.5 | fA/rtHz | tt | 2936.8 | 3134.4 | measured on the schematic (stretch) |
 
-From `signoff run signoff/core.toml` at commit 346d950 on 2026-12-19, which ended `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn core, and the noise row on the whole channel with the extracted core.
+From `signoff run signoff/core.toml` at commit 2aa5dfa on 2026-12-19, which ended `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn core, and the noise row on the whole channel with the extracted core.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input-referred noise at 10 kHz and 100 nA, high range, 70 pF, diode shot noise excluded, from .noise on the extracted core | at most 300 | 266.85 | fA/rtHz | ff_hot | 213.52 | 266.85 | met |
+| input-referred noise at 10 kHz and 100 nA, high range, 70 pF, diode shot noise excluded, from .noise on the extracted core | at most 300 | 267.22 | fA/rtHz | ff_hot | 213.55 | 267.22 | met |
 | drawn area of the core, against its 250 x 250 um budget | at most 62500 | 47203 | um2 | the bounding box of core | 47203 | 47203 | met (stretch) |
 <!-- end of results -->
 
-`doc/datasheet.md` has the frequency response, the noise spectrum and the noise at
-10 kHz by block. Open items, with their reasons, are in `signoff/pending`.
+`doc/datasheet.md` has the frequency response, the noise spectrum, the linearity, the noise
+at 10 kHz by block, the trim table, the extraction budget, the power-up settling, the range
+change, the model's parameters at each corner beside the transistors, and the Doppler record
+through the model. Open items, with their reasons, would be in `signoff/pending`, which is
+empty at this commit. `doc/design_review.rst` also records the crossed-corner runs.
 
 ## Commands
 
@@ -238,6 +257,12 @@ the planted mirror fault is caught by the model's own gain, not by the agreement
 - The model's noise is a white floor with one 1/f corner, fitted at 100 Hz, 1 kHz and
   10 kHz. The channel's excess noise falls more slowly than 1/f below 100 Hz, so the model
   reads high there (about 17 % at 10 Hz at ff_hot).
+- The model's noise is flat above its corner, while the transistors' input noise rises above
+  10 kHz (the stage's voltage noise across the 70 pF diode), so the model gives 3 to 4 %
+  less noise over 20 Hz to 40 kHz than the noise_spectrum bench.
+- The channel's roll-off above 10 kHz takes 3 to 5 % of the Doppler first moment of a flat
+  20 Hz to 40 kHz signal (the model's record in the datasheet). A perfusion estimate that
+  needs better must correct for the channel's response.
 - The model is linear and fitted at 50 nA in the high range with 70 pF. It does not model the
   low range, the range change, start-up or the trim pins; those stay on transistors.
 - The noise stretch row (250 fA/rtHz) is stated at tt only. The noise at ff_hot is about
