@@ -121,10 +121,12 @@ we changed, and the run that now covers it. Bench and row names are those of
        project row that the planted circuit fault must fail. The layout fault is built with
        ``make layout``.
      - Own row ``model_gain`` at every corner, from the ``model`` bench; the planted fault
-       ``tests/faults/mirror_unit_short.patch`` must fail it (with it, at tt, the trim picks
-       code 0, the model reads 90.8 A/A and the transistors 91.1 A/A, 0.32 % apart, in
-       ``signoff sim signoff/photoamp.toml model --corner tt`` on a patched copy). The
-       layout fault fails lvs of the core.
+       ``tests/faults/mirror_unit_short.patch`` must fail it. In the sign-off run of
+       2aa5dfa it read 90.21 to 90.88 A/A over the corners; by hand on a patched copy at tt
+       (``signoff sim signoff/photoamp.toml model --corner tt``, before the pcasc mend) the
+       trim picked code 0, the model read 90.8 A/A and the transistors 91.1 A/A, 0.32 %
+       apart, so ``model_agreement`` alone would have passed. The layout fault fails lvs of
+       the core.
    * - R15
      - MNfb's current read as a voltage over a nominal 80 kOhm is 10.8 % low at ss_cold and
        13.6 % high at ff_hot, so ``model_agreement`` would fail on a correct design.
