@@ -280,9 +280,9 @@ def run(environ):
     text = spice.run_ngspice(deck, folder)
     core = spice.read_figures(text.split("noise_point =")[0], ("core_dark", "core_vsg", "core_iref", "core_copy"))
     core_noise = noise_blocks(text, ("onoise_spectrum", "inoise_spectrum") + CORE_STAND_INS)
-    transfer = fit.fit_second_order(fit.read_response((folder / "core_transfer.txt").read_text(), "core transfer"),
+    transfer = fit.fit_second_order(fit.read_response(folder / "core_transfer.txt", "core transfer"),
                                     *CORE_BAND, name="core transfer")
-    impedance = fit.fit_impedance(fit.read_response((folder / "core_input.txt").read_text(), "core input"),
+    impedance = fit.fit_impedance(fit.read_response(folder / "core_input.txt", "core input"),
                                   *INPUT_BAND, name="core input")
     low, high = trim.BIAS_WINDOW
     if not low * trim.IREF_DESIGN <= core["core_iref"] <= high * trim.IREF_DESIGN:
@@ -298,7 +298,7 @@ def run(environ):
     mirror = spice.read_figures(text.split("noise_point =")[0], ("mirror_dark", "mirror_out"))
     mirror_noise = noise_blocks(text, ("onoise_spectrum", "inoise_spectrum") + MIRROR_STAND_INS)
     mirror_transfer = fit.fit_second_order(
-        fit.read_response((folder / "mirror_transfer.txt").read_text(), "mirror transfer"),
+        fit.read_response(folder / "mirror_transfer.txt", "mirror transfer"),
         *MIRROR_BAND, name="mirror transfer")
     densities = input_noise(core_noise, mirror_noise)
     noise = fit.fit_noise(densities, "input noise")

@@ -4,37 +4,19 @@ import math
 
 import numpy as np
 
-from photoamp.spice import SpiceError
+from photoamp.spice import SpiceError, read_wrdata
 
 
 class FitError(SpiceError):
     """A response or a spectrum that the fit cannot use."""
 
 
-# reading wrdata files
+# reading
 
-def read_response(text, name="response"):
+def read_response(path, name=None):
     """Points (frequency, complex value) from a wrdata file of a real and an imaginary vector."""
-    points = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 4:
-            raise FitError(f"{name} line {number} has {len(fields)} columns; four are needed")
-        try:
-            frequency, real, frequency_again, imaginary = (float(field) for field in fields)
-        except ValueError as error:
-            raise FitError(f"{name} line {number} is not numeric: {line.strip()!r}") from error
-        values = (frequency, real, frequency_again, imaginary)
-        if not all(math.isfinite(value) for value in values):
-            raise FitError(f"{name} line {number} is out of range: {line.strip()!r}")
-        if frequency != frequency_again:
-            raise FitError(f"{name} line {number} pairs two frequencies")
-        points.append((frequency, complex(real, imaginary)))
-    if not points:
-        raise FitError(f"{name} holds no points")
-    return points
+    frequency, (real, imaginary) = read_wrdata(path, 2, name)
+    return [(float(f), complex(re, im)) for f, re, im in zip(frequency, real, imaginary)]
 
 
 def _band(points, low, high, needed, name):

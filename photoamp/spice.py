@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 NGSPICE_TIMEOUT = 1800
 
 _NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
@@ -138,6 +140,43 @@ def read_figures(text, names):
             raise SpiceError(f"{name} printed {len(values)} times; one value is needed")
         figures[name] = number(values[0], name)
     return figures
+
+
+def read_wrdata(path, vectors, name=None):
+    """The scale and each vector from a wrdata file of the given number of vectors.
+
+    wrdata writes the scale in front of every vector, so each line holds 2 * vectors numbers,
+    and every other column must repeat the first.
+    """
+    path = Path(path)
+    name = name or path.name
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SpiceError(f"{name} cannot be read: {error}") from error
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 2 * vectors:
+            raise SpiceError(f"{name} line {number} has {len(fields)} columns; {2 * vectors} are needed")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError as error:
+            raise SpiceError(f"{name} line {number} is not numeric: {line.strip()!r}") from error
+        if not all(math.isfinite(field) for field in row):
+            raise SpiceError(f"{name} line {number} is out of range: {line.strip()!r}")
+        if any(row[column] != row[0] for column in range(2, 2 * vectors, 2)):
+            raise SpiceError(f"{name} line {number} pairs two scale values")
+        rows.append(row)
+    if len(rows) < 2:
+        raise SpiceError(f"{name} holds {len(rows)} points; at least two are needed")
+    table = np.array(rows)
+    scale = table[:, 0]
+    if np.any(np.diff(scale) < 0):
+        raise SpiceError(f"{name} has a scale that runs backwards")
+    return scale, [table[:, 2 * index + 1] for index in range(vectors)]
 
 
 # command benches

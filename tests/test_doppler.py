@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
-from photoamp import doppler  # noqa: E402
+from photoamp import doppler, spice  # noqa: E402
 import doppler_record  # noqa: E402
 
 RATE = 200e3
@@ -176,7 +176,7 @@ def test_interpolation_weight_matches_a_linearly_joined_tone():
 def test_wrdata_reads_the_scale_and_each_vector(tmp_path):
     path = tmp_path / "two.txt"
     path.write_text(" 0.0e+00 1.0e-09 0.0e+00 2.0e-06 \n 1.0e-06 3.0e-09 1.0e-06 4.0e-06 \n")
-    scale, (first, second) = doppler.read_wrdata(path, 2)
+    scale, (first, second) = spice.read_wrdata(path, 2)
     assert list(scale) == [0.0, 1e-6]
     assert list(first) == [1e-9, 3e-9]
     assert list(second) == [2e-6, 4e-6]
@@ -194,13 +194,13 @@ def test_wrdata_reads_the_scale_and_each_vector(tmp_path):
 def test_garbled_wrdata_fails(tmp_path, text):
     path = tmp_path / "garbled.txt"
     path.write_text(text)
-    with pytest.raises(doppler.DopplerError):
-        doppler.read_wrdata(path, 2)
+    with pytest.raises(spice.SpiceError):
+        spice.read_wrdata(path, 2)
 
 
 def test_missing_wrdata_fails(tmp_path):
-    with pytest.raises(doppler.DopplerError, match="cannot be read"):
-        doppler.read_wrdata(tmp_path / "absent.txt", 1)
+    with pytest.raises(spice.SpiceError, match="cannot be read"):
+        spice.read_wrdata(tmp_path / "absent.txt", 1)
 
 
 def test_resampling_an_uneven_run_is_exact_for_a_ramp():
@@ -225,7 +225,7 @@ def test_resampling_a_short_coarse_or_backward_run_fails(time, count):
 @pytest.mark.parametrize("frequency", [5e3, 15e3])
 def test_ngspice_sine_through_uneven_steps(tmp_path, frequency):
     _, log = run_case("doppler_sine.spice", tmp_path, {"frequency": f"{frequency:g}"})
-    time, (voltage,) = doppler.read_wrdata(tmp_path / "sine.txt", 1)
+    time, (voltage,) = spice.read_wrdata(tmp_path / "sine.txt", 1)
     assert np.ptp(np.diff(time)) > 1e-7, log
     _, value = doppler.resample(time, voltage, RATE, 0.0, 2000)
     m0, m1 = moments(value, window="rectangular")
@@ -238,7 +238,7 @@ def test_ngspice_record_through_rc_matches_its_response(tmp_path):
     time, record = doppler.band_limited_record(10e-3, rate, 5e-9, dc=50e-9, seed=3)
     (tmp_path / "record.spice").write_text(doppler.pwl_source("isignal", "0", "light", time, record))
     _, log = run_case("doppler_rc.spice", tmp_path)
-    scale, (current, voltage) = doppler.read_wrdata(tmp_path / "rc.txt", 2)
+    scale, (current, voltage) = spice.read_wrdata(tmp_path / "rc.txt", 2)
     _, current = doppler.resample(scale, current, rate, 0.0, time.size)
     _, voltage = doppler.resample(scale, voltage, rate, 0.0, time.size)
     assert np.allclose(current, record, rtol=0, atol=1e-15), log
@@ -259,8 +259,8 @@ def test_ngspice_record_through_rc_matches_its_response(tmp_path):
 
 def test_ngspice_run_without_its_output_fails(tmp_path):
     _, log = run_case("doppler_no_output.spice", tmp_path)
-    with pytest.raises(doppler.DopplerError):
-        doppler.read_wrdata(tmp_path / "missing.txt", 1)
+    with pytest.raises(spice.SpiceError):
+        spice.read_wrdata(tmp_path / "missing.txt", 1)
 
 
 # record driver

@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from photoamp import fit  # noqa: E402
+from photoamp import fit, spice  # noqa: E402
 
 FREQUENCIES = np.logspace(3, 7, 81)
 
@@ -24,8 +24,14 @@ def two_pole(gain, first, second, frequencies=FREQUENCIES):
 
 # reading
 
-def test_response_reads_real_and_imaginary_parts():
-    points = fit.read_response(" 1.0e+03 2.5e+00 1.0e+03 -1.5e-01 \n 2.0e+03 2.0e+00 2.0e+03 -3.0e-01\n")
+def write(tmp_path, text):
+    path = tmp_path / "response.txt"
+    path.write_text(text)
+    return path
+
+
+def test_response_reads_real_and_imaginary_parts(tmp_path):
+    points = fit.read_response(write(tmp_path, " 1.0e+03 2.5e+00 1.0e+03 -1.5e-01 \n 2.0e+03 2.0e+00 2.0e+03 -3.0e-01\n"))
     assert points == [(1e3, complex(2.5, -0.15)), (2e3, complex(2.0, -0.3))]
 
 
@@ -36,15 +42,17 @@ def test_response_reads_real_and_imaginary_parts():
     " 1.0e+03 2.5e+00 2.0e+03 -1.5e-01\n",
     "",
 ])
-def test_garbled_or_missing_response_fails(line):
-    with pytest.raises(fit.FitError):
-        fit.read_response(line)
+def test_garbled_or_missing_response_fails(tmp_path, line):
+    with pytest.raises(spice.SpiceError):
+        fit.read_response(write(tmp_path, line + " 2.0e+03 2.0e+00 2.0e+03 -3.0e-01\n"))
+    with pytest.raises(spice.SpiceError, match="cannot be read"):
+        fit.read_response(tmp_path / "absent.txt")
 
 
 # second-order sections
 
-def test_two_real_poles_give_their_natural_frequency_and_q():
-    points = fit.read_response(wrdata(FREQUENCIES, two_pole(16.6, 150e3, 600e3)))
+def test_two_real_poles_give_their_natural_frequency_and_q(tmp_path):
+    points = fit.read_response(write(tmp_path, wrdata(FREQUENCIES, two_pole(16.6, 150e3, 600e3))))
     section = fit.fit_second_order(points, 1e3, 300e3)
     assert section["gain"] == pytest.approx(16.6, rel=1e-6)
     assert section["f0"] == pytest.approx(300e3, rel=1e-6)

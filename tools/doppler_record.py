@@ -151,7 +151,7 @@ def record_corner(corner, run, record):
         raise RecordError(f"the model's gain at {GAIN_AT:g} Hz is {gain:g}")
 
     # signal, in and out, on the record's own grid
-    times, (light, sourced) = doppler.read_wrdata(folder / "record.txt", 2)
+    times, (light, sourced) = spice.read_wrdata(folder / "record.txt", 2)
     _, light = doppler.resample(times, light, RATE, 0.0, grid.size, "input current")
     _, sourced = doppler.resample(times, sourced, RATE, 0.0, grid.size, "output current")
     # The record repeats exactly and the model settles within microseconds, so each holds
@@ -162,12 +162,12 @@ def record_corner(corner, run, record):
     m0_out, m1_out = doppler.spectrum_moments(frequency, density_out)
 
     # the same ratio for a flat input, from the model's small-signal response
-    response_frequency, (response,) = doppler.read_wrdata(folder / "response.txt", 1)
+    response_frequency, (response,) = spice.read_wrdata(folder / "response.txt", 1)
     _, m1_response = doppler.density_moments(response_frequency, response / gain)
     _, m1_flat = doppler.density_moments(response_frequency, np.ones(response.size))
 
     # own noise, referred to the input
-    noise_frequency, (noise,) = doppler.read_wrdata(folder / "noise.txt", 1)
+    noise_frequency, (noise,) = spice.read_wrdata(folder / "noise.txt", 1)
     noise_m0, noise_m1 = doppler.density_moments(noise_frequency, noise)
 
     level = DC * DC
