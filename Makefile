@@ -3,11 +3,18 @@
 SHELL := /bin/bash
 CONFIG := signoff/photoamp.toml
 
-.PHONY: channel test pytest signoff pending datasheet layout model crossed doppler clean
+.PHONY: all channel pair test pytest signoff pending datasheet layout model crossed doppler clean
+
+# the main job: the single channel and the channel pair at tt, from the drawn core and the model
+all: channel pair
 
 # whole channel at tt: gain, standing current and supply current
-channel:
+channel: layout model
 	signoff sim $(CONFIG) chain standing supply --corner tt --samples 0
+
+# channel pair at tt: both trimmed gains and their match, every select change, supply current
+pair: layout model
+	signoff sim $(CONFIG) pair_trim pair_settle pair_supply --corner tt --samples 0
 
 test: layout model pytest signoff pending
 

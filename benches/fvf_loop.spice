@@ -3,7 +3,7 @@
 
 * channel with the follower loop opened between M2's drain and MNfb's gate
 .subckt photoamp_fvf_probe vdd vss pd iout lo trim4 trim3 trim2 trim1 trim0 xf x
-xbias vdd vss nbias pcasc pfc bias
+xbias vdd vss nbias pcasc pfc pg bias
 xcore vdd vss pd pd lo trim4 trim3 trim2 trim1 trim0 nbias pfc xf x core
 xmirror vdd vss x pcasc iout mirror
 .ends photoamp_fvf_probe
@@ -28,6 +28,7 @@ foreach fullscale 0 1
   op
   .include opcheck.ctl
   if biased
+    set tian_vprobe = vprobe tian_iprobe = iprobe tian_return = a tian_forward = b
     .include tian.ctl
     let loop_gain_low = loopmag[0]
     print fcross loop_gain_low

@@ -68,7 +68,7 @@ def block_header(title, environ):
     header = Path(environ["SIGNOFF_HEADER"]).resolve()
     cells = Path(environ["SIGNOFF_NETLIST"]).resolve()
     return [title, f'.include "{header}"', f'.include "{cells}"', "vsupply vdd 0 dc {vdd}",
-            "xbias vdd 0 nbias pcasc pfc bias"]
+            "xbias vdd 0 nbias pcasc pfc pg bias"]
 
 
 def core_deck(environ, code, vdd, temp):

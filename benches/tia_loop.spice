@@ -3,7 +3,7 @@
 
 * channel with the loop opened between pd and M1's gate
 .subckt photoamp_tia_probe vdd vss pd iout lo trim4 trim3 trim2 trim1 trim0 g1
-xbias vdd vss nbias pcasc pfc bias
+xbias vdd vss nbias pcasc pfc pg bias
 xcore vdd vss pd g1 lo trim4 trim3 trim2 trim1 trim0 nbias pfc x x core
 xmirror vdd vss x pcasc iout mirror
 .ends photoamp_tia_probe
@@ -21,6 +21,7 @@ vhold iout 0 {vout}
 op
 .include opcheck.ctl
 if biased
+  set tian_vprobe = vprobe tian_iprobe = iprobe tian_return = a tian_forward = b
   .include tian.ctl
   let loop_gain_low = loopmag[0]
   print fcross loop_gain_low

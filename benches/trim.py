@@ -14,14 +14,14 @@ FIGURES = ("gain_hi", "gain_full", "gain_lo", "gain_untrimmed", "switch_ohm")
 BIAS = ("search_iref", "search_im1", "measure_iref", "measure_im1")
 
 
-def measure_control(code, vdd, temp):
-    nominal = trim.NOMINAL_CODE
-    lines = []
+def search_bias_control():
+    lines = spice.condition_control(trim.SEARCH_VDD, trim.SEARCH_TEMP, trim.NOMINAL_CODE)
+    return lines + trim.bias_control("search")
 
-    # same draw as the search
-    lines += spice.condition_control(trim.SEARCH_VDD, trim.SEARCH_TEMP, nominal)
-    lines += trim.sweep_control(nominal)
-    lines += trim.bias_control("search")
+
+def measure_control(vdd, temp):
+    code = trim.chosen()
+    lines = []
 
     # trimmed, high range
     lines += spice.condition_control(vdd, temp, code)
@@ -35,7 +35,7 @@ def measure_control(code, vdd, temp):
     lines += trim.switch_control("switch_ohm", "150n")
 
     # untrimmed
-    lines += spice.condition_control(vdd, temp, nominal)
+    lines += spice.condition_control(vdd, temp, trim.NOMINAL_CODE)
     lines += trim.gain_control("gain_untrimmed")
     return lines
 
@@ -46,26 +46,11 @@ def run(environ):
     temp = spice.number(environ["SIGNOFF_TEMP"], "SIGNOFF_TEMP")
     netlist = spice.netlist_text(ROOT, environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"])
 
-    # search
-    search_points = trim.run_search(netlist, folder, "trim_search")
-    slopes = trim.slopes_from_points(search_points)
-    code = trim.pick_code(slopes)
-
-    # measurement
-    # The netlist text is the one searched, so a mismatch sample with the same seed draws the same devices.
-    measure_deck = folder / "trim_measure.spice"
-    measure_deck.write_text(spice.deck_text(netlist, measure_control(code, vdd, temp)))
-    measure_text = spice.run_ngspice(measure_deck, folder)
-
-    # same draw as the search
-    repeat = trim.read_points(measure_text)
-    trim.slopes_from_points(repeat, codes=[trim.NOMINAL_CODE])
-    if not trim.points_agree(search_points[trim.NOMINAL_CODE], repeat[trim.NOMINAL_CODE]):
-        raise trim.TrimError(
-            f"code {trim.NOMINAL_CODE} differs between the search and the measurement;"
-            " the two runs drew different devices"
-        )
-    figures = spice.read_figures(measure_text, FIGURES + BIAS)
+    # search and measurement in one run, so that both see the same mismatch draw
+    text, codes = trim.run_trimmed(netlist, folder, "trim", search_bias_control(), measure_control(vdd, temp))
+    code = codes["code"]
+    slopes = trim.slopes_from_text(text)
+    figures = spice.read_figures(text, FIGURES + BIAS)
 
     # operating point
     search_condition = f"{trim.SEARCH_VDD:g} V, {trim.SEARCH_TEMP:g} C"

@@ -1,7 +1,8 @@
 * Constant-gm bias reference for the photocurrent channel
-.subckt bias vdd vss nbias pcasc pfc
+.subckt bias vdd vss nbias pcasc pfc pg
 
 * beta multiplier, PMOS side
+* pg leaves the cell so that a copy of the K branch can feed other nbias lines.
 * K = 3 on 16/2 units: the lvt PMOS sits in moderate inversion here, and 8/2 with K = 4
 * settles near 3.5 uA on 34 kOhm
 xmpa pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2

@@ -26,27 +26,54 @@ class SimulationError(SpiceError):
 # channel deck
 
 def netlist_text(root, header, cells, title="photoamp gain trim"):
+    """The single channel with its fixture and a forcing source on pd."""
+    forcing = ["iforce vdd pd dc 50n ac 1"]
+    return _bench_netlist(root, header, cells, title, "photoamp", "channel.spice", "vdd", forcing)
+
+
+PAIR_FORCING = ("iforce_a vdd force_a dc 50n ac 1", "vforce_a force_a d0 dc 0", "fforce_b vdd d1 vforce_a 1")
+
+
+def pair_netlist_text(root, header, cells, title="photoamp pair gain trim", forcing=PAIR_FORCING, ramp=True):
+    """The channel pair with its fixture, A on d0 and B on d1. The forcing source drives d0,
+    and a copy of its current, read at vforce_a, drives d1. With no forcing lines the
+    diodes keep their own sources; without the ramp a transient starts from the operating
+    point at full supply."""
+    return _bench_netlist(root, header, cells, title, "pair", "pair_fixture.spice", "supply", list(forcing), ramp)
+
+
+def _bench_netlist(root, header, cells, title, top, fixture, supply, forcing, ramp=True):
     root = Path(root).resolve()
     cells = Path(cells).resolve()
     includes = [Path(header).resolve(), cells]
-    # A netlist that already holds the top level (an extracted one, say) keeps its own photoamp.
-    if not _defines_subckt(cells, "photoamp"):
-        includes.append(root / "cells" / "photoamp.spice")
-    includes += [root / "benches" / "photodiode.spice", root / "benches" / "channel.spice"]
+    # A netlist that already holds the top level (an extracted one, say) keeps its own.
+    if not _defines_subckt(cells, top):
+        includes.append(root / "cells" / f"{top}.spice")
+    includes += [root / "benches" / "photodiode.spice", root / "benches" / fixture]
     lines = [title]
     lines += [f'.include "{path}"' for path in includes]
-    lines += [
-        "",
-        "* The supply ramps in a transient and holds its DC value in operating points.",
-        "vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})",
-        "",
-        "* forcing source",
-        "* The diode's own DC and AC sources are zeroed so that iforce alone carries the input.",
-        "* ngspice counts i(vhold) positive into its + node, which is the current the channel sources.",
-        ".param iph=0 iac=0",
-        "iforce vdd pd dc 50n ac 1",
-    ]
+    if ramp:
+        lines += ["", "* The supply ramps in a transient and holds its DC value in operating points.",
+                  f"vsupply {supply} 0 dc {{vdd}} pwl(0 0 10u {{vdd}})"]
+    else:
+        lines += ["", f"vsupply {supply} 0 dc {{vdd}}"]
+    if forcing:
+        lines += [
+            "",
+            "* forcing",
+            "* The diodes' own DC and AC sources are zeroed so that the forcing sources alone carry",
+            "* the input. ngspice counts a holding source's current positive into its + node, which",
+            "* is the current the channel sources.",
+            ".param " + " ".join(f"{name}=0" for name in _diode_params(top)),
+            *forcing,
+        ]
     return "\n".join(lines) + "\n"
+
+
+def _diode_params(top):
+    if top == "pair":
+        return [f"{kind}{index}" for index in range(4) for kind in ("iph", "iac")]
+    return ["iph", "iac"]
 
 
 def _defines_subckt(path, name):
@@ -56,7 +83,7 @@ def _defines_subckt(path, name):
 
 
 def deck_text(netlist, control):
-    # Twelve digits keep the code-16 repeat comparable between runs to well under 1e-6.
+    # Twelve digits keep printed points comparable between runs to well under 1e-6.
     body = ["", ".control", "set numdgt=12", *control, ".endc", ".end"]
     return netlist + "\n".join(body) + "\n"
 
@@ -64,14 +91,25 @@ def deck_text(netlist, control):
 # conditions
 
 def condition_control(vdd, temp, code, lowrange=0):
+    """Supply, trim code and range, then the temperature. code is one code for the single
+    channel, or a mapping of code parameters (code_a, code_b) to codes; a code may also be
+    a control variable such as $trim_chosen."""
+    codes = code if isinstance(code, dict) else {"code": code}
+    lines = [f"alterparam vdd={vdd:g}"]
+    lines += [f"alterparam {name}={_code_text(value)}" for name, value in codes.items()]
     # reset restores the deck's .temp, so the temperature is set again after every reset.
-    return [
-        f"alterparam vdd={vdd:g}",
-        f"alterparam code={int(code)}",
-        f"alterparam lowrange={int(lowrange)}",
-        "reset",
-        f"option temp={temp:g}",
-    ]
+    lines += [f"alterparam lowrange={int(lowrange)}", "reset", f"option temp={temp:g}"]
+    return lines
+
+
+def _code_text(value):
+    if isinstance(value, str):
+        if not value.startswith("$"):
+            raise SpiceError(f"a code is a number or a control variable, not {value!r}")
+        return value
+    if value != int(value):
+        raise SpiceError(f"a code is a whole number, not {value!r}")
+    return str(int(value))
 
 
 def card_control(model, names):

@@ -12,11 +12,21 @@ VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 def run_case(name, folder, params=None):
     """Run tests/cases/NAME with .param lines replaced; return (values, log)."""
+    return run_text(case_text(name, params), folder, name)
+
+
+def case_text(name, params=None):
+    """tests/cases/NAME with the given .param values, each set on a line or among others."""
     text = (CASES / name).read_text()
-    text = text.replace("../../benches/", f"{ROOT}/benches/")
     for key, value in (params or {}).items():
-        text, count = re.subn(rf"(?m)^\.param {key}=\S+", f".param {key}={value}", text)
+        text, count = re.subn(rf"(?m)^(\.param\b.*[ \t]){key}=\S+", rf"\g<1>{key}={value}", text)
         assert count == 1, f"{name} has no .param {key}"
+    return text
+
+
+def run_text(text, folder, name="deck.spice"):
+    """Run a deck on one thread; return (values, log)."""
+    text = text.replace("../../benches/", f"{ROOT}/benches/")
     deck = Path(folder) / name
     deck.write_text(text)
     (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def subcircuit(path, name):
-    text = path.read_text()
+    text = re.sub(r"\n\+", " ", path.read_text())
     match = re.search(rf"(?ms)^\.subckt {name} (.*?)$(.*?)^\.ends", text)
     assert match, f"{path.name} has no .subckt {name}"
     ports = match[1].split()
@@ -23,18 +23,16 @@ def wired(ports, instances, joined):
     return [[rename.get(word, word) for word in line] for line in instances]
 
 
-TOP = subcircuit(ROOT / "cells" / "photoamp.spice", "photoamp")
-
-
-@pytest.mark.parametrize("bench, name, joined", [
-    ("tia_loop.spice", "photoamp_tia_probe", {"g1": "pd"}),
-    ("fvf_loop.spice", "photoamp_fvf_probe", {"xf": "x"}),
+@pytest.mark.parametrize("top, bench, name, joined", [
+    ("photoamp", "tia_loop.spice", "photoamp_tia_probe", {"g1": "pd"}),
+    ("photoamp", "fvf_loop.spice", "photoamp_fvf_probe", {"xf": "x"}),
+    ("pair", "pair_loop.spice", "pair_tia_probe", {"g1_a": "pd_a", "g1_b": "pd_b"}),
 ])
-def test_probe_matches_top_level_but_for_the_opened_net(bench, name, joined):
-    top_ports, top_instances = TOP
+def test_probe_matches_top_level_but_for_the_opened_net(top, bench, name, joined):
+    top_ports, top_instances = subcircuit(ROOT / "cells" / f"{top}.spice", top)
     ports, instances = subcircuit(ROOT / "benches" / bench, name)
     assert ports[:len(top_ports)] == top_ports
     assert sorted(ports[len(top_ports):]) == sorted({*joined, *joined.values()} - set(top_ports))
     assert wired(ports, instances, joined) == top_instances
-    opened = [line for line in instances if any(word in joined for word in line)]
-    assert opened, "the probe opens no net"
+    opened = {word for line in instances for word in line if word in joined}
+    assert opened == set(joined), "the probe leaves a net closed"

@@ -236,3 +236,53 @@ def test_doppler_record_without_header_or_figure_fails():
         datasheet.doppler_record(doppler_text().split("\n", 1)[1])
     with pytest.raises(datasheet.DatasheetError):
         datasheet.doppler_record(doppler_text().replace("tt.m1_ratio", "tt.m1_rate"))
+
+
+# channel pair
+
+TABLE = [
+    "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |",
+    "|---|---|---|---|---|---|---|---|",
+    "| trimmed gain | at least 98 | 99.1 | A/A | ss_cold | 99.1 | 100.1 | met |",
+    "| pair: channel A's trimmed gain | at least 98 | 99.0 | A/A | tt temp=27 | 99.0 | 100.0 | met |",
+]
+
+
+def test_pair_rows_split_from_the_channel_rows():
+    single, pair = datasheet.split_rows(TABLE)
+    assert single == TABLE[:3]
+    assert pair == TABLE[:2] + TABLE[3:]
+    with pytest.raises(datasheet.DatasheetError, match="pair"):
+        datasheet.split_rows(TABLE[:3])
+
+
+def test_pair_readme_block_has_its_own_markers():
+    text = f"{datasheet.BEGIN}\na\n{datasheet.END}\n{datasheet.PAIR_BEGIN}\nb\n{datasheet.PAIR_END}\n"
+    text = datasheet.replace_block(text, "pair\n", datasheet.PAIR_BEGIN, datasheet.PAIR_END)
+    assert text == f"{datasheet.BEGIN}\na\n{datasheet.END}\n{datasheet.PAIR_BEGIN}\npair\n{datasheet.PAIR_END}\n"
+
+
+def test_pair_table_spans_conditions_and_skips_samples():
+    values = {
+        ("pair_park_a", "tt parked=0"): 0.5, ("pair_park_a", "tt parked=1.2e-06"): 22.7,
+        ("pair_park_a", "ss_cold parked=0"): 0.6, ("pair_park_a", "ss_cold parked=1.2e-06"): 27.3,
+        ("pair_park_a", "ff_hot parked=1.2e-06"): 18.8, ("pair_park_a", "tt parked=0 sample 1"): 99.0,
+    }
+    lines = datasheet.pair_table(values, [("pair_park_a", "park less A's input", "mV")])
+    assert lines[2] == "| park less A's input | mV | 0.5 to 22.7 | 0.6 to 27.3 | 18.8 |"
+    del values[("pair_park_a", "ff_hot parked=1.2e-06")]
+    with pytest.raises(datasheet.DatasheetError, match="ff_hot"):
+        datasheet.pair_table(values, [("pair_park_a", "park less A's input", "mV")])
+    assert datasheet.sample_span(values, "pair_park_a") == (99.0, 99.0, 1)
+
+
+def test_pair_moves_name_the_moved_and_the_held_channel():
+    text = "\n".join(["settle_1_a_us = 5.0", "peak_1_a_ua = 4.0", "other_1_b_ua = 0.002",
+                      "settle_2_a_us = 2.0", "settle_2_b_us = 3.0", "peak_2_a_ua = 1.0", "peak_2_b_ua = 1.5"])
+    lines = datasheet.pair_moves(text, ["into A", "swap"])
+    assert lines[2] == "| 1. into A | settles in 5 us, peak 4 uA | held, moves 2 nA |"
+    assert lines[3] == "| 2. swap | settles in 2 us, peak 1 uA | settles in 3 us, peak 1.5 uA |"
+    with pytest.raises(datasheet.DatasheetError, match="move 2"):
+        datasheet.pair_moves(text.replace("peak_2_b_ua = 1.5", ""), ["into A", "swap"])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.pair_moves(text + "\nsettle_1_a_us = 6.0", ["into A", "swap"])

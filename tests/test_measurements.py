@@ -58,6 +58,22 @@ def test_operating_point_window(tmp_path, iref, im1, biased):
     assert ("no figure printed" in log) == (not biased)
 
 
+@pytest.mark.parametrize("iref, im1_a, im1_b, biased", [
+    (2.2, 44, 44, 1), (1.2, 23, 65, 1), (3.2, 65, 23, 1),
+    (1.0, 44, 44, 0), (3.4, 44, 44, 0),
+    (2.2, 21, 44, 0), (2.2, 67, 44, 0),
+    (2.2, 44, 21, 0), (2.2, 44, 67, 0),
+    (0, 0, 0, 0)])
+def test_pair_operating_point_window(tmp_path, iref, im1_a, im1_b, biased):
+    params = {"iref": f"{iref}u", "im1_a": f"{im1_a}u", "im1_b": f"{im1_b}u"}
+    values, log = run_case("pair_opcheck_fixture.spice", tmp_path, params)
+    assert values["iref_ua"] == pytest.approx(iref, abs=1e-3), log
+    assert values["im1_a_ua"] == pytest.approx(im1_a, abs=1e-3)
+    assert values["im1_b_ua"] == pytest.approx(im1_b, abs=1e-3)
+    assert values["biased"] == biased
+    assert ("no figure printed" in log) == (not biased)
+
+
 @pytest.mark.parametrize("amplitude, gain", [("1u", 100.0), ("2u", 200.0), ("0.5u", 50.0)])
 def test_sine_gain_of_known_output(tmp_path, amplitude, gain):
     values, log = run_case("sine_output.spice", tmp_path, {"amplitude": amplitude})

@@ -1,4 +1,6 @@
+import itertools
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -6,8 +8,11 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import trim as trim_bench  # noqa: E402
 from photoamp import spice, trim  # noqa: E402
+from spice import case_text, run_text  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -112,6 +117,19 @@ def test_bias_window():
     assert len(trim.bias_faults(0.9e-6, 67e-6, "tt")) == 2
 
 
+@pytest.mark.parametrize("iref, currents, named", [
+    (2.2e-6, {"A": 44e-6, "B": 44e-6}, []),
+    (2.2e-6, {"A": 23e-6, "B": 65e-6}, []),
+    (2.2e-6, {"A": 44e-6, "B": 67e-6}, ["I(M1) of B"]),
+    (2.2e-6, {"A": 21e-6, "B": 44e-6}, ["I(M1) of A"]),
+    (2.2e-6, {"A": 67e-6, "B": 21e-6}, ["I(M1) of A", "I(M1) of B"]),
+    (3.4e-6, {"A": 44e-6, "B": 44e-6}, ["Iref"]),
+])
+def test_bias_window_of_each_channel(iref, currents, named):
+    faults = trim.bias_faults(iref, currents, "tt")
+    assert [fault.split(" = ")[0] for fault in faults] == named
+
+
 def test_missing_figure_raises():
     with pytest.raises(spice.SpiceError, match="gain_lo"):
         spice.read_figures("gain_hi = 1.0e+02\n", ["gain_hi", "gain_lo"])
@@ -125,20 +143,73 @@ def write_cells(folder, *names):
     return path
 
 
+HAIR = (0.0, -1e-9, 1e-9)
+
+
+def python_expression(expression):
+    """A B-source or parameter expression of the pins, as Python."""
+    expression = expression.replace("{vdd}", "vdd").strip("{}")
+    return re.sub(r"\bv\((\w+)\)", r"node_\1", expression)
+
+
+def pin_sources(path, prefix):
+    """{bit: (code node, expression)} of the trim B-sources named PREFIX<bit>, and the pin
+    that each drives through its resistor."""
+    lines = [line.split() for line in path.read_text().splitlines() if line and not line.startswith("*")]
+    resistors = {words[1]: words[2] for words in lines if words[0].startswith("r")}
+    sources, pins = {}, {}
+    for words in lines:
+        match = re.fullmatch(rf"{prefix}(\d)", words[0])
+        if match:
+            bit = int(match[1])
+            pins[bit] = resistors[words[1]]
+            expression = " ".join(words[3:])
+            assert expression.startswith("v=")
+            nodes = set(re.findall(r"\bv\((\w+)\)", expression))
+            assert len(nodes) == 1, words
+            sources[bit] = (nodes.pop(), compile(python_expression(expression[2:]), words[0], "eval"))
+    assert sorted(sources) == [0, 1, 2, 3, 4], prefix
+    return sources, pins
+
+
+def decode(sources, nodes, vdd=1.8):
+    code = 0
+    for bit, (node, expression) in sources.items():
+        level = eval(expression, {"floor": math.floor, "vdd": vdd, f"node_{node}": nodes[node]})
+        assert level in (0, pytest.approx(vdd)), level
+        code |= (level > vdd / 2) << bit
+    return code
+
+
 def test_pins_decode_every_code(tmp_path):
     netlist = spice.netlist_text(ROOT, tmp_path / "header.spice", write_cells(tmp_path, "bias"))
     assert f'.include "{ROOT / "benches" / "channel.spice"}"' in netlist
     assert ".include pins.spice" in (ROOT / "benches" / "channel.spice").read_text()
-    expressions = {}
-    for line in (ROOT / "benches" / "pins.spice").read_text().splitlines():
-        if line.startswith("vtrim"):
-            name, _, _, expression = line.split(None, 3)
-            expressions[int(name[len("vtrim"):])] = expression.strip("{}")
-    assert sorted(expressions) == [0, 1, 2, 3, 4]
-    for code in trim.CODES:
-        for bit, expression in expressions.items():
-            level = eval(expression, {"floor": math.floor, "code": code, "vdd": 1.8})
-            assert level == pytest.approx(1.8 * ((code >> bit) & 1))
+    path = ROOT / "benches" / "pins.spice"
+    assert "vcode code 0 {code}" in path.read_text().splitlines()
+    sources, pins = pin_sources(path, "btrim")
+    assert pins == {bit: f"trim{bit}" for bit in range(5)}
+    for code, hair in itertools.product(trim.CODES, HAIR):
+        assert decode(sources, {"code": code + hair}) == code
+
+
+def test_pair_pins_decode_every_code():
+    path = ROOT / "benches" / "pair_pins.spice"
+    lines = path.read_text().splitlines()
+    assert "vcode_a code_a 0 {code_a}" in lines
+    stack = next(line.split(None, 3) for line in lines if line.startswith("vcode_b "))
+    assert stack[1:3] == ["code_b", "code_a"]
+    offset = compile(python_expression(stack[3]), "vcode_b", "eval")
+    channel_a, pins_a = pin_sources(path, "btrim_a")
+    channel_b, pins_b = pin_sources(path, "btrim_b")
+    assert pins_a == {bit: f"trim_a{bit}" for bit in range(5)}
+    assert pins_b == {bit: f"trim_b{bit}" for bit in range(5)}
+    for code_a, code_b in itertools.product(trim.CODES, trim.CODES):
+        for hair in HAIR:
+            node_a = code_a + hair
+            node_b = node_a + eval(offset, {"code_a": code_a, "code_b": code_b})
+            nodes = {"code_a": node_a, "code_b": node_b}
+            assert (decode(channel_a, nodes), decode(channel_b, nodes)) == (code_a, code_b)
 
 
 @pytest.mark.parametrize("names, included", [(("bias", "core"), True), (("bias", "photoamp"), False)])
@@ -148,11 +219,58 @@ def test_top_level_included_once(tmp_path, names, included):
     assert 'benches/photodiode.spice"' in netlist
 
 
-def test_temperature_follows_every_reset():
-    lines = trim.search_control()
-    resets = [index for index, line in enumerate(lines) if line == "reset"]
-    assert len(resets) == len(trim.CODES)
-    assert all(lines[index + 1] == "option temp=27" for index in resets)
+@pytest.mark.parametrize("search, sweep", [
+    (trim.SINGLE, "dc iforce 40n 60n 20n vcode 0 31 1"),
+    (trim.PAIR, "dc iforce_a 40n 60n 20n vcode_a 0 31 1"),
+])
+@pytest.mark.parametrize("pick", [False, True])
+def test_one_sweep_after_one_reset(search, sweep, pick):
+    lines = trim.search_control(1.62, -40, search, pick)
+    assert lines.count("reset") == 1
+    reset = lines.index("reset")
+    assert lines[reset + 1] == "option temp=-40"
+    assert "alterparam vdd=1.62" in lines[:reset]
+    assert all(f"alterparam {channel.code}=16" in lines[:reset] for channel in search.channels)
+    assert [line for line in lines if line.startswith("dc ")] == [sweep]
+    assert lines.index(sweep) == reset + 2
+    assert any("_chosen" in line for line in lines) == pick
+
+
+def test_condition_codes():
+    assert spice.condition_control(1.8, 27, {"code_a": 3, "code_b": 29}, 1) == [
+        "alterparam vdd=1.8", "alterparam code_a=3", "alterparam code_b=29", "alterparam lowrange=1",
+        "reset", "option temp=27"]
+    assert "alterparam code=$trim_chosen" in spice.condition_control(1.8, 27, trim.chosen())
+    lines = spice.condition_control(1.8, 27, trim.chosen_codes(trim.PAIR))
+    assert "alterparam code_a=$trim_a_chosen" in lines and "alterparam code_b=$trim_b_chosen" in lines
+
+
+@pytest.mark.parametrize("code", ["13", "trim_chosen", "", {"code_a": 3, "code_b": "x"}])
+def test_condition_refuses_a_code_name(code):
+    with pytest.raises(spice.SpiceError):
+        spice.condition_control(1.8, 27, code)
+
+
+def test_gain_names_each_channel():
+    single = trim.gain_control("gain_hi", "100n")
+    assert single[:2] == ["alter iforce dc=100n", "alter @iforce[acmag] = 1"]
+    assert [line for line in single if line.startswith("print")] == ["print gain_hi"]
+    assert "let gain_hi = mag(i(vhold))" in single
+    pair = trim.gain_control("gain", search=trim.PAIR)
+    assert pair[0] == "alter iforce_a dc=50n"
+    assert [line for line in pair if line.startswith("print")] == ["print gain_a", "print gain_b"]
+    assert "let gain_a = mag(i(vhold_a))" in pair and "let gain_b = mag(i(vhold_b))" in pair
+
+
+def test_measurement_runs_at_the_chosen_code():
+    search = trim_bench.search_bias_control()
+    assert search[:3] == ["alterparam vdd=1.8", "alterparam code=16", "alterparam lowrange=0"]
+    lines = trim_bench.measure_control(1.62, -40)
+    codes = [line for line in lines if line.startswith("alterparam code=")]
+    assert codes == ["alterparam code=$trim_chosen"] * 2 + ["alterparam code=16"]
+    untrimmed = lines.index("alterparam code=16")
+    assert lines.index("let gain_untrimmed = mag(i(vhold))") > untrimmed > lines.index("print gain_lo")
+    assert lines.count("option temp=-40") == 3 and lines.count("alterparam vdd=1.62") == 3
 
 
 # captured ngspice output
@@ -165,14 +283,80 @@ def test_captured_search():
     assert trim.pick_code(slopes) == 13
 
 
+def test_captured_search_checks_the_printed_choice():
+    text = case("search_tt.log")
+    assert trim.chosen_in_run(text + "trim_chosen = 1.300000000000e+01\n") == {"code": 13}
+    with pytest.raises(trim.TrimError, match="13"):
+        trim.chosen_in_run(text + "trim_chosen = 1.600000000000e+01\n")
+    with pytest.raises(spice.SpiceError, match="trim_chosen"):
+        trim.chosen_in_run(text)
+
+
 def test_captured_measurement():
-    text = case("measure_tt.log")
-    search = trim.read_points(case("search_tt.log"))
-    repeat = trim.read_points(text)
-    assert list(repeat) == [trim.NOMINAL_CODE]
-    assert trim.points_agree(search[trim.NOMINAL_CODE], repeat[trim.NOMINAL_CODE])
-    shifted = [(force, iout * (1 + 1e-5)) for force, iout in repeat[trim.NOMINAL_CODE]]
-    assert not trim.points_agree(search[trim.NOMINAL_CODE], shifted)
-    figures = spice.read_figures(text, ["gain_hi", "gain_lo", "gain_untrimmed", "switch_ohm"])
+    figures = spice.read_figures(case("measure_tt.log"), ["gain_hi", "gain_lo", "gain_untrimmed", "switch_ohm"])
     assert figures["gain_hi"] == pytest.approx(100, rel=0.02)
     assert figures["gain_lo"] == pytest.approx(100 / 3, rel=0.03)
+
+
+# in-run pick on stand-in channels
+# Each slope is top + rise*code + bend*(code - 15.5)^2, so codes 15 and 16 tie whenever
+# rise is zero.
+
+def slope_table(top, rise, bend):
+    return {code: top + rise * code + bend * (code - 15.5) ** 2 for code in trim.CODES}
+
+
+SINGLE_TABLES = [
+    ((120, -1.5, 0), 13),
+    ((80, 1.2, 0), 17),
+    ((100.2, 0, -1), 15),
+    ((95, -1, 0), 0),
+    ((140, -1, 0), 31),
+]
+
+
+def run_pick(folder, name, params, search, after):
+    netlist = case_text(name, params)
+    control = trim.search_control(search=search, pick=True) + after
+    _, log = run_text(spice.deck_text(netlist, control), folder, name)
+    return log
+
+
+def miscount(text, name, code):
+    """The text with the printed choice NAME set to another code."""
+    text, count = re.subn(rf"(?m)^{name} = .*$", f"{name} = {code:.12e}", text)
+    assert count == 1
+    return text
+
+
+@pytest.mark.parametrize("table, code", SINGLE_TABLES)
+def test_pick_in_run(tmp_path, table, code):
+    top, rise, bend = table
+    after = spice.condition_control(1.8, 27, trim.chosen()) + ["op", "let after_code = v(code)", "print after_code"]
+    log = run_pick(tmp_path, "trim_standin.spice", {"top": top, "rise": rise, "bend": bend}, trim.SINGLE, after)
+    assert trim.pick_code(slope_table(*table)) == code
+    assert trim.slopes_from_text(log) == pytest.approx(slope_table(*table), rel=1e-9)
+    assert trim.chosen_in_run(log) == {"code": code}
+    assert spice.read_figures(log, ["after_code"])["after_code"] == code
+    wrong = code + 1 if code < 31 else 30
+    with pytest.raises(trim.TrimError):
+        trim.chosen_in_run(miscount(log, "trim_chosen", wrong))
+
+
+@pytest.mark.parametrize("table_a, code_a, table_b, code_b", [
+    ((120, -1.5, 0), 13, (80, 1.2, 0), 17),
+    ((100.2, 0, -1), 15, (140, -1, 0), 31),
+])
+def test_pair_pick_in_run(tmp_path, table_a, code_a, table_b, code_b):
+    params = {f"{part}_{side}": value for side, table in (("a", table_a), ("b", table_b))
+              for part, value in zip(("top", "rise", "bend"), table)}
+    after = spice.condition_control(1.8, 27, trim.chosen_codes(trim.PAIR))
+    after += ["op", "let after_a = v(code_a)", "let after_b = v(code_b)", "print after_a after_b"]
+    log = run_pick(tmp_path, "pair_trim_standin.spice", params, trim.PAIR, after)
+    channel_a, channel_b = trim.PAIR.channels
+    assert trim.slopes_from_text(log, channel=channel_a) == pytest.approx(slope_table(*table_a), rel=1e-9)
+    assert trim.slopes_from_text(log, channel=channel_b) == pytest.approx(slope_table(*table_b), rel=1e-9)
+    assert trim.chosen_in_run(log, trim.PAIR) == {"code_a": code_a, "code_b": code_b}
+    assert spice.read_figures(log, ["after_a", "after_b"]) == {"after_a": code_a, "after_b": code_b}
+    with pytest.raises(trim.TrimError, match="trim_b"):
+        trim.chosen_in_run(miscount(log, "trim_b_chosen", code_a), trim.PAIR)

@@ -11,12 +11,17 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import pair_settle  # noqa: E402
 from photoamp import trim  # noqa: E402
 from photoamp.spice import SpiceError, read_figures  # noqa: E402
 
 BEGIN = "<!-- results: written by tools/datasheet.py -->"
 END = "<!-- end of results -->"
+PAIR_BEGIN = "<!-- pair results: written by tools/datasheet.py -->"
+PAIR_END = "<!-- end of pair results -->"
+PAIR_PREFIX = "| pair:"
 
 # noise breakdown groups, by instance path
 GROUPS = (
@@ -97,6 +102,36 @@ LINEARITY_POINTS = (
     ("nonlinearity_high", "largest deviation, high range", "% of span"),
     ("dc_slope_low", "DC slope, low range", "A/A"),
     ("nonlinearity_low", "largest deviation, low range", "% of span"),
+)
+PAIR_PINS = (
+    ("vdd, vss", "supply", "1.62 to 1.98 V, shared by both channels"),
+    ("d0..d3", "analog in", "photodiode anodes, cathodes at vdd; each goes to A, to B or to the park node"),
+    ("iout_a, iout_b", "analog out", "each channel's output current into a node held at 0.1 to 0.5 V"),
+    ("lo_a, lo_b", "digital in", "1 selects a channel's low range"),
+    ("trim_a4..trim_a0, trim_b4..trim_b0", "digital in", "each channel's static gain code, as the single channel's"),
+    ("a0_n..a3_n, b0_n..b3_n, p0_n..p3_n", "digital in", "switch gates, active low: ak_n joins dk to channel A, bk_n "
+                                                         "to channel B, pk_n to the park node"),
+)
+PAIR_ROWS = (
+    ("pair_gain_a", "A's trimmed gain at 10 kHz, 50 nA, 27 C", "A/A"),
+    ("pair_gain_b", "B's trimmed gain at 10 kHz, 50 nA, 27 C", "A/A"),
+    ("pair_match", "gain match after trim", "%"),
+    ("pair_noise_a", "A's input noise at 10 kHz, 100 nA", "fA/rtHz"),
+    ("pair_noise_b", "B's input noise at 10 kHz, 100 nA", "fA/rtHz"),
+    ("pair_switch_a", "on-resistance of d0's switch to A", "Ohm"),
+    ("pair_switch_b", "on-resistance of d1's switch to B", "Ohm"),
+    ("pair_bandwidth_a", "A's -3 dB frequency", "kHz"),
+    ("pair_bandwidth_b", "B's -3 dB frequency", "kHz"),
+    ("pair_phase_margin_a", "A's loop phase margin, 4.7 and 70 pF, both ranges", "deg"),
+    ("pair_phase_margin_b", "B's loop phase margin, 4.7 and 70 pF, both ranges", "deg"),
+    ("pair_crosstalk_ab", "crosstalk from A's input to B's output, 20 Hz to 40 kHz", "dB"),
+    ("pair_crosstalk_ba", "crosstalk from B's input to A's output, 20 Hz to 40 kHz", "dB"),
+    ("pair_park_a", "park less A's input, 0 and 1.2 uA parked", "mV"),
+    ("pair_park_b", "park less B's input, 0 and 1.2 uA parked", "mV"),
+    ("pair_settle", "settling to 1 % after a select change, both ranges", "us"),
+    ("pair_other_channel", "the other channel's excursion, both ranges", "uA"),
+    ("pair_select_peak", "peak distance of a moved output from its new level", "uA"),
+    ("pair_startup", "reference start-up with three filters charging", "us"),
 )
 RANGE_ROWS = (
     ("range_spike_up", "spike after lo rises", "uA"),
@@ -294,6 +329,56 @@ def figure_table(values, rows):
     return lines
 
 
+def pair_table(values, rows):
+    """One line a row, a column a corner; a row judged at several conditions shows their span."""
+    lines = ["| Figure | Unit | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 2) + "|"]
+    for row, words, unit in rows:
+        cells = []
+        for corner in CORNERS:
+            found = [value for (name, where), value in values.items()
+                     if name == row and where.split()[0] == corner and "sample" not in where]
+            if not found:
+                raise DatasheetError(f"the sign-off run has no {row} at {corner}")
+            low, high = min(found), max(found)
+            cells.append(f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}")
+        lines.append(f"| {words} | {unit} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def sample_span(values, row):
+    """Least and greatest value of a row over its mismatch samples."""
+    found = [value for (name, where), value in values.items() if name == row and "sample" in where]
+    if not found:
+        raise DatasheetError(f"the sign-off run has no samples of {row}")
+    return min(found), max(found), len(found)
+
+
+def pair_moves(text, labels):
+    """Per-move table of the pair_settle bench: the moved channels' settling and peak, the
+    held channel's excursion."""
+    names = []
+    for number in range(1, len(labels) + 1):
+        for channel in "ab":
+            names += [f"settle_{number}_{channel}_us", f"peak_{number}_{channel}_ua", f"other_{number}_{channel}_ua"]
+    present = [name for name in names if re.search(rf"^{name}\s*=", text, re.MULTILINE)]
+    figures = printed_figures(text, present)
+    lines = ["| Move | A | B |", "|---|---|---|"]
+    for number, label in enumerate(labels, 1):
+        cells = []
+        for channel in "ab":
+            settle = figures.get(f"settle_{number}_{channel}_us")
+            peak = figures.get(f"peak_{number}_{channel}_ua")
+            other = figures.get(f"other_{number}_{channel}_ua")
+            if settle is not None and peak is not None and other is None:
+                cells.append(f"settles in {settle:.3g} us, peak {peak:.3g} uA")
+            elif other is not None and settle is None:
+                cells.append(f"held, moves {other * 1e3:.3g} nA")
+            else:
+                raise DatasheetError(f"move {number} has no single figure for channel {channel.upper()}")
+        lines.append(f"| {number}. {label} | " + " | ".join(cells) + " |")
+    return lines
+
+
 DOPPLER_FIGURES = (
     ("gain_10k", "model gain at 10 kHz", "A/A", "{:.2f}"),
     ("m1_in_hz", "signal M1 at the input", "Hz", "{:.1f}"),
@@ -385,12 +470,21 @@ def commit(tree):
     return done.stdout.strip() + (" with uncommitted changes to cells, benches or signoff" if dirty else "")
 
 
-def replace_block(text, block):
-    if BEGIN not in text or END not in text:
+def replace_block(text, block, begin=BEGIN, end=END):
+    if begin not in text or end not in text:
         raise DatasheetError("README.md has no results markers")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    return head + BEGIN + "\n" + block + END + tail
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    return head + begin + "\n" + block + end + tail
+
+
+def split_rows(rows):
+    """The single channel's rows and the pair's, each under the table's two heading lines."""
+    heading, body = rows[:2], rows[2:]
+    pair = [row for row in body if row.startswith(PAIR_PREFIX)]
+    if not pair:
+        raise DatasheetError("the sign-off table has no rows of the pair")
+    return heading + [row for row in body if not row.startswith(PAIR_PREFIX)], heading + pair
 
 
 def main():
@@ -407,7 +501,7 @@ def main():
         source = commit(args.build.resolve().parent)
         today = datetime.date.today().isoformat()
         final = verdict(read_text(args.build / "signoff-photoamp.log"))
-        rows = results_table(read_text(run / "spec" / "table.md"))
+        rows, pair_rows = split_rows(results_table(read_text(run / "spec" / "table.md")))
         core_final = verdict(read_text(args.build / "signoff-core.log"))
         core_rows = results_table(read_text(core_run))
         total, gain, breakdown = noise_breakdown(read_text(breakdown_file))
@@ -421,10 +515,17 @@ def main():
         values = run_values(run, "extracted")
         trim_folder = run / "spec" / "trim" / "tt"
         chosen = printed_figures(read_text(trim_folder / "command.log"), ("code",))["code"]
-        trim_lines = trim_table(read_text(trim_folder / "trim_search.log"), int(chosen))
+        trim_lines = trim_table(read_text(trim_folder / "trim.log"), int(chosen))
         range_lines = figure_table(values, RANGE_ROWS)
         model_against, model_parameters = model_tables(model_figures(run / "spec" / "model"))
         doppler_command, doppler = doppler_record(read_text(args.build / "records" / "doppler.txt"))
+        pair_lines = pair_table(values, PAIR_ROWS)
+        match_low, match_high, match_count = sample_span(values, "pair_match_mismatch")
+        supply = [values[key] for key in values if key[0] == "pair_supply"]
+        if not supply:
+            raise DatasheetError("the sign-off run has no pair_supply")
+        moves_lines = pair_moves(read_text(run / "spec" / "pair_settle" / "tt_lowrange_0.0" / "command.log"),
+                                 [label for label, _ in pair_settle.MOVES])
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
@@ -438,8 +539,12 @@ def main():
                  f"`{core_final}`: DRC (KLayout and Magic), LVS and extraction of the drawn core, and the noise "
                  "row on the whole channel with the extracted core.\n")
     block = run_line + "\n" + "\n".join(rows) + "\n\n" + core_line + "\n" + "\n".join(core_rows) + "\n"
+    pair_block = (f"From the pair's rows of `signoff run signoff/photoamp.toml` at commit {source} on {today} "
+                  "(the run above), with both cores extracted and every other block a schematic.\n\n"
+                  + "\n".join(pair_rows) + "\n")
     readme = ROOT / "README.md"
-    readme.write_text(replace_block(readme.read_text(), block))
+    text = replace_block(readme.read_text(), block)
+    readme.write_text(replace_block(text, pair_block, PAIR_BEGIN, PAIR_END))
 
     lines = [
         "# hoop-photoamp datasheet",
@@ -545,6 +650,37 @@ def main():
         "pd as a few nA. The spike is the excursion beyond the band between the settled levels.",
         "",
         *range_lines,
+        "",
+        "## Channel pair",
+        "",
+        "The pair is the second product built from the same blocks: one reference, two channels (each a core "
+        "and a mirror with an nbias filter of its own), a park node and a select block that puts each of four "
+        "photodiodes on channel A, on channel B or on the park node through lvt PMOS switches. Its block diagram "
+        "is in the README. The switch gates, ranges and trim codes are pins here; the register that drives them "
+        "comes later.",
+        "",
+        "| Pin | Kind | Function |",
+        "|---|---|---|",
+        *[f"| {pin} | {kind} | {words} |" for pin, kind, words in PAIR_PINS],
+        "",
+        f"Figures from the pair's benches in `signoff run signoff/photoamp.toml` at commit {source}, with both "
+        "cores extracted and every other block a schematic. A takes d0 and B takes d1, 70 pF each, unless a row "
+        "says otherwise. A cell with two figures spans the row's conditions at that corner.",
+        "",
+        *pair_lines,
+        "",
+        f"Over the {match_count} fixed-seed mismatch samples at tt, each channel trimmed on its own, the two "
+        f"gains lie {match_low:.3g} to {match_high:.3g} % apart. The pair draws {min(supply):.1f} to "
+        f"{max(supply):.1f} uA at tt with both channels at full scale in either range (outputs included), "
+        "against 150 uA.",
+        "",
+        "Each move of the select bench changes the switch gates with 2 ns edges from 1 kOhm, as the register's "
+        "flip-flops would, with the diodes lit at 100, 90, 80 and 70 nA (d0 to d3) in the high range. Below are "
+        f"the eight moves at tt in the high range, from the same run; the rows above hold every corner and both "
+        "ranges. A moved channel's peak is its largest distance from its new level, which the park offset's "
+        "charge on 70 pF causes within the first microsecond.",
+        "",
+        *moves_lines,
         "",
         "## Layout",
         "",

@@ -15,6 +15,7 @@ vprobe b a dc 0 ac 0
 iprobe 0 a dc 0 ac 0
 .control
 op
+set tian_vprobe = vprobe tian_iprobe = iprobe tian_return = a tian_forward = b
 .include ../../benches/tian.ctl
 if negative_feedback
   print margin
