@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had only the
 requirements and the plan, and a second review of the plan added R12 and R13. A third
 round read the first cut and the plan of the drawn core and the model, and added R14 to
-R20. Each finding
+R20, and a fourth read the plan of the channel pair and added R21 to R25. Each finding
 was worked by hand as a concrete case, so the figures in the failing cases are hand
 calculations on the plan, not simulations. The table keeps the case, how bad it was, what
 we changed, and the run that now covers it. Bench and row names are those of
@@ -182,6 +182,43 @@ we changed, and the run that now covers it. Bench and row names are those of
        datasheet states the power-up settling time.
      - ``powerup`` bench at every corner, in the datasheet's power-up table (``make
        datasheet``; not part of ``make test``)
+   * - R21
+     - With one nbias line for both channels, A's load (160/8, Cgd about 0.26 pF) puts A's
+       stage output on nbias and B reads it back through its load and sink; a trial of two
+       channels gave -61.4 dB at 40 kHz at ss_cold before any rail was shared.
+     - high
+     - Each channel has a 4 MOhm / 59 pF nbias filter of its own (``cells/filter.spice``),
+       hung from a copy of the reference's K branch (``cells/replica.spice``), since on the
+       reference's own ng the filters' charging current held the reference near 40 % of its
+       current after the ramp (``doc/failures.rst``). Park stays on the reference's filtered
+       nbias; pcasc and pfc, which drive lvt gates only, stay shared.
+     - Own rows ``pair_crosstalk_ab`` and ``pair_crosstalk_ba`` at every corner, 20 Hz to
+       40 kHz with vdd and vss each shared through 2 Ohm; own row ``pair_startup`` at every
+       corner with the three filters charging
+   * - R22
+     - Moving a parked diode into A steps pd_a by the park offset; A's loop swings its stage
+       output about 29 times that, drives its load into triode at ss_cold and pulls about
+       3 pC from a shared nbias, so B's output would fall to zero for about a microsecond.
+     - high
+     - The split filters of R21. The select bench moves diodes with the gates switching in
+       2 ns through 1 kOhm, as the register's flip-flops would.
+     - Own rows ``pair_settle`` (settling within 1 % after each of eight moves: park to A and
+       back, park to B and back, a swap of A's and B's diodes and back, B's diode to park
+       leaving three lit diodes parked, and back) and ``pair_other_channel`` (the held
+       channel's excursion) at every corner in both ranges, from the ``pair_settle`` bench;
+       the peaks are printed (``pair_select_peak``)
+   * - R25
+     - The switch's on-resistance budget said 500 Ohm keeps its noise under 10 fA/rtHz at
+       10 kHz with 70 pF; it gives 12 fA/rtHz at 0 C.
+     - low
+     - Each switch to a channel is an lvt PMOS of 80/0.35 in eight fingers, for well under
+       340 Ohm at ss_cold and 0 C with the anode at the input level.
+     - Own rows ``pair_switch_a`` and ``pair_switch_b`` (at most 340 Ohm, from the switch's
+       drop at 100 nA) and ``pair_noise_a``, ``pair_noise_b`` at every corner, from the
+       ``pair_noise`` bench
+
+R23 and R24 concern the diode-select register, which is not written yet; both stand with it
+in ``signoff/pending`` and get their rows with its logic bench.
 
 Crossed corners
 ---------------

@@ -181,3 +181,29 @@ Gain rising with the carrier at fs_hot
    (``signoff sim ... trim --corner ff_hot --at temp=70``, and the same on
    ``records/crossed.toml`` at fs_hot), and the own row ``gain_hi_full_scale`` now holds
    the trimmed gain at full scale over 0 to 70 C at every corner.
+
+Pair's reference held at 40 % of its current after the ramp
+   The pair first hung both channel filters from the reference's ng, as its own filter is.
+   The pair's start-up bench (``signoff sim signoff/photoamp.toml pair_startup``) then read
+   21.6 us at tt against 20 us, although ss_cold and ff_hot read 8.6 and 6.8 us. Iref rose
+   to about 0.85 uA by 10 us and stayed there until the start-up turned off at 18 us. The
+   three filters draw up to 0.5 uA from ng while their capacitors charge, which the beta
+   multiplier amplifies like any load on ng, and the loop found a quasi-stable point near
+   40 % of its current that moved only as the filters charged (235 us). A start-up device
+   twice as wide (w = 2) read 7.6 us, but only because a spike during the start-up crossed
+   half the final current; the plateau was unchanged, so it was not kept. Hanging the
+   channel filters from the reference's filtered nbias (two RC sections in series) read
+   8.4 us, but the first section then charged three capacitors: after the benches' 2 ms wait
+   the outputs still read 17.4 uA at full scale instead of 15.1 uA. The channel filters now
+   hang from a copy of the multiplier's K branch (``cells/replica.spice``: the K device with
+   its own Rref and well, and the NMOS diode), which carries the reference's current at its
+   own VSG and VSD without being part of the loop. Its ng read within 0.3 uV of the
+   reference's at the three corners, and the start-up 8.3, 8.7 and 6.8 us at tt, ss_cold and
+   ff_hot.
+
+Pair's supply at 149 uA
+   The copy of the K branch adds one reference current, and the pair's supply read
+   148.96 uA at tt against 150 uA (``signoff sim signoff/photoamp.toml pair_supply``). Park
+   went from three NMOS units (6.6 uA) to two (4.4 uA), with its PMOS cut to four fingers to
+   keep M1's current density. The supply then read 146.8 uA at tt, and the park offset with
+   1.2 uA parked rose from 17.3 to 27.3 mV at ss_cold, inside the 50 mV budget.

@@ -9,7 +9,9 @@ standing current of about 5 uA, into a node held between 0.1 and 0.5 V. The core
 (transimpedance stage, follower and trim array) is drawn, and every figure of the channel is
 simulated with its extracted layout; the reference and the mirror are schematics. A
 Verilog-A model of the whole channel, fitted at each corner from block runs, carries the
-records that are too long for transistors.
+records that are too long for transistors. A channel pair, two of these channels on one
+reference with four photodiode inputs switched to either channel or to a park node, is the
+second view of the IP (see "Channel pair" below).
 
 ```
             vdd
@@ -99,7 +101,7 @@ empty at this commit. `doc/design_review.rst` also records the crossed-corner ru
 
 | command | what it does |
 |---|---|
-| `make` | the main job: the whole channel at tt from power-up (chain, standing and supply benches), printing its gain, standing current and supply current |
+| `make` | the main job: draws the core and compiles the model, then runs the whole channel at tt from power-up (chain, standing and supply benches) and the channel pair at tt (both trimmed gains and their match, every select change, supply current) |
 | `make test` | draws the core, runs the pytest tests, then `signoff run` whole on every configuration in `signoff/` (`core.toml`, then `photoamp.toml`), then prints the open items; `.ci/run` calls it after installing what it needs |
 | `make layout` | draws the core into `build/gds/core.gds` (never committed) |
 | `make model` | compiles `model/photoamp.va` with OpenVAF into `build/photoamp.osdi`, which every sign-off run loads |
@@ -107,12 +109,16 @@ empty at this commit. `doc/design_review.rst` also records the crossed-corner ru
 | `make doppler` | the Doppler-like record and the noise first moment through the model fitted by the last `make test` (about a minute; not in CI) |
 | `make crossed` | each block's shortest benches at the crossed corners of `records/crossed.toml` (not in CI) |
 
+`.ci/run` runs `make` on the clean checkout before `make test`, so a step that the main job
+needs and does not build fails CI.
+
 The project needs `signoff`, the sign-off command on this machine's PATH, ngspice 45,
 OpenVAF (for the model), Magic and netgen (which signoff runs for DRC, LVS and extraction),
 KLayout, the SKY130 kit (sky130A) under `$PDK_ROOT`, and Python 3.11 with pytest, numpy and
 the klayout module (`make datasheet` also installs matplotlib). The only logic in the channel
-is the range inverter and its gate drive, drawn at transistor level in the core, so there is
-no synthesised logic, no logic testbench and no OpenROAD flow. The last line of `signoff run` is its verdict,
+is the range inverter and its gate drive, drawn at transistor level in the core. The pair's
+diode-select register is not written yet (it stands in `signoff/pending`), so there is no
+synthesised logic, no logic testbench and no OpenROAD flow yet. The last line of `signoff run` is its verdict,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
 on the pending list.
 
@@ -172,21 +178,101 @@ A few choices that a reader may not expect:
 | mirror | `cells/mirror.spice` | MNcopy, then the low-voltage cascoded PMOS 1:6 mirror |
 | photoamp | `cells/photoamp.spice` | the three blocks wired together |
 
+## Channel pair
+
+The pair measures at two source-detector distances at once. Four photodiodes share two
+channels: each anode goes through its own lvt PMOS switch to channel A, to channel B or to a
+park node, so a diode that no channel reads is held at the input level instead of floating
+above vdd. Both channels are the single channel's core and mirror, on one reference.
+
+```
+      d0      d1      d2      d3        photodiode anodes, cathodes at vdd, 4.7..70 pF each
+       |       |       |       |
+   +---+-------+-------+-------+---+         +------------------------------------+
+   | select: per diode, lvt PMOS   |  park   | park: diode-connected M1 replica   |
+   | switches to pd_a, pd_b, park  |-------->| over two nbias units               |
+   +-------+---------------+-------+         +-----------------+------------------+
+           | pd_a          | pd_b                              | nbias
+   +-------+-------+ +-----+---------+       +-----------------+------------------+
+   | core A        | | core B        |       | bias: reference, start-up, its own |
+   | mirror A      | | mirror B      |<------| filter; pcasc and pfc for both     |
+   +---+-------+---+ +---+-------+---+       +-----------------+------------------+
+       |       ^ nbias_a |       ^ nbias_b                     | pg
+       v       |         v       |                             |
+    iout_a  filter A  iout_b  filter B        +----------------+-------------------+
+               ^                 ^            | replica: a copy of the K branch,   |
+               +-----------------+------------| ng_copy                            |
+                                              +------------------------------------+
+```
+
+| pin | kind | function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, shared by both channels |
+| d0..d3 | analog in | photodiode anodes; the cathodes go to vdd |
+| iout_a, iout_b | analog out | each channel's output current into a node held at 0.1 to 0.5 V |
+| lo_a, lo_b | digital in | 1 selects a channel's low range |
+| trim_a4..trim_a0, trim_b4..trim_b0 | digital in | each channel's static gain code, as the single channel's |
+| a0_n..a3_n, b0_n..b3_n, p0_n..p3_n | digital in | switch gates, active low: ak_n joins dk to A, bk_n to B, pk_n to park |
+
+Exactly one gate of each diode is low at a time, and no channel takes two diodes. The
+register that will set the gates decodes them so (diode k goes to A when A names it, to B
+when B names it and A does not, and to park otherwise); until it is written, the benches
+drive the gates with the same rule (`benches/pair_pins.spice`).
+
+| block | file | contents |
+|---|---|---|
+| select | `cells/select.spice` | twelve lvt PMOS switches with their wells at vdd: 80/0.35 (eight fingers) to each channel, about 200 Ohm at ss_cold and 0 C, and 10/0.35 to park |
+| park | `cells/park.spice` | a diode-connected lvt PMOS at M1's current density (four 8/2 fingers at 4.4 uA) over two degenerated NMOS units on the reference's filtered nbias |
+| replica | `cells/replica.spice` | a copy of the reference's K branch (the K device with its own Rref, and the NMOS diode), whose ng feeds the two channel filters |
+| filter | `cells/filter.spice` | one channel's nbias filter, 4 MOhm into 59 pF like the reference's own |
+| pair | `cells/pair.spice` | the reference, park, replica, two filters, select, two cores and two mirrors |
+
+Each channel has an nbias filter of its own, so that one channel's load, whose gate sees its
+stage output through Cgd, cannot move the other channel's bias. The filters hang from a copy
+of the reference's K branch and not from the reference's ng itself. On ng, the three filters'
+charging current after a supply ramp held the reference near 40 % of its current for about
+20 us (`doc/failures.rst`). The copy carries the reference's current at the reference's own
+VSG and VSD, so its ng sits within a microvolt of the reference's.
+
+The park node sits one M1 VSG below vdd, as the channel inputs do, so a parked diode moves
+into a channel with a step of a few tens of millivolts at most. That step charges 70 pF
+through the stage's input, and the output leaves its new level by about 10 uA for about a
+microsecond before it settles within 1 % in under 10 us.
+
+<!-- pair results: written by tools/datasheet.py -->
+<!-- end of pair results -->
+
+The pair's benches are in `benches/` beside the channel's and share its fixture style
+(`benches/pair_fixture.spice`, `benches/pair_pins.spice`). Every bench that starts from an
+operating point checks Iref and both M1 currents first (`benches/pair_opcheck.ctl`).
+
+| bench | figures | how |
+|---|---|---|
+| pair_trim | code_a, code_b, gain_a, gain_b, match_pct | both channels searched in one DC sweep at 1.8 V and 27 C (B's forcing source copies A's, and B's code source sits on A's code node), each channel's code picked on its own, then both gains at 10 kHz at the row's condition |
+| pair_noise | in_a_fa, in_b_fa, switch_a_ohm, switch_b_ohm | `.noise` at 10 kHz and 100 nA through each channel's switch, and the switches' on-resistance from their drop at 100 nA |
+| pair_bandwidth | f3db_a_khz, f3db_b_khz | `.ac` at 50 nA, high range, 70 pF |
+| pair_loop | pm_a_deg, pm_b_deg | Tian's probe in each channel's loop, between pd and M1's gate |
+| pair_crosstalk | xt_ab_db, xt_ba_db | `.ac` on one channel's diode with vdd and vss each shared through 2 Ohm; the largest ratio of the other output to the driven one over 20 Hz to 40 kHz |
+| pair_park | park_a_mv, park_b_mv | operating point with every diode parked, 0 or 1.2 uA in all |
+| pair_settle | settle_us, other_ua, peak_ua and each move's figures | transient from the operating point through eight moves of the switch gates, 2 ns edges through 1 kOhm, diodes lit at 100, 90, 80 and 70 nA (three times as much in the low range) |
+| pair_supply | idd_ua | transient from a supply ramp with both channels at full scale |
+| pair_startup | time_us | as startup, with the pair's three filters charging |
+
 ## Benches
 
-The benches in `benches/` are plain ngspice decks, except `trim`, `standing` and `model`,
-which are Python command benches. They share the ngspice runner, the figure reader and the channel
+The benches in `benches/` are plain ngspice decks, except `trim`, `standing`, `model`,
+`pair_trim` and `pair_settle`, which are Python command benches. They share the ngspice runner, the figure reader and the channel
 netlist in `photoamp/spice.py`, and the trim search in `photoamp/trim.py`. Every bench that starts from an
 operating point prints no figure unless Iref and M1's current are within 50 to 150 % of
 design (`benches/opcheck.ctl`).
 
 | bench | figures | how |
 |---|---|---|
-| trim | code, gain_hi, gain_lo, gain_untrimmed, switch_ohm | forces 40 and 60 nA at 1.8 V and 27 C for all 32 codes, picks the slope nearest 100 A/A, then measures at 10 kHz at the row's supply and temperature |
+| trim | code, gain_hi, gain_lo, gain_untrimmed, switch_ohm | forces 40 and 60 nA at 1.8 V and 27 C for all 32 codes in one DC sweep (the code is a node voltage that the trim pins decode), picks the slope nearest 100 A/A in the same ngspice run, then measures at 10 kHz at the row's supply and temperature |
 | noise | in_fa | `.noise` at 100 nA, high range, 70 pF, shot noise off; the output source's current is sensed by a 1 V/A CCVS |
 | bandwidth | f3db_khz | `.ac` at 50 nA, high range, 70 pF |
 | tia_loop, fvf_loop | pm_deg | Tian's double injection (`benches/tian.ctl`); fvf_loop runs at zero and full-scale light and prints the lower margin |
-| standing | iout_ua | trims the same sample first, then a transient from a supply ramp at zero light and that code |
+| standing | iout_ua | in one ngspice run: the trim search of the same sample, then a transient from a supply ramp at zero light and the chosen code, 2 ms for the nbias filter with the step capped at 5 us |
 | supply | idd_ua | transient from a supply ramp at full-scale light in each range |
 | startup | time_us | 10 us supply ramp; the time at which Iref first passes half its final value, or the run length when that value is under 0.5 uA |
 | chain | gain | transient from a supply ramp, 50 nA with a 10 nA 10 kHz signal, code 16 |
@@ -268,6 +354,14 @@ the planted mirror fault is caught by the model's own gain, not by the agreement
 - The noise stretch row (250 fA/rtHz) is stated at tt only. The noise at ff_hot is about
   267 fA/rtHz in the results above, inside the 300 fA/rtHz row but not the stretch goal.
 - The bias block holds a 59 pF MOS capacitor and long resistors, and is meant to stay
-  schematic; its area has not been estimated.
+  schematic; its area has not been estimated. The pair adds two more such filters.
+- The pair draws about 147 uA at tt with both channels at full scale, inside its 150 uA row
+  but well above the 120 uA stretch goal. Most of it is the two M1 branches (44 uA each).
+- The pair's select, park, replica and filters are schematics; only the two cores are drawn.
+  The diode-select register is not written yet, so its gates are pins.
+- Each point of a trim search's DC sweep on the extracted core goes through ngspice's gmin
+  stepping under signoff's compatibility mode (`ngbehavior=hsa`), which makes a search about
+  ten times slower than the same sweep on the schematic core. A search costs about 10 s for
+  the channel and 30 s for the pair on one thread.
 - Magic's extraction counts the MIM top-plate straps over the bottom plates, a few tens of fF
   that the capm plate shields in silicon, so the extracted bandwidth is slightly pessimistic.
