@@ -524,7 +524,7 @@ def main():
         supply = [values[key] for key in values if key[0] == "pair_supply"]
         if not supply:
             raise DatasheetError("the sign-off run has no pair_supply")
-        moves_lines = pair_moves(read_text(run / "spec" / "pair_settle" / "tt_lowrange_0.0" / "command.log"),
+        moves_lines = pair_moves(read_text(run / "spec" / "pair_settle" / "tt_lowrange_0" / "command.log"),
                                  [label for label, _ in pair_settle.MOVES])
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
@@ -677,8 +677,8 @@ def main():
         "Each move of the select bench changes the switch gates with 2 ns edges from 1 kOhm, as the register's "
         "flip-flops would, with the diodes lit at 100, 90, 80 and 70 nA (d0 to d3) in the high range. Below are "
         f"the eight moves at tt in the high range, from the same run; the rows above hold every corner and both "
-        "ranges. A moved channel's peak is its largest distance from its new level, which the park offset's "
-        "charge on 70 pF causes within the first microsecond.",
+        "ranges. A moved channel's peak is its largest distance from its new level, right after the move, "
+        "while the step between the park node and the channel's input charges 70 pF through the stage's input.",
         "",
         *moves_lines,
         "",

@@ -35,7 +35,7 @@ second view of the IP (see "Channel pair" below).
 ## Results
 
 <!-- results: written by tools/datasheet.py -->
-From `signoff run signoff/photoamp.toml` at commit 2aa5dfa on 2026-12-19, which ended `SIGNOFF PASS photoamp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The core is simulated from its drawn layout, extracted by Magic with wiring capacitance; the reference and the mirror are schematics, which is why signoff marks each row "on the schematic". Worst is the value with the least margin over the row's corners, conditions and samples.
+From `signoff run signoff/photoamp.toml` at commit 0786915 on 2026-12-20, which ended `SIGNOFF PASS photoamp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The core is simulated from its drawn layout, extracted by Magic with wiring capacitance; the reference and the mirror are schematics, which is why signoff marks each row "on the schematic". Worst is the value with the least margin over the row's corners, conditions and samples.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -52,7 +52,7 @@ From `signoff run signoff/photoamp.toml` at commit 2aa5dfa on 2026-12-19, which 
 | phase margin of the transimpedance loop, 4.7 and 70 pF, both ranges | at least 50 | 88.528 | deg | ff_hot cpd=4.7p lowrange=1 | 88.528 | 99.202 | met on the schematic |
 | phase margin of the flipped voltage follower's local loop, 4.7 and 70 pF, both ranges | at least 50 | 85.198 | deg | ff_hot cpd=70p lowrange=0 | 85.198 | 86.965 | met on the schematic |
 | output current at zero photocurrent, both ranges, output at 0.1 and 0.5 V | at least 2.5, at most 10 | 3.9252 | uA | ss_cold lowrange=1 vout=0.5 | 3.9252 | 7.378 | met on the schematic |
-| standing output current over the fixed-seed mismatch run | at least 2.5, at most 10 | 4.2657 | uA | tt lowrange=1 vout=0.5 sample 1 | 4.2657 | 5.6575 | met on the schematic |
+| standing output current over the fixed-seed mismatch run | at least 2.5, at most 10 | 4.2657 | uA | tt lowrange=1 vout=0.5 sample 1 | 4.2657 | 5.6574 | met on the schematic |
 | supply current, output included, at full-scale photocurrent in each range | at most 150 | 74.074 | uA | tt lowrange=0 | 74.052 | 74.074 | met on the schematic |
 | time from the start of a 10 us supply ramp until the reference current first exceeds half its settled value; the run length if it settles under 0.5 uA | at most 20 | 10.177 | us | ss_cold | 6.3288 | 10.177 | met on the schematic |
 | whole channel in transient from power-up, 50 nA DC and 10 kHz signal, mid-scale trim code | at least 95, at most 105 | 99.658 | A/A | tt | 99.658 | 99.658 | met on the schematic |
@@ -62,7 +62,7 @@ From `signoff run signoff/photoamp.toml` at commit 2aa5dfa on 2026-12-19, which 
 | the model's -3 dB frequency against the transistors', at 50 nA, high range, trimmed code | at most 10 | 1.196 | % | ss_cold | 0.56 | 1.196 | met on the schematic |
 | the model's standing current at zero light against the transistors', output at 0.3 V | at most 10 | 1.278 | % | ff_hot | 0.7524 | 1.278 | met on the schematic |
 | the model's input-referred noise at 10 kHz and 50 nA against the transistors' | at most 10 | 0.3878 | % | ff_hot | 0.02829 | 0.3878 | met on the schematic |
-| standing current at the trimmed code of each mismatch sample at ss_cold, low range, output at 0.5 V | at least 2.5, at most 10 | 3.1308 | uA | ss_cold lowrange=1 vout=0.5 sample 1 | 3.1308 | 4.3814 | met on the schematic |
+| standing current at the trimmed code of each mismatch sample at ss_cold, low range, output at 0.5 V | at least 2.5, at most 10 | 3.1307 | uA | ss_cold lowrange=1 vout=0.5 sample 1 | 3.1307 | 4.3812 | met on the schematic |
 | trimmed gain at 10 kHz and 100 nA (full scale), high range, 70 pF, over 0 to 70 C | at least 97, at most 103 | 98.826 | A/A | ss_cold temp=0 | 98.826 | 100.18 | met on the schematic |
 | follower phase margin at full-scale photocurrent (100 nA high range, 300 nA low range) | at least 50 | 85.198 | deg | ff_hot cpd=70p lowrange=0 | 85.198 | 87.055 | met on the schematic |
 | follower phase margin at zero photocurrent | at least 50 | 85.893 | deg | ff_hot cpd=70p lowrange=0 | 85.893 | 87.029 | met on the schematic |
@@ -71,7 +71,7 @@ From `signoff run signoff/photoamp.toml` at commit 2aa5dfa on 2026-12-19, which 
 | time from the rising edge of lo until the output stays within 1% of its low-range level | at most 100 | 43.649 | us | tt | 34.019 | 43.649 | met on the schematic |
 | time from the falling edge of lo until the output stays within 1% of its high-range level | at most 100 | 35.048 | us | ff_hot | 18.031 | 35.048 | met on the schematic |
 | fall of the settled output when lo rises at 50 nA, mid-scale code: 50 nA times 100 less 33.3 A/A, within 10% | at least 3, at most 3.67 | 3.3189 | uA | ff_hot | 3.3189 | 3.3343 | met on the schematic |
-| largest deviation of the DC output from its best-fit line over 0 to 100 nA, high range, mid-scale code, in % of the fitted span (slope times 100 nA) | at most 1 | 0.14838 | % | ff_hot | 0.013263 | 0.14838 | met on the schematic |
+| largest deviation of the DC output from its best-fit line over 0 to 100 nA, high range, mid-scale code, in % of the fitted span (slope times 100 nA) | at most 1 | 0.14837 | % | ff_hot | 0.013263 | 0.14837 | met on the schematic |
 | largest deviation of the DC output from its best-fit line over 0 to 300 nA, low range, mid-scale code, in % of the fitted span (slope times 300 nA) | at most 1 | 0.14819 | % | ff_hot | 0.012502 | 0.14819 | met on the schematic |
 | slope of the best-fit line of the DC output over 0 to 100 nA, high range, mid-scale code, printed for the datasheet | no limit | 99.633 | A/A | tt | 99.37 | 99.633 | measured on the schematic (stretch) |
 | slope of the best-fit line of the DC output over 0 to 300 nA, low range, mid-scale code, printed for the datasheet | no limit | 33.173 | A/A | tt | 33.097 | 33.173 | measured on the schematic (stretch) |
@@ -83,7 +83,7 @@ From `signoff run signoff/photoamp.toml` at commit 2aa5dfa on 2026-12-19, which 
 | input-referred noise density at 100 kHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 361.36 | fA/rtHz | tt | 347.24 | 387.11 | measured on the schematic (stretch) |
 | input-referred noise density at 1 MHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 2967.5 | fA/rtHz | tt | 2936.8 | 3134.4 | measured on the schematic (stretch) |
 
-From `signoff run signoff/core.toml` at commit 2aa5dfa on 2026-12-19, which ended `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn core, and the noise row on the whole channel with the extracted core.
+From `signoff run signoff/core.toml` at commit 0786915 on 2026-12-20, which ended `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn core, and the noise row on the whole channel with the extracted core.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -240,6 +240,32 @@ through the stage's input, and the output leaves its new level by about 10 uA fo
 microsecond before it settles within 1 % in under 10 us.
 
 <!-- pair results: written by tools/datasheet.py -->
+From the pair's rows of `signoff run signoff/photoamp.toml` at commit 0786915 on 2026-12-20 (the run above), with both cores extracted and every other block a schematic.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| pair: channel A's trimmed gain through its select switch, 10 kHz, 50 nA, 70 pF, 27 C | at least 98, at most 102 | 99.056 | A/A | ss_cold temp=27 | 99.056 | 100.01 | met on the schematic |
+| pair: channel B's trimmed gain through its select switch, 10 kHz, 50 nA, 70 pF, 27 C | at least 98, at most 102 | 99.056 | A/A | ss_cold temp=27 | 99.056 | 100.01 | met on the schematic |
+| pair: difference of the two trimmed gains in % of their mean | at most 1 | 9.9988e-10 | % | ff_hot temp=27 | 3.5018e-10 | 9.9988e-10 | met on the schematic |
+| pair: gain match after each channel is trimmed, over the fixed-seed mismatch run | at most 1 | 0.50934 | % | tt temp=27 sample 13 | 0.021032 | 0.50934 | met on the schematic |
+| pair: channel A's input-referred noise through its switch, 10 kHz, 100 nA, 70 pF, diode shot noise excluded | at most 300 | 266.95 | fA/rtHz | ff_hot | 213.41 | 266.95 | met on the schematic |
+| pair: channel B's input-referred noise through its switch, 10 kHz, 100 nA, 70 pF, diode shot noise excluded | at most 300 | 266.95 | fA/rtHz | ff_hot | 213.41 | 266.95 | met on the schematic |
+| pair: on-resistance of the switch from d0 to channel A at 100 nA; the budget is set at ss_cold and 0 C | at most 340 | 196.75 | Ohm | ss_cold | 57.639 | 196.75 | met on the schematic |
+| pair: on-resistance of the switch from d1 to channel B at 100 nA | at most 340 | 196.75 | Ohm | ss_cold | 57.639 | 196.75 | met on the schematic |
+| pair: channel A's -3 dB frequency through its switch, 50 nA, high range, 70 pF | at least 80 | 102.18 | kHz | ss_cold | 102.18 | 143.3 | met on the schematic |
+| pair: channel B's -3 dB frequency through its switch, 50 nA, high range, 70 pF | at least 80 | 102.18 | kHz | ss_cold | 102.18 | 143.3 | met on the schematic |
+| pair: phase margin of channel A's transimpedance loop with its switch, 4.7 and 70 pF, both ranges | at least 50 | 89.094 | deg | ff_hot cpd=4.7p lowrange=1 | 89.094 | 100.14 | met on the schematic |
+| pair: phase margin of channel B's transimpedance loop with its switch, 4.7 and 70 pF, both ranges | at least 50 | 89.094 | deg | ff_hot cpd=4.7p lowrange=1 | 89.094 | 100.14 | met on the schematic |
+| pair: largest ratio of B's output to A's over 20 Hz to 40 kHz with A's diode driven, vdd and vss each shared through 2 Ohm | at most -60 | -92.627 | dB | ff_hot | -94.048 | -92.627 | met on the schematic |
+| pair: largest ratio of A's output to B's over 20 Hz to 40 kHz with B's diode driven, vdd and vss each shared through 2 Ohm | at most -60 | -92.627 | dB | ff_hot | -94.048 | -92.627 | met on the schematic |
+| pair: park node less channel A's input, every diode parked, 0 and 1.2 uA in all | at least -50, at most 50 | 27.257 | mV | ss_cold parked=1.2e-06 | -0.50046 | 27.257 | met on the schematic |
+| pair: park node less channel B's input, every diode parked, 0 and 1.2 uA in all | at least -50, at most 50 | 27.257 | mV | ss_cold parked=1.2e-06 | -0.50046 | 27.257 | met on the schematic |
+| pair: longest time to settle within 1 % of the new level after the switch gates change, over eight moves (park to channel, channel to channel, both ways, and past three lit parked diodes) | at most 100 | 7.8601 | us | ss_cold lowrange=0 | 4.6573 | 7.8601 | met on the schematic |
+| pair: largest excursion of the channel whose diode stays while the other channel's diode moves | at most 1 | 0.0027645 | uA | ss_cold lowrange=1 | 0.0012901 | 0.0027645 | met on the schematic |
+| pair: largest distance of a moved channel's output from its new level after a move, printed for the datasheet | no limit | 10.617 | uA | tt lowrange=0 | 9.5313 | 12.656 | measured on the schematic (stretch) |
+| pair: supply current with both channels at full scale, outputs included | at most 150 | 146.77 | uA | tt lowrange=0 | 146.72 | 146.77 | met on the schematic |
+| pair: supply current against its stretch goal | at most 120 | 146.77 | uA | tt lowrange=0 | 146.72 | 146.77 | missed on the schematic (stretch) |
+| pair: time from the start of a 10 us supply ramp until the reference current first exceeds half its settled value, with the pair's three nbias filters charging | at most 20 | 10.109 | us | ss_cold | 6.836 | 10.109 | met on the schematic |
 <!-- end of pair results -->
 
 The pair's benches are in `benches/` beside the channel's and share its fixture style
@@ -359,9 +385,10 @@ the planted mirror fault is caught by the model's own gain, not by the agreement
   but well above the 120 uA stretch goal. Most of it is the two M1 branches (44 uA each).
 - The pair's select, park, replica and filters are schematics; only the two cores are drawn.
   The diode-select register is not written yet, so its gates are pins.
-- Each point of a trim search's DC sweep on the extracted core goes through ngspice's gmin
-  stepping under signoff's compatibility mode (`ngbehavior=hsa`), which makes a search about
-  ten times slower than the same sweep on the schematic core. A search costs about 10 s for
-  the channel and 30 s for the pair on one thread.
+- With the extracted core and signoff's compatibility mode (`ngbehavior=hsa`), ngspice falls
+  back to gmin stepping at almost every point of a DC sweep, where the schematic core or the
+  default mode continue from the last point. So a trim search costs about as much as one
+  operating point per point, about 10 s for the channel and 30 s for the pair on one thread
+  (seen with `dc` sweeps of the forcing source and the code at tt).
 - Magic's extraction counts the MIM top-plate straps over the bottom plates, a few tens of fF
   that the capm plate shields in silicon, so the extracted bandwidth is slightly pessimistic.

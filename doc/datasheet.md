@@ -28,7 +28,7 @@ hoop-photoamp turns a photodiode's current into an output current with a trimmed
 
 ## Figures against the specification
 
-From `signoff run signoff/photoamp.toml` at commit 2aa5dfa on 2026-12-19, which ended `SIGNOFF PASS photoamp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The core is simulated from its drawn layout, extracted by Magic with wiring capacitance; the reference and the mirror are schematics, which is why signoff marks each row "on the schematic". Worst is the value with the least margin over the row's corners, conditions and samples.
+From `signoff run signoff/photoamp.toml` at commit 0786915 on 2026-12-20, which ended `SIGNOFF PASS photoamp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The core is simulated from its drawn layout, extracted by Magic with wiring capacitance; the reference and the mirror are schematics, which is why signoff marks each row "on the schematic". Worst is the value with the least margin over the row's corners, conditions and samples.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -45,7 +45,7 @@ From `signoff run signoff/photoamp.toml` at commit 2aa5dfa on 2026-12-19, which 
 | phase margin of the transimpedance loop, 4.7 and 70 pF, both ranges | at least 50 | 88.528 | deg | ff_hot cpd=4.7p lowrange=1 | 88.528 | 99.202 | met on the schematic |
 | phase margin of the flipped voltage follower's local loop, 4.7 and 70 pF, both ranges | at least 50 | 85.198 | deg | ff_hot cpd=70p lowrange=0 | 85.198 | 86.965 | met on the schematic |
 | output current at zero photocurrent, both ranges, output at 0.1 and 0.5 V | at least 2.5, at most 10 | 3.9252 | uA | ss_cold lowrange=1 vout=0.5 | 3.9252 | 7.378 | met on the schematic |
-| standing output current over the fixed-seed mismatch run | at least 2.5, at most 10 | 4.2657 | uA | tt lowrange=1 vout=0.5 sample 1 | 4.2657 | 5.6575 | met on the schematic |
+| standing output current over the fixed-seed mismatch run | at least 2.5, at most 10 | 4.2657 | uA | tt lowrange=1 vout=0.5 sample 1 | 4.2657 | 5.6574 | met on the schematic |
 | supply current, output included, at full-scale photocurrent in each range | at most 150 | 74.074 | uA | tt lowrange=0 | 74.052 | 74.074 | met on the schematic |
 | time from the start of a 10 us supply ramp until the reference current first exceeds half its settled value; the run length if it settles under 0.5 uA | at most 20 | 10.177 | us | ss_cold | 6.3288 | 10.177 | met on the schematic |
 | whole channel in transient from power-up, 50 nA DC and 10 kHz signal, mid-scale trim code | at least 95, at most 105 | 99.658 | A/A | tt | 99.658 | 99.658 | met on the schematic |
@@ -55,7 +55,7 @@ From `signoff run signoff/photoamp.toml` at commit 2aa5dfa on 2026-12-19, which 
 | the model's -3 dB frequency against the transistors', at 50 nA, high range, trimmed code | at most 10 | 1.196 | % | ss_cold | 0.56 | 1.196 | met on the schematic |
 | the model's standing current at zero light against the transistors', output at 0.3 V | at most 10 | 1.278 | % | ff_hot | 0.7524 | 1.278 | met on the schematic |
 | the model's input-referred noise at 10 kHz and 50 nA against the transistors' | at most 10 | 0.3878 | % | ff_hot | 0.02829 | 0.3878 | met on the schematic |
-| standing current at the trimmed code of each mismatch sample at ss_cold, low range, output at 0.5 V | at least 2.5, at most 10 | 3.1308 | uA | ss_cold lowrange=1 vout=0.5 sample 1 | 3.1308 | 4.3814 | met on the schematic |
+| standing current at the trimmed code of each mismatch sample at ss_cold, low range, output at 0.5 V | at least 2.5, at most 10 | 3.1307 | uA | ss_cold lowrange=1 vout=0.5 sample 1 | 3.1307 | 4.3812 | met on the schematic |
 | trimmed gain at 10 kHz and 100 nA (full scale), high range, 70 pF, over 0 to 70 C | at least 97, at most 103 | 98.826 | A/A | ss_cold temp=0 | 98.826 | 100.18 | met on the schematic |
 | follower phase margin at full-scale photocurrent (100 nA high range, 300 nA low range) | at least 50 | 85.198 | deg | ff_hot cpd=70p lowrange=0 | 85.198 | 87.055 | met on the schematic |
 | follower phase margin at zero photocurrent | at least 50 | 85.893 | deg | ff_hot cpd=70p lowrange=0 | 85.893 | 87.029 | met on the schematic |
@@ -64,7 +64,7 @@ From `signoff run signoff/photoamp.toml` at commit 2aa5dfa on 2026-12-19, which 
 | time from the rising edge of lo until the output stays within 1% of its low-range level | at most 100 | 43.649 | us | tt | 34.019 | 43.649 | met on the schematic |
 | time from the falling edge of lo until the output stays within 1% of its high-range level | at most 100 | 35.048 | us | ff_hot | 18.031 | 35.048 | met on the schematic |
 | fall of the settled output when lo rises at 50 nA, mid-scale code: 50 nA times 100 less 33.3 A/A, within 10% | at least 3, at most 3.67 | 3.3189 | uA | ff_hot | 3.3189 | 3.3343 | met on the schematic |
-| largest deviation of the DC output from its best-fit line over 0 to 100 nA, high range, mid-scale code, in % of the fitted span (slope times 100 nA) | at most 1 | 0.14838 | % | ff_hot | 0.013263 | 0.14838 | met on the schematic |
+| largest deviation of the DC output from its best-fit line over 0 to 100 nA, high range, mid-scale code, in % of the fitted span (slope times 100 nA) | at most 1 | 0.14837 | % | ff_hot | 0.013263 | 0.14837 | met on the schematic |
 | largest deviation of the DC output from its best-fit line over 0 to 300 nA, low range, mid-scale code, in % of the fitted span (slope times 300 nA) | at most 1 | 0.14819 | % | ff_hot | 0.012502 | 0.14819 | met on the schematic |
 | slope of the best-fit line of the DC output over 0 to 100 nA, high range, mid-scale code, printed for the datasheet | no limit | 99.633 | A/A | tt | 99.37 | 99.633 | measured on the schematic (stretch) |
 | slope of the best-fit line of the DC output over 0 to 300 nA, low range, mid-scale code, printed for the datasheet | no limit | 33.173 | A/A | tt | 33.097 | 33.173 | measured on the schematic (stretch) |
@@ -76,7 +76,7 @@ From `signoff run signoff/photoamp.toml` at commit 2aa5dfa on 2026-12-19, which 
 | input-referred noise density at 100 kHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 361.36 | fA/rtHz | tt | 347.24 | 387.11 | measured on the schematic (stretch) |
 | input-referred noise density at 1 MHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 2967.5 | fA/rtHz | tt | 2936.8 | 3134.4 | measured on the schematic (stretch) |
 
-From `signoff run signoff/core.toml` at commit 2aa5dfa on 2026-12-19, which ended `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn core, and the noise row on the whole channel with the extracted core.
+From `signoff run signoff/core.toml` at commit 0786915 on 2026-12-20, which ended `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn core, and the noise row on the whole channel with the extracted core.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -85,11 +85,11 @@ From `signoff run signoff/core.toml` at commit 2aa5dfa on 2026-12-19, which ende
 
 ## Frequency response and noise
 
-Gain from `signoff sim signoff/photoamp.toml curves --corner tt` at commit 2aa5dfa on 2026-12-19, with the extracted core, code 16, 50 nA.
+Gain from `signoff sim signoff/photoamp.toml curves --corner tt` at commit 0786915 on 2026-12-20, with the extracted core, code 16, 50 nA.
 
 ![gain](plots/gain.png)
 
-Input noise from the noise_spectrum bench of `signoff run signoff/photoamp.toml` at commit 2aa5dfa, with the extracted core, code 16, 100 nA, high range, diode shot noise excluded: `.noise` from 10 Hz to 1 MHz at 20 points a decade. The band figure is the input noise integrated over the Doppler band, 20 Hz to 40 kHz, from a second sweep in 10 Hz steps; its row holds it to 300 fA/rtHz over the band (59.98 pA).
+Input noise from the noise_spectrum bench of `signoff run signoff/photoamp.toml` at commit 0786915, with the extracted core, code 16, 100 nA, high range, diode shot noise excluded: `.noise` from 10 Hz to 1 MHz at 20 points a decade. The band figure is the input noise integrated over the Doppler band, 20 Hz to 40 kHz, from a second sweep in 10 Hz steps; its row holds it to 300 fA/rtHz over the band (59.98 pA).
 
 ![noise](plots/noise.png)
 
@@ -105,18 +105,18 @@ Input noise from the noise_spectrum bench of `signoff run signoff/photoamp.toml`
 
 ## DC linearity
 
-From the linearity bench of `signoff run signoff/photoamp.toml` at commit 2aa5dfa, with the extracted core: the whole channel at DC with the 70 pF photodiode, output at 0.3 V, code 16, swept from 0 to 100 nA in 1 nA steps in the high range and 0 to 300 nA in 3 nA steps in the low range. The deviation is the largest distance of the output from its least-squares line, in % of the fitted span (the slope times 100 nA or 300 nA).
+From the linearity bench of `signoff run signoff/photoamp.toml` at commit 0786915, with the extracted core: the whole channel at DC with the 70 pF photodiode, output at 0.3 V, code 16, swept from 0 to 100 nA in 1 nA steps in the high range and 0 to 300 nA in 3 nA steps in the low range. The deviation is the largest distance of the output from its least-squares line, in % of the fitted span (the slope times 100 nA or 300 nA).
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | DC slope, high range | A/A | 99.63 | 99.37 | 99.42 |
 | largest deviation, high range | % of span | 0.0438 | 0.01326 | 0.1484 |
 | DC slope, low range | A/A | 33.17 | 33.11 | 33.1 |
-| largest deviation, low range | % of span | 0.04331 | 0.0125 | 0.1482 |
+| largest deviation, low range | % of span | 0.0433 | 0.0125 | 0.1482 |
 
 ## Noise at 10 kHz by block
 
-Input-referred, at tt, 100 nA, high range, 70 pF, from `signoff sim signoff/photoamp.toml curves --corner tt --schematic` at commit 2aa5dfa, on the schematic netlists, because the extracted core's devices are renumbered and cannot be grouped by name. The total is 235.2 fA/rtHz at a gain of 99.41 A/A from the diode current to the output current. The groups add in power.
+Input-referred, at tt, 100 nA, high range, 70 pF, from `signoff sim signoff/photoamp.toml curves --corner tt --schematic` at commit 0786915, on the schematic netlists, because the extracted core's devices are renumbered and cannot be grouped by name. The total is 235.2 fA/rtHz at a gain of 99.41 A/A from the diode current to the output current. The groups add in power.
 
 | Group | fA/rtHz |
 |---|---|
@@ -135,7 +135,7 @@ Input-referred, at tt, 100 nA, high range, 70 pF, from `signoff sim signoff/phot
 
 ## Trim
 
-Output slope for every code between 40 and 60 nA at 1.8 V and 27 C, from the trim search of `signoff run signoff/photoamp.toml` at tt, commit 2aa5dfa, with the extracted core. The search picks the code whose slope is nearest 100 A/A, and the gain rows above are measured at that code.
+Output slope for every code between 40 and 60 nA at 1.8 V and 27 C, from the trim search of `signoff run signoff/photoamp.toml` at tt, commit 0786915, with the extracted core. The search picks the code whose slope is nearest 100 A/A, and the gain rows above are measured at that code.
 
 | Code | Slope (A/A) | Code | Slope (A/A) | Code | Slope (A/A) | Code | Slope (A/A) |
 |---|---|---|---|---|---|---|---|
@@ -150,7 +150,7 @@ Output slope for every code between 40 and 60 nA at 1.8 V and 27 C, from the tri
 
 ## Extraction against schematic
 
-Schematic figures from `signoff sim signoff/photoamp.toml trim bandwidth noise --schematic --samples 0`, extracted figures from the sign-off run above, both at commit 2aa5dfa. The budget is a move of the untrimmed gain under one trim step (0.55 %), at most 3 kHz of bandwidth lost and at most 5 fA/rtHz of noise added. The trimmed gain is not compared, because the trim search reruns on the extraction.
+Schematic figures from `signoff sim signoff/photoamp.toml trim bandwidth noise --schematic --samples 0`, extracted figures from the sign-off run above, both at commit 0786915. The budget is a move of the untrimmed gain under one trim step (0.55 %), at most 3 kHz of bandwidth lost and at most 5 fA/rtHz of noise added. The trimmed gain is not compared, because the trim search reruns on the extraction.
 
 | Figure | Corner | Schematic | Extracted | Change | Budget | Status |
 |---|---|---|---|---|---|---|
@@ -166,7 +166,7 @@ Schematic figures from `signoff sim signoff/photoamp.toml trim bandwidth noise -
 
 ## Power-up
 
-From `signoff sim signoff/photoamp.toml powerup` at commit 2aa5dfa, with the extracted core: the whole channel from a 10 us supply ramp at 50 nA and code 16. The settling time runs from the start of the ramp to the last moment the output is more than 1 % away from its final level (the average over the last 50 us of a 4 ms run). Most of it is the nbias filter, whose time constant is 235 us.
+From `signoff sim signoff/photoamp.toml powerup` at commit 0786915, with the extracted core: the whole channel from a 10 us supply ramp at 50 nA and code 16. The settling time runs from the start of the ramp to the last moment the output is more than 1 % away from its final level (the average over the last 50 us of a 4 ms run). Most of it is the nbias filter, whose time constant is 235 us.
 
 | Corner | Final output (uA) | Settled within 1 % after (us) |
 |---|---|---|
@@ -176,7 +176,7 @@ From `signoff sim signoff/photoamp.toml powerup` at commit 2aa5dfa, with the ext
 
 ## Range change
 
-From the range_change bench of `signoff run signoff/photoamp.toml` at commit 2aa5dfa, with the extracted core: the whole channel at 50 nA and code 16, 70 pF, lo stepped up and back down through 10 kOhm with 5 ns edges. The switch gates ramp over 15 to 40 us, so the switch's channel charge reaches pd as a few nA. The spike is the excursion beyond the band between the settled levels.
+From the range_change bench of `signoff run signoff/photoamp.toml` at commit 0786915, with the extracted core: the whole channel at 50 nA and code 16, 70 pF, lo stepped up and back down through 10 kOhm with 5 ns edges. The switch gates ramp over 15 to 40 us, so the switch's channel charge reaches pd as a few nA. The spike is the excursion beyond the band between the settled levels.
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -185,6 +185,58 @@ From the range_change bench of `signoff run signoff/photoamp.toml` at commit 2aa
 | settling to 1 % after lo rises | us | 43.65 | 34.02 | 39.34 |
 | settling to 1 % after lo falls | us | 32.65 | 18.03 | 35.05 |
 | settled step at 50 nA | uA | 3.334 | 3.331 | 3.319 |
+
+## Channel pair
+
+The pair is the second product built from the same blocks: one reference, two channels (each a core and a mirror with an nbias filter of its own), a park node and a select block that puts each of four photodiodes on channel A, on channel B or on the park node through lvt PMOS switches. Its block diagram is in the README. The switch gates, ranges and trim codes are pins here; the register that drives them comes later.
+
+| Pin | Kind | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, shared by both channels |
+| d0..d3 | analog in | photodiode anodes, cathodes at vdd; each goes to A, to B or to the park node |
+| iout_a, iout_b | analog out | each channel's output current into a node held at 0.1 to 0.5 V |
+| lo_a, lo_b | digital in | 1 selects a channel's low range |
+| trim_a4..trim_a0, trim_b4..trim_b0 | digital in | each channel's static gain code, as the single channel's |
+| a0_n..a3_n, b0_n..b3_n, p0_n..p3_n | digital in | switch gates, active low: ak_n joins dk to channel A, bk_n to channel B, pk_n to the park node |
+
+Figures from the pair's benches in `signoff run signoff/photoamp.toml` at commit 0786915, with both cores extracted and every other block a schematic. A takes d0 and B takes d1, 70 pF each, unless a row says otherwise. A cell with two figures spans the row's conditions at that corner.
+
+| Figure | Unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| A's trimmed gain at 10 kHz, 50 nA, 27 C | A/A | 99.95 | 99.06 | 100 |
+| B's trimmed gain at 10 kHz, 50 nA, 27 C | A/A | 99.95 | 99.06 | 100 |
+| gain match after trim | % | 3.502e-10 | 3.533e-10 | 9.999e-10 |
+| A's input noise at 10 kHz, 100 nA | fA/rtHz | 235 | 213.4 | 266.9 |
+| B's input noise at 10 kHz, 100 nA | fA/rtHz | 235 | 213.4 | 266.9 |
+| on-resistance of d0's switch to A | Ohm | 82.49 | 196.8 | 57.64 |
+| on-resistance of d1's switch to B | Ohm | 82.49 | 196.8 | 57.64 |
+| A's -3 dB frequency | kHz | 123 | 102.2 | 143.3 |
+| B's -3 dB frequency | kHz | 123 | 102.2 | 143.3 |
+| A's loop phase margin, 4.7 and 70 pF, both ranges | deg | 89.41 to 97.02 | 89.99 to 97.89 | 89.09 to 100.1 |
+| B's loop phase margin, 4.7 and 70 pF, both ranges | deg | 89.41 to 97.02 | 89.99 to 97.89 | 89.09 to 100.1 |
+| crosstalk from A's input to B's output, 20 Hz to 40 kHz | dB | -92.79 | -94.05 | -92.63 |
+| crosstalk from B's input to A's output, 20 Hz to 40 kHz | dB | -92.79 | -94.05 | -92.63 |
+| park less A's input, 0 and 1.2 uA parked | mV | 0.01117 to 22.7 | 0.5346 to 27.26 | -0.5005 to 18.82 |
+| park less B's input, 0 and 1.2 uA parked | mV | 0.01117 to 22.7 | 0.5346 to 27.26 | -0.5005 to 18.82 |
+| settling to 1 % after a select change, both ranges | us | 6.091 to 6.297 | 7.844 to 7.86 | 4.657 to 5.083 |
+| the other channel's excursion, both ranges | uA | 0.00129 to 0.002529 | 0.002169 to 0.002765 | 0.001697 to 0.002113 |
+| peak distance of a moved output from its new level | uA | 9.583 to 10.62 | 9.898 to 11.27 | 9.531 to 12.66 |
+| reference start-up with three filters charging | us | 8.399 | 10.11 | 6.836 |
+
+Over the 30 fixed-seed mismatch samples at tt, each channel trimmed on its own, the two gains lie 0.021 to 0.509 % apart. The pair draws 146.7 to 146.8 uA at tt with both channels at full scale in either range (outputs included), against 150 uA.
+
+Each move of the select bench changes the switch gates with 2 ns edges from 1 kOhm, as the register's flip-flops would, with the diodes lit at 100, 90, 80 and 70 nA (d0 to d3) in the high range. Below are the eight moves at tt in the high range, from the same run; the rows above hold every corner and both ranges. A moved channel's peak is its largest distance from its new level, right after the move, while the step between the park node and the channel's input charges 70 pF through the stage's input.
+
+| Move | A | B |
+|---|---|---|
+| 1. d2 from park into A, d0 to park | settles in 5.27 us, peak 4.72 uA | held, moves 0.421 nA |
+| 2. back: d0 into A, d2 to park | settles in 4.87 us, peak 3.51 uA | held, moves 0.685 nA |
+| 3. d3 from park into B, d1 to park | held, moves 0.459 nA | settles in 5.47 us, peak 4.85 uA |
+| 4. back: d1 into B, d3 to park | held, moves 0.735 nA | settles in 5.08 us, peak 3.65 uA |
+| 5. d0 from A to B and d1 from B to A | settles in 2.34 us, peak 1.02 uA | settles in 2.54 us, peak 0.997 uA |
+| 6. back: d0 to A, d1 to B | settles in 2.54 us, peak 0.997 uA | settles in 2.34 us, peak 1.02 uA |
+| 7. B's d1 to park, three lit diodes parked | held, moves 0.814 nA | settles in 6.3 us, peak 10.6 uA |
+| 8. d1 from park into B past three parked | held, moves 1.29 nA | settles in 4.48 us, peak 8.97 uA |
 
 ## Layout
 
@@ -196,7 +248,7 @@ The drawn core, rendered from `build/gds/core.gds` by `tools/plot_layout.py`. It
 
 `model/photoamp.va` is one Verilog-A module compiled by OpenVAF (`make model`). Its input node sits vsg below vdd through an input resistance rin that steps down to rin_hf above fin. The output current is `i0 + gain * H(s) * iin`, where H is the core's second-order section times the mirror's, and an input-referred noise current with a white part and a 1/f corner sits in parallel with the photodiode.
 
-The model bench (`benches/model.py`, in `signoff run signoff/photoamp.toml` at commit 2aa5dfa) fits every parameter at each corner from two block runs at the code that the trim search picks there. The core run has the reference and the extracted core, with x loaded by a bench copy of the mirror's MNcopy whose drain current is sensed, and gives the input impedance, the core's gain and section, and its noise. The mirror run has the reference and the mirror schematic, with x driven by a bench copy of MNfb fed from a current source, and gives the mirror's ratio, its section, its noise and i0. Each bench copy's own noise is taken out of its run, since it stands for a device of the other block. The fitted card is then simulated and compared with the whole channel on transistors at the same corner and code, at 50 nA and 70 pF.
+The model bench (`benches/model.py`, in `signoff run signoff/photoamp.toml` at commit 0786915) fits every parameter at each corner from two block runs at the code that the trim search picks there. The core run has the reference and the extracted core, with x loaded by a bench copy of the mirror's MNcopy whose drain current is sensed, and gives the input impedance, the core's gain and section, and its noise. The mirror run has the reference and the mirror schematic, with x driven by a bench copy of MNfb fed from a current source, and gives the mirror's ratio, its section, its noise and i0. Each bench copy's own noise is taken out of its run, since it stands for a device of the other block. The fitted card is then simulated and compared with the whole channel on transistors at the same corner and code, at 50 nA and 70 pF.
 
 | Parameter | Unit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
