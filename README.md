@@ -110,7 +110,11 @@ empty at this commit. `doc/design_review.rst` also records the crossed-corner ru
 | `make crossed` | each block's shortest benches at the crossed corners of `records/crossed.toml` (not in CI) |
 
 `.ci/run` runs `make` on the clean checkout before `make test`, so a step that the main job
-needs and does not build fails CI.
+needs and does not build fails CI. On a clean clone of 0786915 with 8 cores, `.ci/run` took
+15 min 17 s and 107 CPU-minutes. About a third of that is the standing bench's 162 runs
+(35 CPU-minutes, measured with `signoff sim signoff/photoamp.toml standing -j 8`; 79 before
+its trim search became one DC sweep in the same ngspice run as its transient), and about as
+much again is the pair's 33 trim runs.
 
 The project needs `signoff`, the sign-off command on this machine's PATH, ngspice 45,
 OpenVAF (for the model), Magic and netgen (which signoff runs for DRC, LVS and extraction),
@@ -173,7 +177,7 @@ A few choices that a reader may not expect:
 
 | block | file | contents |
 |---|---|---|
-| bias | `cells/bias.spice` | lvt beta multiplier (K = 3, Rref = 34 kOhm), start-up, nbias filter, pcasc and pfc gate lines |
+| bias | `cells/bias.spice` | lvt beta multiplier (K = 3, Rref = 34 kOhm), start-up, nbias filter, pcasc and pfc gate lines; pg leaves the cell for the pair's copy of the K branch |
 | core | `cells/core.spice`, drawn by `layout/core.py` | transimpedance stage (M1 40 fingers of 8/2, Rf1 + Rf2 = 400 kOhm in twelve strips, Cf1 and Cf2), range switch with its ramped gate drive, follower with cascode, Rg with its 5-bit trim |
 | mirror | `cells/mirror.spice` | MNcopy, then the low-voltage cascoded PMOS 1:6 mirror |
 | photoamp | `cells/photoamp.spice` | the three blocks wired together |
