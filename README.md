@@ -113,8 +113,9 @@ empty at this commit. `doc/design_review.rst` also records the crossed-corner ru
 needs and does not build fails CI. On a clean clone of 0786915 with 8 cores, `.ci/run` took
 15 min 17 s and 107 CPU-minutes. About a third of that is the standing bench's 162 runs
 (35 CPU-minutes, measured with `signoff sim signoff/photoamp.toml standing -j 8`; 79 before
-its trim search became one DC sweep in the same ngspice run as its transient), and about as
-much again is the pair's 33 trim runs.
+its trim search became one DC sweep in the same ngspice run as its transient), and the
+pair's 33 trim runs take about 37 more (68 s each in `signoff sim signoff/photoamp.toml
+pair_trim --corner tt --samples 4`).
 
 The project needs `signoff`, the sign-off command on this machine's PATH, ngspice 45,
 OpenVAF (for the model), Magic and netgen (which signoff runs for DRC, LVS and extraction),
