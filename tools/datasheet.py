@@ -675,8 +675,9 @@ def main():
         "against 150 uA.",
         "",
         "Each move of the select bench changes the switch gates with 2 ns edges from 1 kOhm, as the register's "
-        "flip-flops would, with the diodes lit at 100, 90, 80 and 70 nA (d0 to d3) in the high range. Below are "
-        f"the eight moves at tt in the high range, from the same run; the rows above hold every corner and both "
+        f"flip-flops would, with the diodes lit at {', '.join(f'{light * 1e9:.0f}' for light in pair_settle.LIGHT)} "
+        "nA (d0 to d3) in the high range. Below are "
+        "the eight moves at tt in the high range, from the same run; the rows above hold every corner and both "
         "ranges. A moved channel's peak is its largest distance from its new level, right after the move, "
         "while the step between the park node and the channel's input charges 70 pF through the stage's input.",
         "",
