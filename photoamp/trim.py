@@ -48,7 +48,6 @@ SINGLE = Search("iforce", "vcode", (Channel("trim", "vhold", "code", '"i-sweep"'
 PAIR = Search("iforce_a", "vcode_a", (Channel("trim_a", "vhold_a", "code_a", '"i-sweep"'),
                                       Channel("trim_b", "vhold_b", "code_b", "i(vforce_a)")))
 
-POINT_NAMES = ("trim_code", "trim_force", "trim_iout")
 
 
 class TrimError(SpiceError):
@@ -67,13 +66,13 @@ def search_control(vdd=SEARCH_VDD, temp=SEARCH_TEMP, search=SINGLE, pick=False):
     lines = condition_control(vdd, temp, {channel.code: NOMINAL_CODE for channel in search.channels})
     lines.append(f"dc {search.force} {start} {stop} {step} {search.code} {CODES[0]} {CODES[-1]} 1")
     for channel in search.channels:
-        name = channel.points
+        code_name, force_name, iout_name = point_names(channel)
         for index in range(2 * len(CODES)):
             lines += [
-                f"let {name}_code = v({channel.code})[{index}]",
-                f"let {name}_force = {channel.force}[{index}]",
-                f"let {name}_iout = i({channel.hold})[{index}]",
-                f"print {name}_code {name}_force {name}_iout",
+                f"let {code_name} = v({channel.code})[{index}]",
+                f"let {force_name} = {channel.force}[{index}]",
+                f"let {iout_name} = i({channel.hold})[{index}]",
+                f"print {code_name} {force_name} {iout_name}",
             ]
         if pick:
             lines += _pick_control(channel)
@@ -137,9 +136,14 @@ def switch_control(name="switch_ohm", force="150n"):
     ]
 
 
+def point_names(channel=SINGLE.channels[0]):
+    """The names under which a search prints a channel's code, forced current and output current."""
+    return tuple(f"{channel.points}_{part}" for part in ("code", "force", "iout"))
+
+
 def read_points(text, channel=SINGLE.channels[0]):
     """Forced current and output current for each code, in the order printed."""
-    code_name, force_name, iout_name = (f"{channel.points}_{part}" for part in ("code", "force", "iout"))
+    code_name, force_name, iout_name = point_names(channel)
     line_pattern = re.compile(rf"^\s*({code_name}|{force_name}|{iout_name})\s*=(.*)$")
     points = {}
     record = None

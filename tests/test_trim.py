@@ -21,7 +21,7 @@ def case(name):
     return (CASES / name).read_text()
 
 
-def drop_lines(text, code, names=trim.POINT_NAMES, count=None):
+def drop_lines(text, code, names=trim.point_names(), count=None):
     """The text without the named lines of the given code's points."""
     kept = []
     current = None
@@ -95,7 +95,7 @@ def test_repeated_code_raises():
         trim.slopes_from_text(text + text)
 
 
-@pytest.mark.parametrize("names, count", [(trim.POINT_NAMES, 3), (("trim_iout",), 1), (("trim_force",), 1)])
+@pytest.mark.parametrize("names, count", [(trim.point_names(), 3), (("trim_iout",), 1), (("trim_force",), 1)])
 def test_missing_point_raises(names, count):
     text = drop_lines(case("search_synthetic.log"), 9, names, count)
     with pytest.raises(trim.TrimError):
