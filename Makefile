@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 CONFIG := signoff/photoamp.toml
 
-.PHONY: all channel pair test pytest signoff pending datasheet layout model crossed doppler clean
+.PHONY: all channel pair test pytest signoff pending datasheet layout model rtl crossed doppler clean
 
 # the main job: the single channel and the channel pair at tt, from the drawn core and the model
 all: channel pair
@@ -12,11 +12,12 @@ all: channel pair
 channel: layout model
 	signoff sim $(CONFIG) chain standing supply --corner tt --samples 0
 
-# channel pair at tt: both trimmed gains and their match, every select change, supply current
-pair: layout model
-	signoff sim $(CONFIG) pair_trim pair_settle pair_supply --corner tt --samples 0
+# channel pair at tt: both trimmed gains and their match, every select change, supply current,
+# and the pair routed by its select register under d_cosim
+pair: layout model rtl
+	signoff sim $(CONFIG) pair_trim pair_settle pair_supply pair_register --corner tt --samples 0
 
-test: layout model pytest signoff pending
+test: layout model rtl pytest signoff pending
 
 pytest:
 	python3 -m pytest -q tests
@@ -49,7 +50,11 @@ datasheet:
 	signoff sim $(CONFIG) powerup
 	$(MAKE) doppler
 	python3 tools/plot_layout.py
+	python3 tools/plot_layout.py --register $(REGISTER_GDS)
 	python3 tools/datasheet.py
+
+# the select register's routed GDS from the flow bench of the last 'make test'
+REGISTER_GDS := build/signoff/photoamp/spec/flow/tt/flow/results/sky130hd/select_reg/base/6_final.gds
 
 # drawn core
 layout:
@@ -61,6 +66,13 @@ model: build/photoamp.osdi
 build/photoamp.osdi: model/photoamp.va
 	@mkdir -p build
 	openvaf model/photoamp.va -o $@
+
+# select register compiled for d_cosim, which the pair_register bench loads
+rtl: build/rtl/select_reg_cosim.vvp
+
+build/rtl/select_reg_cosim.vvp: rtl/select_reg.sv benches/select_reg_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s select_reg_cosim benches/select_reg_cosim.sv rtl/select_reg.sv
 
 # crossed corners of records/crossed.toml, outside CI, on the drawn core already built by
 # make layout. Every corner is run to its end even after a miss, and the misses are listed last.

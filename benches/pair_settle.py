@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from photoamp import settle, spice, trim  # noqa: E402
+from photoamp.register import gates  # noqa: E402
 
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP",
                "SIGNOFF_LOWRANGE")
@@ -33,20 +34,6 @@ FIRST_EDGE = 40e-6
 SPACING = 140e-6
 EDGE = 2e-9
 STEP = 0.2e-6
-
-
-def gates(route):
-    """Gate levels (1 = high, switch off) of every switch for a route, decoded as the register
-    does: diode k to A when A names it, to B when B names it and A does not, else to park."""
-    diode_a, diode_b = route
-    levels = {}
-    for k in range(4):
-        to_a = diode_a == k
-        to_b = diode_b == k and not to_a
-        levels[f"a{k}"] = 0 if to_a else 1
-        levels[f"b{k}"] = 0 if to_b else 1
-        levels[f"p{k}"] = 1 if (to_a or to_b) else 0
-    return levels
 
 
 def moved(before, after):

@@ -207,6 +207,32 @@ we changed, and the run that now covers it. Bench and row names are those of
        leaving three lit diodes parked, and back) and ``pair_other_channel`` (the held
        channel's excursion) at every corner in both ranges, from the ``pair_settle`` bench;
        the peaks are printed (``pair_select_peak``)
+   * - R23
+     - The decode "B takes diode k when B names it and A does not" tests A's diode field,
+       not whether A is enabled: with A disabled and still naming d0, B pointed at d0 reads
+       only its standing current.
+     - medium
+     - B takes diode k when ``en_b && diode_b == k && !(en_a && diode_a == k)``
+       (``rtl/select_reg.sv``). That word is one of the testbench's directed words, and
+       every combination of both enables and both diode fields is decoded and checked.
+     - Own row ``register_failures`` (failed checks of ``benches/select_reg_tb.sv``, from the
+       ``logic`` bench), and the planted slip ``tests/faults/register_blocking_shift.patch``,
+       which must raise that count
+   * - R24
+     - With the decode after the applied word's flip-flops in plain logic, a two-bit change of
+       A's diode field can briefly take B's diode while the gates settle; and sdo echoed the
+       shift chain, not the word applied.
+     - low
+     - The twelve switch gates are flip-flops loaded from the decoded chain on the rising
+       edge of cs_n, with the fields of the word. The chain moves only while cs_n is low and
+       resets with the applied word, so between writes it holds the word applied, and sdo
+       shifts that word out first during the next write.
+     - Own row ``register_failures``: the testbench counts any gate that moves other than on
+       a rising edge of cs_n or in reset, and compares every read-back with the word applied
+       before, through two registers in a daisy chain too; own rows ``register_gain_a``,
+       ``register_standing_b``, ``register_gain_b_swapped`` and
+       ``register_standing_a_swapped`` (the ``pair_register`` bench), whose run gives no
+       figure unless sdo read back each word on transistors
    * - R25
      - The switch's on-resistance budget said 500 Ohm keeps its noise under 10 fA/rtHz at
        10 kHz with 70 pF; it gives 12 fA/rtHz at 0 C.
@@ -217,8 +243,12 @@ we changed, and the run that now covers it. Bench and row names are those of
        drop at 100 nA) and ``pair_noise_a``, ``pair_noise_b`` at every corner, from the
        ``pair_noise`` bench
 
-R23 and R24 concern the diode-select register, which is not written yet; both stand with it
-in ``signoff/pending`` and get their rows with its logic bench.
+The register's timing is judged by the ``flow`` bench's own rows (``register_setup_slow``,
+``register_hold_slow``, ``register_setup_fast``, ``register_hold_fast``, ``register_route_drc``
+and ``register_antenna``). Its chain is clocked by one edge of sclk, with no inverted
+clock anywhere, so the source chip's corruption of a 0100 word (a hold miss between a clock
+and its inverse) has no counterpart, and the fast corner's hold slack is the figure that
+would show one.
 
 Crossed corners
 ---------------

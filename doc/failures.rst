@@ -207,3 +207,16 @@ Pair's supply at 149 uA
    went from three NMOS units (6.6 uA) to two (4.4 uA), with its PMOS cut to four fingers to
    keep M1's current density. The supply then read 146.8 uA at tt, and the park offset with
    1.2 uA parked rose from 17.3 to 27.3 mV at ss_cold, inside the 50 mV budget.
+
+Register's shift enable timed from the wrong edge
+   The first constraints gave cs_n an input delay from the falling edge of sclk, as sdi has.
+   cs_n is also the clock of the applied word, so OpenSTA launched the chain's shift enable
+   from the cs_n clock's own rising edge and compared it with the rising edge of sclk at the
+   same instant. The routed block read a hold slack of -0.10 ns at the fast corner on that
+   path (cs_n through its clock buffers into the enable multiplexer of chain[16]), in an
+   OpenSTA session on the flow's final database; every other hold path passed. The
+   interface has cs_n fall at least half a period before the first rising edge of sclk and
+   rise at least half a period after the last, so the constraint now gives the path from the
+   cs_n port to the chain a 40 ns maximum delay and no hold check, as it does the path from
+   the chain to the applied word. The worst hold slack at the fast corner then read
+   0.064 ns, on chain[0] to chain[1].

@@ -42,6 +42,11 @@ def pair_netlist_text(root, header, cells, title="photoamp pair gain trim", forc
     return _bench_netlist(root, header, cells, title, "pair", "pair_fixture.spice", "supply", list(forcing), ramp)
 
 
+def register_netlist_text(root, header, cells, title="photoamp pair with its select register"):
+    """The channel pair with its diode-select register under d_cosim, from a supply ramp."""
+    return _bench_netlist(root, header, cells, title, "pair", "pair_register_fixture.spice", "supply", [])
+
+
 def _bench_netlist(root, header, cells, title, top, fixture, supply, forcing, ramp=True):
     root = Path(root).resolve()
     cells = Path(cells).resolve()

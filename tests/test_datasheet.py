@@ -245,15 +245,30 @@ TABLE = [
     "|---|---|---|---|---|---|---|---|",
     "| trimmed gain | at least 98 | 99.1 | A/A | ss_cold | 99.1 | 100.1 | met |",
     "| pair: channel A's trimmed gain | at least 98 | 99.0 | A/A | tt temp=27 | 99.0 | 100.0 | met |",
+    "| register: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |",
+    "| register: hold slack, fast | at least 0 | 0.06 | ns | tt | 0.06 | 0.06 | met |",
 ]
 
 
-def test_pair_rows_split_from_the_channel_rows():
-    single, pair = datasheet.split_rows(TABLE)
+def test_pair_and_register_rows_split_from_the_channel_rows():
+    single, pair, register = datasheet.split_rows(TABLE)
     assert single == TABLE[:3]
-    assert pair == TABLE[:2] + TABLE[3:]
+    assert pair == TABLE[:2] + TABLE[3:4]
+    assert register == TABLE[:2] + TABLE[4:]
     with pytest.raises(datasheet.DatasheetError, match="pair"):
-        datasheet.split_rows(TABLE[:3])
+        datasheet.split_rows(TABLE[:3] + TABLE[4:])
+    with pytest.raises(datasheet.DatasheetError, match="register"):
+        datasheet.split_rows(TABLE[:4])
+
+
+def test_single_table_reads_its_place_and_misses_fail():
+    values = {("register_hold_fast", "tt"): 0.0644, ("register_route_drc", "tt"): 0.0}
+    rows = (("register_hold_fast", "hold slack, fast corner", "ns"), ("register_route_drc", "DRC errors", ""))
+    assert datasheet.single_table(values, rows) == [
+        "| Figure | Value | Unit |", "|---|---|---|",
+        "| hold slack, fast corner | 0.0644 | ns |", "| DRC errors | 0 |  |"]
+    with pytest.raises(datasheet.DatasheetError, match="register_route_drc"):
+        datasheet.single_table({("register_hold_fast", "tt"): 0.0644}, rows)
 
 
 def test_pair_readme_block_has_its_own_markers():

@@ -22,6 +22,9 @@ END = "<!-- end of results -->"
 PAIR_BEGIN = "<!-- pair results: written by tools/datasheet.py -->"
 PAIR_END = "<!-- end of pair results -->"
 PAIR_PREFIX = "| pair:"
+REGISTER_BEGIN = "<!-- register results: written by tools/datasheet.py -->"
+REGISTER_END = "<!-- end of register results -->"
+REGISTER_PREFIX = "| register:"
 
 # noise breakdown groups, by instance path
 GROUPS = (
@@ -132,6 +135,30 @@ PAIR_ROWS = (
     ("pair_other_channel", "the other channel's excursion, both ranges", "uA"),
     ("pair_select_peak", "peak distance of a moved output from its new level", "uA"),
     ("pair_startup", "reference start-up with three filters charging", "us"),
+)
+# the pair routed by its register under d_cosim, at every corner
+REGISTER_ROWS = (
+    ("register_gain_a", "A's gain at 10 kHz from the lit diode d2, code 16", "A/A"),
+    ("register_standing_b", "B's standing current from the dark diode d3", "uA"),
+    ("register_gain_b_swapped", "B's gain from d2 after the swap", "A/A"),
+    ("register_standing_a_swapped", "A's standing current from d3 after the swap", "uA"),
+)
+# the flow's figures, judged once at its own Liberty corners
+FLOW_ROWS = (
+    ("register_setup_slow", "setup slack, slow corner (ss, 100 C, 1.60 V)", "ns"),
+    ("register_hold_slow", "hold slack, slow corner", "ns"),
+    ("register_setup_fast", "setup slack, fast corner (ff, -40 C, 1.95 V)", "ns"),
+    ("register_hold_fast", "hold slack, fast corner", "ns"),
+    ("register_route_drc", "DRC errors after detailed routing", ""),
+    ("register_antenna", "nets with antenna violations", ""),
+    ("register_area", "standard-cell area", "um2"),
+)
+LOGIC_FIGURES = (
+    ("checks", "checks made by the testbench", ""),
+    ("failures", "failed checks", ""),
+    ("flops", "flip-flops after synthesis", ""),
+    ("latches", "latches after synthesis", ""),
+    ("cell_area_um2", "cell area of the synthesised netlist (tt library)", "um2"),
 )
 RANGE_ROWS = (
     ("range_spike_up", "spike after lo rises", "uA"),
@@ -479,12 +506,32 @@ def replace_block(text, block, begin=BEGIN, end=END):
 
 
 def split_rows(rows):
-    """The single channel's rows and the pair's, each under the table's two heading lines."""
+    """The single channel's rows, the pair's and the register's, each under the table's two
+    heading lines."""
     heading, body = rows[:2], rows[2:]
-    pair = [row for row in body if row.startswith(PAIR_PREFIX)]
-    if not pair:
-        raise DatasheetError("the sign-off table has no rows of the pair")
-    return heading + [row for row in body if not row.startswith(PAIR_PREFIX)], heading + pair
+    groups = []
+    for prefix, words in ((PAIR_PREFIX, "the pair"), (REGISTER_PREFIX, "the register")):
+        group = [row for row in body if row.startswith(prefix)]
+        if not group:
+            raise DatasheetError(f"the sign-off table has no rows of {words}")
+        groups.append(heading + group)
+    channel = [row for row in body if not row.startswith((PAIR_PREFIX, REGISTER_PREFIX))]
+    return [heading + channel] + groups
+
+
+def single_table(values, rows, where="tt"):
+    """One line a row judged at one place only."""
+    lines = ["| Figure | Value | Unit |", "|---|---|---|"]
+    for row, words, unit in rows:
+        if (row, where) not in values:
+            raise DatasheetError(f"the sign-off run has no {row} at {where}")
+        lines.append(f"| {words} | {values[(row, where)]:.4g} | {unit} |")
+    return lines
+
+
+def printed_table(figures, rows):
+    return ["| Figure | Value | Unit |", "|---|---|---|"] + [
+        f"| {words} | {figures[name]:.6g} | {unit} |" for name, words, unit in rows]
 
 
 def main():
@@ -501,7 +548,7 @@ def main():
         source = commit(args.build.resolve().parent)
         today = datetime.date.today().isoformat()
         final = verdict(read_text(args.build / "signoff-photoamp.log"))
-        rows, pair_rows = split_rows(results_table(read_text(run / "spec" / "table.md")))
+        rows, pair_rows, register_rows = split_rows(results_table(read_text(run / "spec" / "table.md")))
         core_final = verdict(read_text(args.build / "signoff-core.log"))
         core_rows = results_table(read_text(core_run))
         total, gain, breakdown = noise_breakdown(read_text(breakdown_file))
@@ -526,6 +573,10 @@ def main():
             raise DatasheetError("the sign-off run has no pair_supply")
         moves_lines = pair_moves(read_text(run / "spec" / "pair_settle" / "tt_lowrange_0" / "command.log"),
                                  [label for label, _ in pair_settle.MOVES])
+        register_lines = pair_table(values, REGISTER_ROWS)
+        flow_lines = single_table(values, FLOW_ROWS)
+        logic_lines = printed_table(printed_figures(read_text(run / "spec" / "logic" / "tt" / "command.log"),
+                                                    [name for name, *_ in LOGIC_FIGURES]), LOGIC_FIGURES)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
@@ -542,9 +593,14 @@ def main():
     pair_block = (f"From the pair's rows of `signoff run signoff/photoamp.toml` at commit {source} on {today} "
                   "(the run above), with both cores extracted and every other block a schematic.\n\n"
                   + "\n".join(pair_rows) + "\n")
+    register_block = (f"From the register's rows of `signoff run signoff/photoamp.toml` at commit {source} on "
+                      f"{today} (the run above). The flow's rows are judged once, at its own slow and fast "
+                      "Liberty corners, and the pair that the register routes runs at every analog corner with "
+                      "both cores extracted.\n\n" + "\n".join(register_rows) + "\n")
     readme = ROOT / "README.md"
     text = replace_block(readme.read_text(), block)
-    readme.write_text(replace_block(text, pair_block, PAIR_BEGIN, PAIR_END))
+    text = replace_block(text, pair_block, PAIR_BEGIN, PAIR_END)
+    readme.write_text(replace_block(text, register_block, REGISTER_BEGIN, REGISTER_END))
 
     lines = [
         "# hoop-photoamp datasheet",
@@ -656,8 +712,8 @@ def main():
         "The pair is the second product built from the same blocks: one reference, two channels (each a core "
         "and a mirror with an nbias filter of its own), a park node and a select block that puts each of four "
         "photodiodes on channel A, on channel B or on the park node through lvt PMOS switches. Its block diagram "
-        "is in the README. The switch gates, ranges and trim codes are pins here; the register that drives them "
-        "comes later.",
+        "is in the README. The switch gates, ranges and trim codes are pins of the pair, set by the diode-select "
+        "register below; the pair's own benches drive them from sources.",
         "",
         "| Pin | Kind | Function |",
         "|---|---|---|",
@@ -682,6 +738,34 @@ def main():
         "while the step between the park node and the channel's input charges 70 pF through the stage's input.",
         "",
         *moves_lines,
+        "",
+        "## Diode-select register",
+        "",
+        "`rtl/select_reg.sv` holds the pair's 18-bit word, shifted in on sclk while cs_n is low and applied on "
+        "the rising edge of cs_n, with the switch gates held in flip-flops that load the decoded word on that "
+        "edge. The word, its reset value and the interface timing are in the README.",
+        "",
+        f"Testbench and synthesis, from the logic bench of `signoff run signoff/photoamp.toml` at commit {source} "
+        "(Icarus on the RTL, then Yosys with `read_slang` mapping to sky130_fd_sc_hd):",
+        "",
+        *logic_lines,
+        "",
+        f"Routed block, from the flow bench of the same run: the OpenROAD flow scripts on sky130hd with sclk at "
+        "10 MHz and a 5 % derate, then one OpenSTA session for each Liberty corner on the final database and "
+        "its extracted parasitics.",
+        "",
+        *flow_lines,
+        "",
+        "![register layout](plots/register_layout.png)",
+        "",
+        f"The pair with its register, from the pair_register bench of the same run: the register runs under "
+        "d_cosim (Icarus) and drives the pair's pins through 1 kOhm, with both cores extracted and every other "
+        "block a schematic. After a supply ramp and reset, a word puts the lit diode d2 (50 nA with a 10 nA "
+        "10 kHz signal) on A and the dark d3 on B, and a second word, 2.2 ms later, swaps them. d0 and d1 carry "
+        "100 nA each, so a wrong route would show at an output. The run fails unless every gate, range and "
+        "trim output showed each word applied and sdo read each word back.",
+        "",
+        *register_lines,
         "",
         "## Layout",
         "",

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Generates doc/plots/core_layout.png from build/gds/core.gds (run after make layout)."""
+"""Generates doc/plots/core_layout.png from build/gds/core.gds (run after make layout), and with
+--register GDS, doc/plots/register_layout.png from the select register's routed GDS."""
 import sys
 from pathlib import Path
 
@@ -24,17 +25,19 @@ STYLE = [
     (71, 20, 0xb8860b, 4),   # met4
 ]
 
+# standard cells: diffusion, poly and the routing, solid, which keeps the PNG small
+REGISTER_STYLE = [(layer, datatype, colour, 0) for layer, datatype, colour, _ in STYLE
+                  if (layer, datatype) in {(65, 20), (66, 20), (68, 20), (69, 20), (70, 20), (71, 20)}]
 
-def main():
-    gds = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "gds" / "core.gds"
-    out = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "doc" / "plots" / "core_layout.png"
+
+def plot(gds, out, style, pixels):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.load_layout(str(gds), False)
     view.clear_layers()
-    for layer, datatype, colour, stipple in STYLE:
+    for layer, datatype, colour, stipple in style:
         props = lay.LayerPropertiesNode()
         props.source = f"{layer}/{datatype}@1"
         props.fill_color = colour
@@ -45,8 +48,19 @@ def main():
     view.max_hier()
     view.zoom_fit()
     out.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image_with_options(str(out), 900, 900, 1, 2, 0, db.DBox(), False)
+    view.save_image_with_options(str(out), pixels, pixels, 1, 2, 0, db.DBox(), False)
+
+
+def main(arguments):
+    if arguments[:1] == ["--register"]:
+        if len(arguments) != 2 or not Path(arguments[1]).is_file():
+            sys.exit("usage: plot_layout.py --register GDS (an existing file)")
+        plot(Path(arguments[1]), ROOT / "doc" / "plots" / "register_layout.png", REGISTER_STYLE, 500)
+        return
+    gds = Path(arguments[0]) if arguments else ROOT / "build" / "gds" / "core.gds"
+    out = Path(arguments[1]) if len(arguments) > 1 else ROOT / "doc" / "plots" / "core_layout.png"
+    plot(gds, out, STYLE, 900)
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

@@ -11,7 +11,10 @@ simulated with its extracted layout; the reference and the mirror are schematics
 Verilog-A model of the whole channel, fitted at each corner from block runs, carries the
 records that are too long for transistors. A channel pair, two of these channels on one
 reference with four photodiode inputs switched to either channel or to a park node, is the
-second view of the IP (see "Channel pair" below).
+second view of the IP (see "Channel pair" below). Its switches, ranges and trim codes are
+set by a diode-select register in SystemVerilog, taken through the OpenROAD flow on
+sky130hd and run against the pair's transistors under ngspice's d_cosim (see "Diode-select
+register").
 
 ```
             vdd
@@ -101,11 +104,12 @@ empty at this commit. `doc/design_review.rst` also records the crossed-corner ru
 
 | command | what it does |
 |---|---|
-| `make` | the main job: draws the core and compiles the model, then runs the whole channel at tt from power-up (chain, standing and supply benches) and the channel pair at tt (both trimmed gains and their match, every select change, supply current) |
+| `make` | the main job: draws the core, compiles the model and the register, then runs the whole channel at tt from power-up (chain, standing and supply benches) and the channel pair at tt (both trimmed gains and their match, every select change, supply current, and the pair routed by its register under d_cosim) |
 | `make test` | draws the core, runs the pytest tests, then `signoff run` whole on every configuration in `signoff/` (`core.toml`, then `photoamp.toml`), then prints the open items; `.ci/run` calls it after installing what it needs |
 | `make layout` | draws the core into `build/gds/core.gds` (never committed) |
 | `make model` | compiles `model/photoamp.va` with OpenVAF into `build/photoamp.osdi`, which every sign-off run loads |
-| `make datasheet` | after `make test`: the datasheet curves, the schematic runs for the extraction table, the power-up runs and the Doppler record, then `doc/datasheet.md`, its plots and the results above |
+| `make rtl` | compiles the register and its d_cosim wrapper with Icarus into `build/rtl/select_reg_cosim.vvp`, which the pair_register bench loads |
+| `make datasheet` | after `make test`: the datasheet curves, the schematic runs for the extraction table, the power-up runs and the Doppler record, then `doc/datasheet.md`, its plots, the register's layout plot and the results above |
 | `make doppler` | the Doppler-like record and the noise first moment through the model fitted by the last `make test` (about a minute; not in CI) |
 | `make crossed` | each block's shortest benches at the crossed corners of `records/crossed.toml` (not in CI) |
 
@@ -119,13 +123,14 @@ pair_trim --corner tt --samples 4`).
 
 The project needs `signoff`, the sign-off command on this machine's PATH, ngspice 45,
 OpenVAF (for the model), Magic and netgen (which signoff runs for DRC, LVS and extraction),
-KLayout, the SKY130 kit (sky130A) under `$PDK_ROOT`, and Python 3.11 with pytest, numpy and
-the klayout module (`make datasheet` also installs matplotlib). The only logic in the channel
-is the range inverter and its gate drive, drawn at transistor level in the core. The pair's
-diode-select register is not written yet (it stands in `signoff/pending`), so there is no
-synthesised logic, no logic testbench and no OpenROAD flow yet. The last line of `signoff run` is its verdict,
-and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
-on the pending list.
+KLayout, the SKY130 kit (sky130A) under `$PDK_ROOT`, Icarus Verilog (`iverilog`, `vvp`,
+and the `ivlng` co-simulation library that ngspice's d_cosim loads), Yosys with its built-in
+`read_slang`, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and Python 3.11
+with pytest, numpy and the klayout module (`make datasheet` also installs matplotlib).
+`.ci/run` installs the Python packages and stops with a message when a tool, the kit or
+the flow is missing. The last line of `signoff run` is its verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
+pending list.
 
 ## How it works
 
@@ -220,9 +225,9 @@ above vdd. Both channels are the single channel's core and mirror, on one refere
 | a0_n..a3_n, b0_n..b3_n, p0_n..p3_n | digital in | switch gates, active low: ak_n joins dk to A, bk_n to B, pk_n to park |
 
 Exactly one gate of each diode is low at a time, and no channel takes two diodes. The
-register that will set the gates decodes them so (diode k goes to A when A names it, to B
-when B names it and A does not, and to park otherwise); until it is written, the benches
-drive the gates with the same rule (`benches/pair_pins.spice`).
+diode-select register below sets the gates so. The pair's own benches drive the gates from
+sources with the same rule (`benches/pair_pins.spice`), and the pair_register bench runs the
+register itself against the pair.
 
 | block | file | contents |
 |---|---|---|
@@ -289,11 +294,118 @@ operating point checks Iref and both M1 currents first (`benches/pair_opcheck.ct
 | pair_supply | idd_ua | transient from a supply ramp with both channels at full scale |
 | pair_startup | time_us | as startup, with the pair's three filters charging |
 
+## Diode-select register
+
+`rtl/select_reg.sv` sets the pair's twelve switch gates, both ranges and both trim codes
+from one 18-bit word. The word is shifted in on the rising edge of sclk while cs_n is low,
+bit 17 first, and applied on the rising edge of cs_n. On that edge the fields load into
+flip-flops, and so do the twelve gates, which take the decode of the word in the chain.
+No gate can move at any other time, and no decode glitch reaches a switch while the bits
+settle. Nothing toggles while the channels measure, so the register adds no noise in
+operation. The chain moves only while cs_n is low and resets with the applied word, so
+between writes it holds the word applied, and sdo shifts that word out ahead of the new one.
+
+| bit | field | reset value |
+|---|---|---|
+| 17 | en_a: channel A takes a diode | 1 |
+| 16:15 | diode_a: the diode that A takes | 00 (d0) |
+| 14 | lo_a: A's low range | 0 |
+| 13:9 | trim_a: A's gain code | 10000 (16) |
+| 8 | en_b: channel B takes a diode | 1 |
+| 7:6 | diode_b: the diode that B takes | 01 (d1) |
+| 5 | lo_b: B's low range | 0 |
+| 4:0 | trim_b: B's gain code | 10000 (16) |
+
+The reset word is 0x22150: A on d0, B on d1, both in the high range at code 16, so the
+pair works without any write. Diode k goes to A when `en_a` is set and `diode_a` is k, to B
+when `en_b` is set, `diode_b` is k and A does not take it, and to the park node otherwise.
+So every diode is on exactly one of its three switches, a channel never holds two diodes,
+and a channel whose `en` is clear, or whose diode A has taken, reads only its standing
+current. For example, the word 0x321d0 puts d2 on A and d3 on B and parks d0 and d1.
+
+| pin | direction | function |
+|---|---|---|
+| sclk | in | shift clock, up to 10 MHz |
+| cs_n | in | low while a word is shifted in; its rising edge applies the word |
+| sdi | in | serial data, taken on the rising edge of sclk |
+| rst_n | in | asynchronous reset to the reset word, active low |
+| sdo | out | the chain's last bit: the word applied, then the bits shifted in |
+| a_n[3:0], b_n[3:0], p_n[3:0] | out | switch gates of the pair, active low (a_n[k] is the pair's ak_n) |
+| lo_a, lo_b, trim_a[4:0], trim_b[4:0] | out | ranges and trim codes of the pair |
+
+Timing, in SPI mode 0 (sclk idles low):
+
+| item | requirement |
+|---|---|
+| sclk period | at least 100 ns |
+| sdi | changes after a falling edge of sclk and is taken on the next rising edge |
+| cs_n falling | at least half a sclk period before the first rising edge of sclk |
+| cs_n rising | at least half a sclk period after the last rising edge of sclk |
+| rst_n | low for at least 20 ns, released while cs_n is high |
+| sdo | changes after each rising edge of sclk; the next register of a chain takes it on the following rising edge |
+
+Production test finds each channel's trim code with the trim procedure (the pair_trim bench
+runs it on both channels at 1.8 V and 27 C), and the system stores the two codes. After
+power-up the pair runs at code 16 until the system writes its first word. From then on
+every word that the system writes carries the stored codes in `trim_a` and `trim_b` along
+with the diodes and ranges that it wants. The first 18 bits out of sdo during a write are
+the word that was applied before, so the system can check each write on the next one.
+Registers of several pairs can share sclk and cs_n with each sdo wired to the next sdi.
+A write is then 18 bits a register, the last register's word first.
+
+The register has 42 flip-flops (18 in the chain, 12 fields and 12 gates) and no latch. Its
+testbench (`benches/select_reg_tb.sv`, run by the logic bench under Icarus) counts failed
+checks as explicit compares, since Icarus drops concurrent assertions without a word. It
+holds the reset word with no unknown output, directed words (the source chip's lone
+selected diode, 0100, on A with both neighbours parked, A disabled while B names A's diode,
+both channels naming one diode, alternating bits, all ones, all zeros, a single one in each
+bit), every combination of the enables and diode fields, 400 seeded random words each read
+back through sdo by the next write, sclk toggling with cs_n high, a 36-bit write through two
+registers in a daisy chain, and a reset in the middle of a write. Every change of a gate is
+checked to come with a rising edge of cs_n or a reset.
+
+The flow (`flow/config.mk`, `flow/constraint.sdc`, `flow/post_cts.tcl`) takes the RTL
+through the OpenROAD flow scripts for sky130hd on a 70 x 70 um die, repairing at the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners together. The SDC has sclk
+and cs_n as two 10 MHz clocks with 0.25 ns of uncertainty and a 5 % derate. The paths from
+the chain to the applied word and from the cs_n port to the chain's shift enable get a
+40 ns maximum delay and no hold check, which the cs_n timing above guarantees. The flow
+bench then reads the slack in one OpenSTA session a corner (`flow/slack.tcl`) on the final
+database and its parasitics. The chain is clocked by one edge of sclk with no inverted
+clock anywhere, so the source chip's failure, a 0100 word corrupted to 0110 by a hold miss
+between a clock and its inverse, has no counterpart here, and the hold slack at the fast
+corner is the figure that would show one.
+
+![select register as routed](doc/plots/register_layout.png)
+
+The pair_register bench runs the register under d_cosim (Icarus) against the pair on
+transistors at every corner. The register's outputs drive the pair's pins through 1 kOhm
+from a bridge that swings 0 to vdd. After a supply ramp and a reset, a word puts the lit
+diode d2 (50 nA with a 10 nA, 10 kHz signal) on A and the dark d3 on B. A's gain and B's
+standing current are read after the benches' 2 ms wait, and a second word then swaps the
+two diodes. d0 and d1 carry 100 nA each, so that a wrong route shows at an output. The
+bench gives no figure unless every gate, range and trim output showed the word applied
+after the reset and after each write, and sdo read back each word on the next write. A run
+without the compiled register cannot pass with zeros, because its outputs stay low and the
+reset word's gates then read wrong (`tests/test_register.py` runs that case on a stand-in).
+
+<!-- register results: written by tools/datasheet.py -->
+<!-- end of register results -->
+
+| bench | figures | how |
+|---|---|---|
+| logic | checks, failures, flops, latches, cell_area_um2 | Icarus compiles and runs the testbench with seed 7; Yosys reads the RTL with `read_slang`, synthesises it, counts flip-flops and latches in the generic netlist, and maps it to the sky130_fd_sc_hd tt library for its area |
+| flow | setup_slow_ns, hold_slow_ns, setup_fast_ns, hold_fast_ns, drc_errors, antenna_nets, area_um2 | the OpenROAD flow scripts from the RTL into the run's folder on two threads, DRC and antenna counts from detailed routing, then OpenSTA at each Liberty corner |
+| pair_register | gain_a, standing_b_ua, swap_gain_b, swap_standing_a_ua | transient from a supply ramp with the register under d_cosim; gains from the output's peak-to-peak over two signal periods, standing currents as the mean over the same windows |
+
 ## Benches
 
 The benches in `benches/` are plain ngspice decks, except `trim`, `standing`, `model`,
-`pair_trim` and `pair_settle`, which are Python command benches. They share the ngspice runner, the figure reader and the channel
-netlist in `photoamp/spice.py`, and the trim search in `photoamp/trim.py`. Every bench that starts from an
+`pair_trim`, `pair_settle`, `pair_register`, `logic` and `flow`, which are Python command
+benches. They share the ngspice runner, the figure reader and the channel
+netlist in `photoamp/spice.py`, and the trim search in `photoamp/trim.py`; the register's
+word, stimulus and checks are in `photoamp/register.py`, and the readings of its logic
+and flow runs in `photoamp/logic.py`. Every bench that starts from an
 operating point prints no figure unless Iref and M1's current are within 50 to 150 % of
 design (`benches/opcheck.ctl`).
 
@@ -314,13 +426,16 @@ design (`benches/opcheck.ctl`).
 | noise_spectrum | in_10hz_fa .. in_1mhz_fa, in_band_pa | `.noise` at 100 nA from 10 Hz to 1 MHz, and the input noise integrated over 20 Hz to 40 kHz |
 | model | model_gain, chain_gain, gain_error_pct and the model's bandwidth, standing current and noise beside the transistors', with the fitted parameters | see the model section below |
 
-Four planted faults must each fail a check: `tests/faults/no_startup.patch` removes the
+Five planted faults must each fail a check: `tests/faults/no_startup.patch` removes the
 start-up device (start-up row), `tests/faults/mirror_unit_short.patch` leaves the mirror's
 output one unit short, which no trim code covers (the model's own `model_gain` row),
 `tests/faults/range_pmos_on_lo.patch` drives the range PMOS's ramp inverter from the wrong
-phase of lo (the `range_step` row), and `tests/faults/layout_dropped_via.patch` drops the
-via that joins M2's island to s (LVS of the core). `doc/design_review.rst` keeps the review findings and the runs that cover them,
-and `doc/failures.rst` the design failures met so far.
+phase of lo (the `range_step` row), `tests/faults/layout_dropped_via.patch` drops the via
+that joins M2's island to s (LVS of the core), and
+`tests/faults/register_blocking_shift.patch` writes the register's shift chain as a loop of
+blocking assignments from the first stage up, so that one clock edge fills the chain with
+sdi (the `register_failures` row). `doc/design_review.rst` keeps the review findings and
+the runs that cover them, and `doc/failures.rst` the design failures met so far.
 
 ## Layout
 
@@ -389,7 +504,19 @@ the planted mirror fault is caught by the model's own gain, not by the agreement
 - The pair draws about 147 uA at tt with both channels at full scale, inside its 150 uA row
   but well above the 120 uA stretch goal. Most of it is the two M1 branches (44 uA each).
 - The pair's select, park, replica and filters are schematics; only the two cores are drawn.
-  The diode-select register is not written yet, so its gates are pins.
+- The register's hold slack at the fast corner is small (see its results), with the clock's
+  0.25 ns of uncertainty already taken from it. The flow's hold repair did not lengthen the
+  chain's flop-to-flop paths: with a margin of 0.3 ns it found no violation, and with 0.5 ns
+  it buffered the outputs instead, so the flow keeps the margin of 0.1 ns.
+- In the pair_register bench the register's outputs come from d_cosim's bridge, which swings
+  0 to the final vdd from the start, so during the 10 us ramp a high gate sits above vdd.
+  Only gates see it. The register's own supply current is not in the pair's supply rows.
+- With the compiled register missing, ngspice's d_cosim only warns and runs on with its
+  outputs at 0, and about one run in 40 hangs instead. The pair_register bench therefore
+  refuses to start without `build/rtl/select_reg_cosim.vvp`, and caps its run at 15 minutes.
+- The register's slack is taken on the flow's own parasitics (the SPEF that OpenROAD writes),
+  and its layout is checked by the flow's routing DRC and antenna counts only. The flow's
+  `make lvs` fails as installed, and neither signoff nor Magic checks the register's GDS.
 - With the extracted core and signoff's compatibility mode (`ngbehavior=hsa`), ngspice falls
   back to gmin stepping at almost every point of a DC sweep, where the schematic core or the
   default mode continue from the last point. So a trim search costs about as much as one
