@@ -2,7 +2,6 @@
 """The select register through the OpenROAD flow scripts, with its slack at each Liberty corner."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -22,25 +21,11 @@ FLOW_TIMEOUT = 1800
 STA_TIMEOUT = 300
 
 
-def command(arguments, folder, name, timeout, env=None):
-    try:
-        done = subprocess.run(arguments, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True,
-                              text=True, errors="replace", timeout=timeout, env=env)
-    except FileNotFoundError as error:
-        raise logic.LogicError(f"{arguments[0]} could not be started: {error}") from error
-    except subprocess.TimeoutExpired as error:
-        raise logic.LogicError(f"{name} ran past {timeout} s") from error
-    (Path(folder) / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise logic.LogicError(f"{name} exited with {done.returncode}; see {name}.log")
-    return done.stdout
-
-
 def run(environ):
     folder = Path(environ["SIGNOFF_DIR"])
     work = folder / "flow"
     make = ["make", "-C", environ["FLOW_HOME"], f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}"]
-    command(make + [f"NUM_CORES={CORES}"], folder, "flow", FLOW_TIMEOUT)
+    logic.run_tool(make + [f"NUM_CORES={CORES}"], folder, "flow", FLOW_TIMEOUT)
 
     platform = "sky130hd/select_reg/base"
     results = work / "results" / platform
@@ -52,13 +37,13 @@ def run(environ):
 
     # one corner loaded in each session, on the final database and its parasitics
     names = [f"{corner.upper()}_LIB_FILES" for corner in CORNERS]
-    libraries = logic.read_printed(command(make + ["-s"] + [f"print-{name}" for name in names], folder,
-                                           "corners", STA_TIMEOUT), names)
+    printed = logic.run_tool(make + ["-s"] + [f"print-{name}" for name in names], folder, "corners", STA_TIMEOUT)
+    libraries = logic.read_printed(printed, names)
     figures = {}
     for corner, name in zip(CORNERS, names):
         env = dict(os.environ, CORNER_LIB=libraries[name], RESULTS=str(results), REGISTER_SDC=str(SDC))
-        text = command(["openroad", "-exit", "-no_splash", str(SLACK)], folder, f"sta_{corner}",
-                       STA_TIMEOUT, env)
+        text = logic.run_tool(["openroad", "-exit", "-no_splash", str(SLACK)], folder, f"sta_{corner}",
+                              STA_TIMEOUT, env)
         figures[f"setup_{corner}_ns"], figures[f"hold_{corner}_ns"] = logic.read_slack(text)
         figures[f"area_{corner}_um2"] = logic.read_design_area(text)
 

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """The select register's testbench under Icarus, and its synthesis to sky130_fd_sc_hd by Yosys."""
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -22,24 +21,11 @@ TIMEOUT = 600
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 
-def command(arguments, folder, name):
-    try:
-        done = subprocess.run(arguments, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True,
-                              text=True, errors="replace", timeout=TIMEOUT)
-    except FileNotFoundError as error:
-        raise logic.LogicError(f"{arguments[0]} could not be started: {error}") from error
-    except subprocess.TimeoutExpired as error:
-        raise logic.LogicError(f"{name} ran past {TIMEOUT} s") from error
-    (Path(folder) / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise logic.LogicError(f"{name} exited with {done.returncode}; see {name}.log")
-    return done.stdout
-
-
 def testbench(folder, sources=SOURCES, bench=TESTBENCH):
-    command(["iverilog", "-g2012", "-o", "testbench.vvp", str(bench), *map(str, sources)],
-            folder, "iverilog")
-    return logic.read_testbench(command(["vvp", "-n", "testbench.vvp", f"+seed={SEED}"], folder, "vvp"))
+    logic.run_tool(["iverilog", "-g2012", "-o", "testbench.vvp", str(bench), *map(str, sources)],
+                   folder, "iverilog", TIMEOUT)
+    return logic.read_testbench(logic.run_tool(["vvp", "-n", "testbench.vvp", f"+seed={SEED}"], folder, "vvp",
+                                               TIMEOUT))
 
 
 def synthesis(folder, liberty, sources=SOURCES, top=TOP):
@@ -53,7 +39,7 @@ def synthesis(folder, liberty, sources=SOURCES, top=TOP):
         f"tee -q -o mapped.json stat -json -liberty {liberty}",
     ]
     (Path(folder) / "synthesis.ys").write_text("\n".join(script) + "\n")
-    command(["yosys", "-q", "-s", "synthesis.ys"], folder, "yosys")
+    logic.run_tool(["yosys", "-q", "-s", "synthesis.ys"], folder, "yosys", TIMEOUT)
     flops, latches = logic.count_storage(read(Path(folder) / "generic.json"))
     return flops, latches, logic.mapped_area(read(Path(folder) / "mapped.json"))
 

@@ -130,6 +130,14 @@ module select_reg_tb;
     far_applied = previous;
   endtask
 
+  logic [17:0] applied;
+
+  // the next word, read back against the one applied so far
+  task automatic write_next(input logic [17:0] word, input string label);
+    write_word(word, applied, label);
+    applied = word;
+  endtask
+
   // gates move only on the rising edge of cs_n, or with rst_n low
   realtime last_rise = -1.0;
   always @(posedge cs_n) last_rise = $realtime;
@@ -141,10 +149,9 @@ module select_reg_tb;
                       $realtime - last_rise));
   end
 
-  logic [17:0] applied;
   logic [17:0] word;
   logic [35:0] out, far_out;
-  int unsigned seed;
+  int unsigned seed;  // $urandom moves it on
   int words;
 
   initial begin
@@ -163,56 +170,44 @@ module select_reg_tb;
     // directed words
     // the source chip's pattern: a lone selected diode (0100) on A, its neighbours parked
     word = 18'b1_10_0_10000_1_11_0_10000;
-    write_word(word, applied, "A on d2, B on d3");
-    applied = word;
+    write_next(word, "A on d2, B on d3");
     word = 18'b1_10_0_10000_0_11_0_10000;
-    write_word(word, applied, "A on d2, B off");
-    applied = word;
+    write_next(word, "A on d2, B off");
     word = 18'b1_01_1_01111_1_10_1_10001;
-    write_word(word, applied, "A on d1 low range, B on d2 low range");
-    applied = word;
+    write_next(word, "A on d1 low range, B on d2 low range");
 
     // A disabled but naming d0, B naming d0: B takes it
     word = 18'b0_00_0_10000_1_00_0_10000;
-    write_word(word, applied, "A off naming d0, B on d0");
-    applied = word;
+    write_next(word, "A off naming d0, B on d0");
     check(a_n == 4'b1111 && b_n == 4'b1110 && p_n == 4'b0001,
           "A off naming d0: B must take d0 and d1..d3 park");
 
     // both naming d3: A takes it and B reads nothing
     word = 18'b1_11_0_00001_1_11_0_11110;
-    write_word(word, applied, "both on d3");
-    applied = word;
+    write_next(word, "both on d3");
     check(a_n == 4'b0111 && b_n == 4'b1111 && p_n == 4'b1000, "both on d3: A takes d3 alone");
 
     // alternating bits, all ones, all zeros
     foreach (word[i]) word[i] = i % 2;
-    write_word(word, applied, "alternating 01");
-    applied = word;
+    write_next(word, "alternating 01");
     word = ~word;
-    write_word(word, applied, "alternating 10");
-    applied = word;
+    write_next(word, "alternating 10");
     word = '1;
-    write_word(word, applied, "all ones");
-    applied = word;
+    write_next(word, "all ones");
     word = '0;
-    write_word(word, applied, "all zeros");
-    applied = word;
+    write_next(word, "all zeros");
 
     // a one walking through every bit position
     for (int i = 0; i < WORD_BITS; i++) begin
       word = 18'b1 << i;
-      write_word(word, applied, $sformatf("bit %0d alone", i));
-      applied = word;
+      write_next(word, $sformatf("bit %0d alone", i));
     end
 
     // every enable and diode field, with random range and trim
     for (int fields = 0; fields < 64; fields++) begin
       word = $urandom(seed);
-      seed = seed + 1;
       {word[17], word[16:15], word[8], word[7:6]} = fields[5:0];
-      write_word(word, applied, $sformatf("decode fields %b", fields[5:0]));
-      applied = word;
+      write_next(word, $sformatf("decode fields %b", fields[5:0]));
     end
 
     // sclk with cs_n high moves nothing
@@ -226,12 +221,9 @@ module select_reg_tb;
     // seeded random words, each read back by the next write
     for (int n = 0; n < words; n++) begin
       word = $urandom(seed);
-      seed = seed + 1;
-      write_word(word, applied, $sformatf("random word %0d", n));
-      applied = word;
+      write_next(word, $sformatf("random word %0d", n));
     end
-    write_word(RESET_WORD, applied, "reset word written");
-    applied = RESET_WORD;
+    write_next(RESET_WORD, "reset word written");
 
     // daisy chain: 36 bits, the far register takes the first 18
     begin

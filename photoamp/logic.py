@@ -2,6 +2,8 @@
 
 import json
 import re
+import subprocess
+from pathlib import Path
 
 from photoamp.spice import SpiceError
 
@@ -20,6 +22,22 @@ _PRINTED = re.compile(r"^([A-Z_]+): (.*)$")
 
 class LogicError(SpiceError):
     """A logic run or report that cannot be read."""
+
+
+def run_tool(arguments, folder, name, timeout, env=None):
+    """Run a tool in folder, keep its output in NAME.log, and return its standard output;
+    raises when it cannot start, runs past timeout seconds or exits non-zero."""
+    try:
+        done = subprocess.run(arguments, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True,
+                              text=True, errors="replace", timeout=timeout, env=env)
+    except FileNotFoundError as error:
+        raise LogicError(f"{arguments[0]} could not be started: {error}") from error
+    except subprocess.TimeoutExpired as error:
+        raise LogicError(f"{name} ran past {timeout} s") from error
+    (Path(folder) / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise LogicError(f"{name} exited with {done.returncode}; see {name}.log")
+    return done.stdout
 
 
 def _integer(text, name):

@@ -157,3 +157,20 @@ def test_printed_variables():
         "SLOW_LIB_FILES": "/a/slow.lib", "FAST_LIB_FILES": "/a/fast.lib"}
     with pytest.raises(logic.LogicError):
         logic.read_printed("SLOW_LIB_FILES: /a/slow.lib\nFAST_LIB_FILES: \n", ["SLOW_LIB_FILES", "FAST_LIB_FILES"])
+
+
+# running a tool
+
+def test_run_tool_keeps_the_output_and_returns_it(tmp_path):
+    assert logic.run_tool(["sh", "-c", "echo out; echo err >&2"], tmp_path, "step", 10) == "out\n"
+    assert (tmp_path / "step.log").read_text() == "out\nerr\n"
+
+
+@pytest.mark.parametrize("arguments, timeout, words", [
+    (["sh", "-c", "exit 3"], 10, "exited with 3"),
+    (["sleep", "5"], 0.5, "ran past"),
+    (["no-such-tool-here"], 10, "could not be started"),
+])
+def test_run_tool_failures(tmp_path, arguments, timeout, words):
+    with pytest.raises(logic.LogicError, match=words):
+        logic.run_tool(arguments, tmp_path, "step", timeout)
