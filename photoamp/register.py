@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from photoamp.spice import SpiceError, number
+from photoamp.spice import SpiceError, read_figures
 
 WORD_BITS = 18
 CHANNEL_BITS = 9
@@ -129,7 +129,7 @@ def pwl_text(series):
 
 def level(voltage, vdd, name):
     """A logic level read from a node: within a tenth of the supply of either rail."""
-    value = number(str(voltage), name) if not isinstance(voltage, (int, float)) else float(voltage)
+    value = float(voltage)
     if value < 0.1 * vdd:
         return 0
     if value > 0.9 * vdd:
@@ -186,10 +186,10 @@ class Plan:
         if not (len(self.writes) == len(self.windows) == len(self.names)):
             raise SpiceError("a plan needs one window and one name for each write")
         starts = [start for start, _ in self.writes] + [self.end]
-        for number, ((start, value), (first, last)) in enumerate(zip(self.writes, self.windows)):
+        for index, ((start, value), (first, last)) in enumerate(zip(self.writes, self.windows)):
             _, cs_rise = write_times(start)
-            if not cs_rise < first < last <= starts[number + 1]:
-                raise SpiceError(f"window {first:g} to {last:g} s does not follow write {number + 1} "
+            if not cs_rise < first < last <= starts[index + 1]:
+                raise SpiceError(f"window {first:g} to {last:g} s does not follow write {index + 1} "
                                  "and end before the next")
             diode_a, diode_b = route(value)
             if sorted(d for d in (diode_a, diode_b) if d is not None) != [LIT, DARK]:
@@ -222,15 +222,15 @@ def run_control(plan, vdd, temp):
             name = f"{prefix}{kind}_{channel}"
             lines.append(f"meas tran m_{name} {kind} i(vhold_{channel}) from={first:g} to={last:g}")
             printed.append(name)
-    for number, time in enumerate(output_times(plan)):
+    for index, time in enumerate(output_times(plan)):
         for node in CONTROLS:
-            name = f"reg{number}_{node}"
+            name = f"reg{index}_{node}"
             lines.append(f"meas tran m_{name} find v({node}) at={time:.12g}")
             printed.append(name)
-    for number, (start, _) in enumerate(plan.writes):
+    for index, (start, _) in enumerate(plan.writes):
         rises, _ = write_times(start)
         for bit, rise in enumerate(rises):
-            name = f"sdo{number}_{bit}"
+            name = f"sdo{index}_{bit}"
             lines.append(f"meas tran m_{name} find v(sdo) at={rise - 10e-9:.12g}")
             printed.append(name)
     # meas echoes its own name with the window after the value, so the figures print as copies
@@ -243,8 +243,6 @@ def read_run(text, plan, vdd):
     """Figures of a run: the lit diode's gain and the dark diode's standing current after
     each write. Raises unless the register's outputs showed every word applied and sdo read
     each one back, so that a run without a working register gives no figure."""
-    from photoamp.spice import read_figures
-
     plan.checked()
     words = applied_words(plan)
     names = []
@@ -252,16 +250,16 @@ def read_run(text, plan, vdd):
         names += [f"{prefix}{'pp' if diode == LIT else 'avg'}_{channel}"
                   for channel, diode in zip("ab", route(value))]
     times = output_times(plan)
-    names += [f"reg{number}_{node}" for number in range(len(times)) for node in CONTROLS]
-    names += [f"sdo{number}_{bit}" for number in range(len(plan.writes)) for bit in range(WORD_BITS)]
+    names += [f"reg{index}_{node}" for index in range(len(times)) for node in CONTROLS]
+    names += [f"sdo{index}_{bit}" for index in range(len(plan.writes)) for bit in range(WORD_BITS)]
     values = read_figures(text, names)
 
-    for number, value in enumerate(words):
-        voltages = {node: values[f"reg{number}_{node}"] for node in CONTROLS}
-        check_outputs(voltages, value, vdd, f"at {times[number]:g} s")
-    for number in range(len(plan.writes)):
-        samples = [values[f"sdo{number}_{bit}"] for bit in range(WORD_BITS)]
-        check_read_back(samples, words[number], vdd, f"write {number + 1}")
+    for index, value in enumerate(words):
+        voltages = {node: values[f"reg{index}_{node}"] for node in CONTROLS}
+        check_outputs(voltages, value, vdd, f"at {times[index]:g} s")
+    for index in range(len(plan.writes)):
+        samples = [values[f"sdo{index}_{bit}"] for bit in range(WORD_BITS)]
+        check_read_back(samples, words[index], vdd, f"write {index + 1}")
 
     figures = {}
     for prefix, (_, value) in zip(plan.names, plan.writes):

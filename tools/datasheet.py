@@ -750,7 +750,7 @@ def main():
         "",
         *logic_lines,
         "",
-        f"Routed block, from the flow bench of the same run: the OpenROAD flow scripts on sky130hd with sclk at "
+        "Routed block, from the flow bench of the same run: the OpenROAD flow scripts on sky130hd with sclk at "
         "10 MHz and a 5 % derate, then one OpenSTA session for each Liberty corner on the final database and "
         "its extracted parasitics.",
         "",
@@ -758,10 +758,11 @@ def main():
         "",
         "![register layout](plots/register_layout.png)",
         "",
-        f"The pair with its register, from the pair_register bench of the same run: the register runs under "
+        "The pair with its register, from the pair_register bench of the same run: the register runs under "
         "d_cosim (Icarus) and drives the pair's pins through 1 kOhm, with both cores extracted and every other "
-        "block a schematic. After a supply ramp and reset, a word puts the lit diode d2 (50 nA with a 10 nA "
-        "10 kHz signal) on A and the dark d3 on B, and a second word, 2.2 ms later, swaps them. d0 and d1 carry "
+        "block a schematic. After a supply ramp and reset, a word written at 40 us puts the lit diode d2 (50 nA "
+        "with a 10 nA, 10 kHz signal) on A and the dark d3 on B, and a second word at 2.21 ms swaps them. Each "
+        "figure is read over the two signal periods before the next write or the end. d0 and d1 carry "
         "100 nA each, so a wrong route would show at an output. The run fails unless every gate, range and "
         "trim output showed each word applied and sdo read each word back.",
         "",

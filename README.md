@@ -38,7 +38,7 @@ register").
 ## Results
 
 <!-- results: written by tools/datasheet.py -->
-From `signoff run signoff/photoamp.toml` at commit 0786915 on 2026-12-20, which ended `SIGNOFF PASS photoamp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The core is simulated from its drawn layout, extracted by Magic with wiring capacitance; the reference and the mirror are schematics, which is why signoff marks each row "on the schematic". Worst is the value with the least margin over the row's corners, conditions and samples.
+From `signoff run signoff/photoamp.toml` at commit 2cdebba on 2026-12-20, which ended `SIGNOFF PASS photoamp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The core is simulated from its drawn layout, extracted by Magic with wiring capacitance; the reference and the mirror are schematics, which is why signoff marks each row "on the schematic". Worst is the value with the least margin over the row's corners, conditions and samples.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -86,7 +86,7 @@ From `signoff run signoff/photoamp.toml` at commit 0786915 on 2026-12-20, which 
 | input-referred noise density at 100 kHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 361.36 | fA/rtHz | tt | 347.24 | 387.11 | measured on the schematic (stretch) |
 | input-referred noise density at 1 MHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 2967.5 | fA/rtHz | tt | 2936.8 | 3134.4 | measured on the schematic (stretch) |
 
-From `signoff run signoff/core.toml` at commit 0786915 on 2026-12-20, which ended `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn core, and the noise row on the whole channel with the extracted core.
+From `signoff run signoff/core.toml` at commit 2cdebba on 2026-12-20, which ended `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn core, and the noise row on the whole channel with the extracted core.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -114,12 +114,14 @@ empty at this commit. `doc/design_review.rst` also records the crossed-corner ru
 | `make crossed` | each block's shortest benches at the crossed corners of `records/crossed.toml` (not in CI) |
 
 `.ci/run` runs `make` on the clean checkout before `make test`, so a step that the main job
-needs and does not build fails CI. On a clean clone of 0786915 with 8 cores, `.ci/run` took
-15 min 17 s and 107 CPU-minutes. About a third of that is the standing bench's 162 runs
-(35 CPU-minutes, measured with `signoff sim signoff/photoamp.toml standing -j 8`; 79 before
-its trim search became one DC sweep in the same ngspice run as its transient), and the
-pair's 33 trim runs take about 37 more (68 s each in `signoff sim signoff/photoamp.toml
-pair_trim --corner tt --samples 4`).
+needs and does not build fails CI. On a clean clone of 2cdebba with 8 cores and an empty
+HOME, `.ci/run` took 16 min 43 s and 106 CPU-minutes. About a third of that is the standing
+bench's 162 runs (35 CPU-minutes, measured with `signoff sim signoff/photoamp.toml standing
+-j 8`; 79 before its trim search became one DC sweep in the same ngspice run as its
+transient), and the pair's 33 trim runs take about 37 more (68 s each in `signoff sim
+signoff/photoamp.toml pair_trim --corner tt --samples 4`). In the same run the register's
+flow bench took 149 s on two threads beside the other benches (the flow's own log sums its
+steps to 104 s), the logic bench 2 s, and the pair_register bench 43 to 46 s a corner.
 
 The project needs `signoff`, the sign-off command on this machine's PATH, ngspice 45,
 OpenVAF (for the model), Magic and netgen (which signoff runs for DRC, LVS and extraction),
@@ -250,7 +252,7 @@ through the stage's input, and the output leaves its new level by about 10 uA fo
 microsecond before it settles within 1 % in under 10 us.
 
 <!-- pair results: written by tools/datasheet.py -->
-From the pair's rows of `signoff run signoff/photoamp.toml` at commit 0786915 on 2026-12-20 (the run above), with both cores extracted and every other block a schematic.
+From the pair's rows of `signoff run signoff/photoamp.toml` at commit 2cdebba on 2026-12-20 (the run above), with both cores extracted and every other block a schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -353,7 +355,8 @@ the word that was applied before, so the system can check each write on the next
 Registers of several pairs can share sclk and cs_n with each sdo wired to the next sdi.
 A write is then 18 bits a register, the last register's word first.
 
-The register has 42 flip-flops (18 in the chain, 12 fields and 12 gates) and no latch. Its
+Yosys finds 42 flip-flops (18 in the chain, 12 for the fields and 12 for the gates) and no
+latch in the register (the logic bench of the sign-off run in the results below). Its
 testbench (`benches/select_reg_tb.sv`, run by the logic bench under Icarus) counts failed
 checks as explicit compares, since Icarus drops concurrent assertions without a word. It
 holds the reset word with no unknown output, directed words (the source chip's lone
@@ -390,6 +393,23 @@ without the compiled register cannot pass with zeros, because its outputs stay l
 reset word's gates then read wrong (`tests/test_register.py` runs that case on a stand-in).
 
 <!-- register results: written by tools/datasheet.py -->
+From the register's rows of `signoff run signoff/photoamp.toml` at commit 2cdebba on 2026-12-20 (the run above). The flow's rows are judged once, at its own slow and fast Liberty corners, and the pair that the register routes runs at every analog corner with both cores extracted.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| register: failed checks of its testbench (directed words with the 0100 pattern, A off while B names A's diode, every enable and diode field, seeded random words read back through sdo, a daisy chain, the reset word with no unknown output, gates moving only on the rising edge of cs_n) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| register: latches in its synthesis by Yosys to sky130_fd_sc_hd | at most 0 | 0 |  | tt | 0 | 0 | met |
+| register: worst setup slack of the routed block at the slow Liberty corner, sclk at 10 MHz, 5 % derate | at least 0 | 37.431 | ns | tt | 37.431 | 37.431 | met |
+| register: worst hold slack of the routed block at the slow Liberty corner | at least 0 | 0.7351 | ns | tt | 0.7351 | 0.7351 | met |
+| register: worst setup slack of the routed block at the fast Liberty corner | at least 0 | 39.149 | ns | tt | 39.149 | 39.149 | met |
+| register: worst hold slack of the routed block at the fast Liberty corner, where a hold miss would corrupt the shifted word | at least 0 | 0.0644 | ns | tt | 0.0644 | 0.0644 | met |
+| register: DRC errors left by detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
+| register: nets with antenna violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
+| register: standard-cell area of the routed block, printed for the datasheet | no limit | 2297 | um2 | tt | 2297 | 2297 | measured (stretch) |
+| register: the pair under d_cosim, A's gain at 10 kHz from the lit diode (d2, 50 nA), code 16, after a word puts d2 on A and the dark d3 on B | at least 97, at most 103 | 99.479 | A/A | ss_cold | 99.479 | 99.726 | met on the schematic |
+| register: the pair under d_cosim, B's standing current from the dark diode d3 that the same word routes to it | at least 2.5, at most 10 | 3.9333 | uA | ss_cold | 3.9333 | 7.2385 | met on the schematic |
+| register: the pair under d_cosim, B's gain at 10 kHz from the lit diode after a second word swaps the two diodes | at least 97, at most 103 | 99.169 | A/A | ss_cold | 99.169 | 99.498 | met on the schematic |
+| register: the pair under d_cosim, A's standing current from the dark diode after the swap | at least 2.5, at most 10 | 3.9196 | uA | ss_cold | 3.9196 | 7.2332 | met on the schematic |
 <!-- end of register results -->
 
 | bench | figures | how |

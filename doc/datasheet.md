@@ -28,7 +28,7 @@ hoop-photoamp turns a photodiode's current into an output current with a trimmed
 
 ## Figures against the specification
 
-From `signoff run signoff/photoamp.toml` at commit 0786915 on 2026-12-20, which ended `SIGNOFF PASS photoamp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The core is simulated from its drawn layout, extracted by Magic with wiring capacitance; the reference and the mirror are schematics, which is why signoff marks each row "on the schematic". Worst is the value with the least margin over the row's corners, conditions and samples.
+From `signoff run signoff/photoamp.toml` at commit 2cdebba on 2026-12-20, which ended `SIGNOFF PASS photoamp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The core is simulated from its drawn layout, extracted by Magic with wiring capacitance; the reference and the mirror are schematics, which is why signoff marks each row "on the schematic". Worst is the value with the least margin over the row's corners, conditions and samples.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -76,7 +76,7 @@ From `signoff run signoff/photoamp.toml` at commit 0786915 on 2026-12-20, which 
 | input-referred noise density at 100 kHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 361.36 | fA/rtHz | tt | 347.24 | 387.11 | measured on the schematic (stretch) |
 | input-referred noise density at 1 MHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 2967.5 | fA/rtHz | tt | 2936.8 | 3134.4 | measured on the schematic (stretch) |
 
-From `signoff run signoff/core.toml` at commit 0786915 on 2026-12-20, which ended `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn core, and the noise row on the whole channel with the extracted core.
+From `signoff run signoff/core.toml` at commit 2cdebba on 2026-12-20, which ended `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn core, and the noise row on the whole channel with the extracted core.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -85,11 +85,11 @@ From `signoff run signoff/core.toml` at commit 0786915 on 2026-12-20, which ende
 
 ## Frequency response and noise
 
-Gain from `signoff sim signoff/photoamp.toml curves --corner tt` at commit 0786915 on 2026-12-20, with the extracted core, code 16, 50 nA.
+Gain from `signoff sim signoff/photoamp.toml curves --corner tt` at commit 2cdebba on 2026-12-20, with the extracted core, code 16, 50 nA.
 
 ![gain](plots/gain.png)
 
-Input noise from the noise_spectrum bench of `signoff run signoff/photoamp.toml` at commit 0786915, with the extracted core, code 16, 100 nA, high range, diode shot noise excluded: `.noise` from 10 Hz to 1 MHz at 20 points a decade. The band figure is the input noise integrated over the Doppler band, 20 Hz to 40 kHz, from a second sweep in 10 Hz steps; its row holds it to 300 fA/rtHz over the band (59.98 pA).
+Input noise from the noise_spectrum bench of `signoff run signoff/photoamp.toml` at commit 2cdebba, with the extracted core, code 16, 100 nA, high range, diode shot noise excluded: `.noise` from 10 Hz to 1 MHz at 20 points a decade. The band figure is the input noise integrated over the Doppler band, 20 Hz to 40 kHz, from a second sweep in 10 Hz steps; its row holds it to 300 fA/rtHz over the band (59.98 pA).
 
 ![noise](plots/noise.png)
 
@@ -105,7 +105,7 @@ Input noise from the noise_spectrum bench of `signoff run signoff/photoamp.toml`
 
 ## DC linearity
 
-From the linearity bench of `signoff run signoff/photoamp.toml` at commit 0786915, with the extracted core: the whole channel at DC with the 70 pF photodiode, output at 0.3 V, code 16, swept from 0 to 100 nA in 1 nA steps in the high range and 0 to 300 nA in 3 nA steps in the low range. The deviation is the largest distance of the output from its least-squares line, in % of the fitted span (the slope times 100 nA or 300 nA).
+From the linearity bench of `signoff run signoff/photoamp.toml` at commit 2cdebba, with the extracted core: the whole channel at DC with the 70 pF photodiode, output at 0.3 V, code 16, swept from 0 to 100 nA in 1 nA steps in the high range and 0 to 300 nA in 3 nA steps in the low range. The deviation is the largest distance of the output from its least-squares line, in % of the fitted span (the slope times 100 nA or 300 nA).
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -116,7 +116,7 @@ From the linearity bench of `signoff run signoff/photoamp.toml` at commit 078691
 
 ## Noise at 10 kHz by block
 
-Input-referred, at tt, 100 nA, high range, 70 pF, from `signoff sim signoff/photoamp.toml curves --corner tt --schematic` at commit 0786915, on the schematic netlists, because the extracted core's devices are renumbered and cannot be grouped by name. The total is 235.2 fA/rtHz at a gain of 99.41 A/A from the diode current to the output current. The groups add in power.
+Input-referred, at tt, 100 nA, high range, 70 pF, from `signoff sim signoff/photoamp.toml curves --corner tt --schematic` at commit 2cdebba, on the schematic netlists, because the extracted core's devices are renumbered and cannot be grouped by name. The total is 235.2 fA/rtHz at a gain of 99.41 A/A from the diode current to the output current. The groups add in power.
 
 | Group | fA/rtHz |
 |---|---|
@@ -135,7 +135,7 @@ Input-referred, at tt, 100 nA, high range, 70 pF, from `signoff sim signoff/phot
 
 ## Trim
 
-Output slope for every code between 40 and 60 nA at 1.8 V and 27 C, from the trim search of `signoff run signoff/photoamp.toml` at tt, commit 0786915, with the extracted core. The search picks the code whose slope is nearest 100 A/A, and the gain rows above are measured at that code.
+Output slope for every code between 40 and 60 nA at 1.8 V and 27 C, from the trim search of `signoff run signoff/photoamp.toml` at tt, commit 2cdebba, with the extracted core. The search picks the code whose slope is nearest 100 A/A, and the gain rows above are measured at that code.
 
 | Code | Slope (A/A) | Code | Slope (A/A) | Code | Slope (A/A) | Code | Slope (A/A) |
 |---|---|---|---|---|---|---|---|
@@ -150,7 +150,7 @@ Output slope for every code between 40 and 60 nA at 1.8 V and 27 C, from the tri
 
 ## Extraction against schematic
 
-Schematic figures from `signoff sim signoff/photoamp.toml trim bandwidth noise --schematic --samples 0`, extracted figures from the sign-off run above, both at commit 0786915. The budget is a move of the untrimmed gain under one trim step (0.55 %), at most 3 kHz of bandwidth lost and at most 5 fA/rtHz of noise added. The trimmed gain is not compared, because the trim search reruns on the extraction.
+Schematic figures from `signoff sim signoff/photoamp.toml trim bandwidth noise --schematic --samples 0`, extracted figures from the sign-off run above, both at commit 2cdebba. The budget is a move of the untrimmed gain under one trim step (0.55 %), at most 3 kHz of bandwidth lost and at most 5 fA/rtHz of noise added. The trimmed gain is not compared, because the trim search reruns on the extraction.
 
 | Figure | Corner | Schematic | Extracted | Change | Budget | Status |
 |---|---|---|---|---|---|---|
@@ -166,7 +166,7 @@ Schematic figures from `signoff sim signoff/photoamp.toml trim bandwidth noise -
 
 ## Power-up
 
-From `signoff sim signoff/photoamp.toml powerup` at commit 0786915, with the extracted core: the whole channel from a 10 us supply ramp at 50 nA and code 16. The settling time runs from the start of the ramp to the last moment the output is more than 1 % away from its final level (the average over the last 50 us of a 4 ms run). Most of it is the nbias filter, whose time constant is 235 us.
+From `signoff sim signoff/photoamp.toml powerup` at commit 2cdebba, with the extracted core: the whole channel from a 10 us supply ramp at 50 nA and code 16. The settling time runs from the start of the ramp to the last moment the output is more than 1 % away from its final level (the average over the last 50 us of a 4 ms run). Most of it is the nbias filter, whose time constant is 235 us.
 
 | Corner | Final output (uA) | Settled within 1 % after (us) |
 |---|---|---|
@@ -176,7 +176,7 @@ From `signoff sim signoff/photoamp.toml powerup` at commit 0786915, with the ext
 
 ## Range change
 
-From the range_change bench of `signoff run signoff/photoamp.toml` at commit 0786915, with the extracted core: the whole channel at 50 nA and code 16, 70 pF, lo stepped up and back down through 10 kOhm with 5 ns edges. The switch gates ramp over 15 to 40 us, so the switch's channel charge reaches pd as a few nA. The spike is the excursion beyond the band between the settled levels.
+From the range_change bench of `signoff run signoff/photoamp.toml` at commit 2cdebba, with the extracted core: the whole channel at 50 nA and code 16, 70 pF, lo stepped up and back down through 10 kOhm with 5 ns edges. The switch gates ramp over 15 to 40 us, so the switch's channel charge reaches pd as a few nA. The spike is the excursion beyond the band between the settled levels.
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -188,7 +188,7 @@ From the range_change bench of `signoff run signoff/photoamp.toml` at commit 078
 
 ## Channel pair
 
-The pair is the second product built from the same blocks: one reference, two channels (each a core and a mirror with an nbias filter of its own), a park node and a select block that puts each of four photodiodes on channel A, on channel B or on the park node through lvt PMOS switches. Its block diagram is in the README. The switch gates, ranges and trim codes are pins here; the register that drives them comes later.
+The pair is the second product built from the same blocks: one reference, two channels (each a core and a mirror with an nbias filter of its own), a park node and a select block that puts each of four photodiodes on channel A, on channel B or on the park node through lvt PMOS switches. Its block diagram is in the README. The switch gates, ranges and trim codes are pins of the pair, set by the diode-select register below; the pair's own benches drive them from sources.
 
 | Pin | Kind | Function |
 |---|---|---|
@@ -199,7 +199,7 @@ The pair is the second product built from the same blocks: one reference, two ch
 | trim_a4..trim_a0, trim_b4..trim_b0 | digital in | each channel's static gain code, as the single channel's |
 | a0_n..a3_n, b0_n..b3_n, p0_n..p3_n | digital in | switch gates, active low: ak_n joins dk to channel A, bk_n to channel B, pk_n to the park node |
 
-Figures from the pair's benches in `signoff run signoff/photoamp.toml` at commit 0786915, with both cores extracted and every other block a schematic. A takes d0 and B takes d1, 70 pF each, unless a row says otherwise. A cell with two figures spans the row's conditions at that corner.
+Figures from the pair's benches in `signoff run signoff/photoamp.toml` at commit 2cdebba, with both cores extracted and every other block a schematic. A takes d0 and B takes d1, 70 pF each, unless a row says otherwise. A cell with two figures spans the row's conditions at that corner.
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -238,6 +238,43 @@ Each move of the select bench changes the switch gates with 2 ns edges from 1 kO
 | 7. B's d1 to park, three lit diodes parked | held, moves 0.814 nA | settles in 6.3 us, peak 10.6 uA |
 | 8. d1 from park into B past three parked | held, moves 1.29 nA | settles in 4.48 us, peak 8.97 uA |
 
+## Diode-select register
+
+`rtl/select_reg.sv` holds the pair's 18-bit word, shifted in on sclk while cs_n is low and applied on the rising edge of cs_n, with the switch gates held in flip-flops that load the decoded word on that edge. The word, its reset value and the interface timing are in the README.
+
+Testbench and synthesis, from the logic bench of `signoff run signoff/photoamp.toml` at commit 2cdebba (Icarus on the RTL, then Yosys with `read_slang` mapping to sky130_fd_sc_hd):
+
+| Figure | Value | Unit |
+|---|---|---|
+| checks made by the testbench | 6423 |  |
+| failed checks | 0 |  |
+| flip-flops after synthesis | 42 |  |
+| latches after synthesis | 0 |  |
+| cell area of the synthesised netlist (tt library) | 1371.3 | um2 |
+
+Routed block, from the flow bench of the same run: the OpenROAD flow scripts on sky130hd with sclk at 10 MHz and a 5 % derate, then one OpenSTA session for each Liberty corner on the final database and its extracted parasitics.
+
+| Figure | Value | Unit |
+|---|---|---|
+| setup slack, slow corner (ss, 100 C, 1.60 V) | 37.43 | ns |
+| hold slack, slow corner | 0.7351 | ns |
+| setup slack, fast corner (ff, -40 C, 1.95 V) | 39.15 | ns |
+| hold slack, fast corner | 0.0644 | ns |
+| DRC errors after detailed routing | 0 |  |
+| nets with antenna violations | 0 |  |
+| standard-cell area | 2297 | um2 |
+
+![register layout](plots/register_layout.png)
+
+The pair with its register, from the pair_register bench of the same run: the register runs under d_cosim (Icarus) and drives the pair's pins through 1 kOhm, with both cores extracted and every other block a schematic. After a supply ramp and reset, a word written at 40 us puts the lit diode d2 (50 nA with a 10 nA, 10 kHz signal) on A and the dark d3 on B, and a second word at 2.21 ms swaps them. Each figure is read over the two signal periods before the next write or the end. d0 and d1 carry 100 nA each, so a wrong route would show at an output. The run fails unless every gate, range and trim output showed each word applied and sdo read each word back.
+
+| Figure | Unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| A's gain at 10 kHz from the lit diode d2, code 16 | A/A | 99.73 | 99.48 | 99.51 |
+| B's standing current from the dark diode d3 | uA | 5.146 | 3.933 | 7.238 |
+| B's gain from d2 after the swap | A/A | 99.5 | 99.17 | 99.35 |
+| A's standing current from d3 after the swap | uA | 5.137 | 3.92 | 7.233 |
+
 ## Layout
 
 The drawn core, rendered from `build/gds/core.gds` by `tools/plot_layout.py`. Its area is in the sign-off table of the core above.
@@ -248,7 +285,7 @@ The drawn core, rendered from `build/gds/core.gds` by `tools/plot_layout.py`. It
 
 `model/photoamp.va` is one Verilog-A module compiled by OpenVAF (`make model`). Its input node sits vsg below vdd through an input resistance rin that steps down to rin_hf above fin. The output current is `i0 + gain * H(s) * iin`, where H is the core's second-order section times the mirror's, and an input-referred noise current with a white part and a 1/f corner sits in parallel with the photodiode.
 
-The model bench (`benches/model.py`, in `signoff run signoff/photoamp.toml` at commit 0786915) fits every parameter at each corner from two block runs at the code that the trim search picks there. The core run has the reference and the extracted core, with x loaded by a bench copy of the mirror's MNcopy whose drain current is sensed, and gives the input impedance, the core's gain and section, and its noise. The mirror run has the reference and the mirror schematic, with x driven by a bench copy of MNfb fed from a current source, and gives the mirror's ratio, its section, its noise and i0. Each bench copy's own noise is taken out of its run, since it stands for a device of the other block. The fitted card is then simulated and compared with the whole channel on transistors at the same corner and code, at 50 nA and 70 pF.
+The model bench (`benches/model.py`, in `signoff run signoff/photoamp.toml` at commit 2cdebba) fits every parameter at each corner from two block runs at the code that the trim search picks there. The core run has the reference and the extracted core, with x loaded by a bench copy of the mirror's MNcopy whose drain current is sensed, and gives the input impedance, the core's gain and section, and its noise. The mirror run has the reference and the mirror schematic, with x driven by a bench copy of MNfb fed from a current source, and gives the mirror's ratio, its section, its noise and i0. Each bench copy's own noise is taken out of its run, since it stands for a device of the other block. The fitted card is then simulated and compared with the whole channel on transistors at the same corner and code, at 50 nA and 70 pF.
 
 | Parameter | Unit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
