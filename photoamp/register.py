@@ -143,8 +143,8 @@ def check_outputs(voltages, value, vdd, label):
     missing = [name for name in CONTROLS if name not in voltages]
     if missing:
         raise SpiceError(f"{label}: no reading of {', '.join(missing)}")
-    wrong = [f"{name} = {level(voltages[name], vdd, name)}" for name in CONTROLS
-             if level(voltages[name], vdd, name) != expected[name]]
+    levels = {name: level(voltages[name], vdd, name) for name in CONTROLS}
+    wrong = [f"{name} = {levels[name]}" for name in CONTROLS if levels[name] != expected[name]]
     if wrong:
         raise SpiceError(f"{label}: the register's outputs do not show word {value:05x} "
                          f"({', '.join(wrong)})")
@@ -209,32 +209,32 @@ def output_times(plan):
     return times
 
 
+def measures(plan):
+    """(name, meas line) of every figure a run prints: each window's output currents, the
+    register's outputs after reset and in each window, and sdo before each rising edge of
+    sclk of each write."""
+    found = []
+    for (first, last), prefix, (_, value) in zip(plan.windows, plan.names, plan.writes):
+        for channel, diode in zip("ab", route(value)):
+            kind = "pp" if diode == LIT else "avg"
+            found.append((f"{prefix}{kind}_{channel}", f"{kind} i(vhold_{channel}) from={first:g} to={last:g}"))
+    for index, time in enumerate(output_times(plan)):
+        found += [(f"reg{index}_{node}", f"find v({node}) at={time:.12g}") for node in CONTROLS]
+    for index, (start, _) in enumerate(plan.writes):
+        rises, _ = write_times(start)
+        found += [(f"sdo{index}_{bit}", f"find v(sdo) at={rise - 10e-9:.12g}") for bit, rise in enumerate(rises)]
+    return found
+
+
 def run_control(plan, vdd, temp):
     plan.checked()
     lines = [f"alterparam vdd={vdd:g}", "reset", f"option temp={temp:g}"]
     for name, series in waveforms(plan.writes, vdd, plan.reset_end).items():
         lines.append(f"alter @v{name}[pwl] = [ {pwl_text(series)} ]")
     lines += ["option method=gear", f"tran {plan.step:g} {plan.end:g} 0 {plan.step:g}"]
-    printed = []
-    for (first, last), prefix, (_, value) in zip(plan.windows, plan.names, plan.writes):
-        for channel, diode in zip("ab", route(value)):
-            kind = "pp" if diode == LIT else "avg"
-            name = f"{prefix}{kind}_{channel}"
-            lines.append(f"meas tran m_{name} {kind} i(vhold_{channel}) from={first:g} to={last:g}")
-            printed.append(name)
-    for index, time in enumerate(output_times(plan)):
-        for node in CONTROLS:
-            name = f"reg{index}_{node}"
-            lines.append(f"meas tran m_{name} find v({node}) at={time:.12g}")
-            printed.append(name)
-    for index, (start, _) in enumerate(plan.writes):
-        rises, _ = write_times(start)
-        for bit, rise in enumerate(rises):
-            name = f"sdo{index}_{bit}"
-            lines.append(f"meas tran m_{name} find v(sdo) at={rise - 10e-9:.12g}")
-            printed.append(name)
+    lines += [f"meas tran m_{name} {measure}" for name, measure in measures(plan)]
     # meas echoes its own name with the window after the value, so the figures print as copies
-    for name in printed:
+    for name, _ in measures(plan):
         lines += [f"let {name} = m_{name}", f"print {name}"]
     return lines
 
@@ -245,13 +245,8 @@ def read_run(text, plan, vdd):
     each one back, so that a run without a working register gives no figure."""
     plan.checked()
     words = applied_words(plan)
-    names = []
-    for prefix, (_, value) in zip(plan.names, plan.writes):
-        names += [f"{prefix}{'pp' if diode == LIT else 'avg'}_{channel}"
-                  for channel, diode in zip("ab", route(value))]
     times = output_times(plan)
-    names += [f"reg{index}_{node}" for index in range(len(times)) for node in CONTROLS]
-    names += [f"sdo{index}_{bit}" for index in range(len(plan.writes)) for bit in range(WORD_BITS)]
+    names = [name for name, _ in measures(plan)]
     values = read_figures(text, names)
 
     for index, value in enumerate(words):
