@@ -4,8 +4,8 @@
 * channel with the follower loop opened between M2's drain and MNfb's gate
 .subckt photoamp_fvf_probe vdd vss pd iout lo trim4 trim3 trim2 trim1 trim0 xf x
 xbias vdd vss nbias pcasc pfc pg bias
-xcore vdd vss pd pd lo trim4 trim3 trim2 trim1 trim0 nbias pfc xf x core
-xmirror vdd vss x pcasc iout mirror
+xcore vdd vss pd pd lo trim4 trim3 trim2 trim1 trim0 nbias pfc xf x icopy core
+xmirror vdd vss icopy pcasc iout mirror
 .ends photoamp_fvf_probe
 
 * full scale is 100 nA in the high range and 300 nA in the low range

@@ -21,22 +21,14 @@ CORE_BAND = (1e3, 300e3)
 MIRROR_BAND = (1e3, 1e6)
 INPUT_BAND = (1e3, 1e6)
 
-# bench copies: MNcopy with the mirror's diode side loading x in the core run, MNfb driving x
-# in the mirror run; their own noise belongs to the other block and is taken out
+# bench copy of the mirror's diode side, which holds the core's copy output in the core run;
+# its own noise belongs to the mirror and is taken out. The mirror run is fed from an ideal
+# current source and has no stand-in.
 CORE_STAND_INS = (
-    "onoise.m.xcopy.msky130_fd_pr__nfet_01v8",
-    "onoise_r.xcopyra.rbody", "onoise_r.xcopyra.rhead",
-    "onoise_r.xcopyrb.rbody", "onoise_r.xcopyrb.rhead",
-    "onoise_r.xcopyrc.rbody", "onoise_r.xcopyrc.rhead",
     "onoise.m.xcopypd.msky130_fd_pr__pfet_01v8_lvt",
     "onoise.m.xcopypdc.msky130_fd_pr__pfet_01v8_lvt",
 )
-MIRROR_STAND_INS = (
-    "onoise.m.xfb.msky130_fd_pr__nfet_01v8",
-    "onoise_r.xfbra.rbody", "onoise_r.xfbra.rhead",
-    "onoise_r.xfbrb.rbody", "onoise_r.xfbrb.rhead",
-    "onoise_r.xfbrc.rbody", "onoise_r.xfbrc.rhead",
-)
+MIRROR_STAND_INS = ()
 
 PARAMETERS = ("vsg", "rin", "rin_hf", "fin", "gain", "core_f0", "core_q", "mirror_f0", "mirror_q",
               "i0", "in_white", "f_corner")
@@ -77,19 +69,15 @@ def core_deck(environ, code, vdd, temp):
         f'.include "{ROOT / "benches" / "photodiode.spice"}"',
         f'.include "{ROOT / "benches" / "pins.spice"}"',
         f".param code={int(code)} lowrange=0",
-        "xcore vdd 0 pdcore pdcore lo trim4 trim3 trim2 trim1 trim0 nbias pfc x x core",
+        "xcore vdd 0 pdcore pdcore lo trim4 trim3 trim2 trim1 trim0 nbias pfc x x icopy core",
         "",
         "* diode with its own sources zeroed; iforce carries the input and vport senses the core's share",
         f"xpd vdd pd photodiode iph=0 cpd={CPD} iac=0 shot=0",
         f"iforce vdd pd dc {FORCE:g} ac 1",
         "vport pd pdcore dc 0",
         "",
-        "* bench copy of the mirror's MNcopy, its drain held by a copy of the mirror's diode side",
-        "xcopy copy_d x copy_s 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58",
-        "xcopyra copy_s copy_1 0 sky130_fd_pr__res_high_po w=1.41 l=114.58",
-        "xcopyrb copy_1 copy_2 0 sky130_fd_pr__res_high_po w=1.41 l=114.58",
-        "xcopyrc copy_2 0 0 sky130_fd_pr__res_high_po w=1.41 l=114.58",
-        "vcopy copy_g copy_d dc 0",
+        "* the core's copy current read at its port, which a copy of the mirror's diode side holds",
+        "vcopy copy_g icopy dc 0",
         "xcopypd copy_c copy_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16",
         "xcopypdc copy_g pcasc copy_c vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16",
         "hcopy copy_sense 0 vcopy 1",
@@ -117,14 +105,10 @@ def core_deck(environ, code, vdd, temp):
 def mirror_deck(environ, vdd, temp, dark, signal):
     lines = block_header("photoamp mirror block run", environ)
     lines += [
-        "xmirror vdd 0 x pcasc iout mirror",
+        "xmirror vdd 0 pgm pcasc iout mirror",
         "",
-        "* bench copy of the core's MNfb as a diode at x, fed from a current source",
-        f"ifeed vdd x dc {signal:.6e} ac 1",
-        "xfb x x fb_s 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58",
-        "xfbra fb_s fb_1 0 sky130_fd_pr__res_high_po w=1.41 l=114.58",
-        "xfbrb fb_1 fb_2 0 sky130_fd_pr__res_high_po w=1.41 l=114.58",
-        "xfbrc fb_2 0 0 sky130_fd_pr__res_high_po w=1.41 l=114.58",
+        "* the core's copy current, drawn from the diode side",
+        f"ifeed pgm 0 dc {signal:.6e} ac 1",
         f"vhold iout 0 {VOUT:g}",
         "hsense sense 0 vhold 1",
     ]

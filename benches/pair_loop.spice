@@ -12,10 +12,10 @@ xfilter_a vss ng_copy nbias_a filter
 xfilter_b vss ng_copy nbias_b filter
 xselect vdd vss d0 d1 d2 d3 pd_a pd_b park a0_n a1_n a2_n a3_n b0_n b1_n b2_n b3_n
 + p0_n p1_n p2_n p3_n select
-xcore_a vdd vss pd_a g1_a lo_a trim_a4 trim_a3 trim_a2 trim_a1 trim_a0 nbias_a pfc x_a x_a core
-xmirror_a vdd vss x_a pcasc iout_a mirror
-xcore_b vdd vss pd_b g1_b lo_b trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 nbias_b pfc x_b x_b core
-xmirror_b vdd vss x_b pcasc iout_b mirror
+xcore_a vdd vss pd_a g1_a lo_a trim_a4 trim_a3 trim_a2 trim_a1 trim_a0 nbias_a pfc x_a x_a icopy_a core
+xmirror_a vdd vss icopy_a pcasc iout_a mirror
+xcore_b vdd vss pd_b g1_b lo_b trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 nbias_b pfc x_b x_b icopy_b core
+xmirror_b vdd vss icopy_b pcasc iout_b mirror
 .ends pair_tia_probe
 
 .param iph0=50n iph1=50n iph2=0 iph3=0 cpd=70p lowrange=0 code_a=16 code_b=16 vout=0.3

@@ -4,8 +4,8 @@
 * channel with the loop opened between pd and M1's gate
 .subckt photoamp_tia_probe vdd vss pd iout lo trim4 trim3 trim2 trim1 trim0 g1
 xbias vdd vss nbias pcasc pfc pg bias
-xcore vdd vss pd g1 lo trim4 trim3 trim2 trim1 trim0 nbias pfc x x core
-xmirror vdd vss x pcasc iout mirror
+xcore vdd vss pd g1 lo trim4 trim3 trim2 trim1 trim0 nbias pfc x x icopy core
+xmirror vdd vss icopy pcasc iout mirror
 .ends photoamp_tia_probe
 
 .param iph=50n cpd=70p lowrange=0 code=16 vout=0.3

@@ -1,5 +1,5 @@
 * core: transimpedance stage, flipped voltage follower and trimmed Rg
-.subckt core vdd vss pd g1 lo trim4 trim3 trim2 trim1 trim0 nbias pfc xf x
+.subckt core vdd vss pd g1 lo trim4 trim3 trim2 trim1 trim0 nbias pfc xf x icopy
 
 * transimpedance amplifier
 * g1 and xf are joined to pd and x one level up; a stability bench breaks its loop there
@@ -28,10 +28,11 @@ xrf1b rf1a rf1b vss sky130_fd_pr__res_high_po w=1.41 l=143.53
 xrf1c rf1b rf1c vss sky130_fd_pr__res_high_po w=1.41 l=143.53
 xrf1d rf1c rf1d vss sky130_fd_pr__res_high_po w=1.41 l=143.53
 xrf1e rf1d tia_out vss sky130_fd_pr__res_high_po w=1.41 l=4.65
-* equal time constants put the feedback zero at 150 kHz in both ranges, which leaves room
-* for the follower and mirror poles above it
-xcf2 pd rf_mid sky130_fd_pr__cap_mim_m3_1 w=44.3 l=44.3
-xcf1 rf_mid tia_out sky130_fd_pr__cap_mim_m3_1 w=62.1 l=62.1
+* equal time constants put the feedback zero at about 190 kHz in both ranges, which holds
+* the bandwidth above 100 kHz where res and cap are both high, and leaves room for the
+* follower and mirror poles above it
+xcf2 pd rf_mid sky130_fd_pr__cap_mim_m3_1 w=39.6 l=39.6
+xcf1 rf_mid tia_out sky130_fd_pr__cap_mim_m3_1 w=55.55 l=55.55
 xcc tia_out vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * range switch
@@ -95,13 +96,21 @@ xrssb rss1 rss2 vss sky130_fd_pr__res_high_po w=1.41 l=137.74
 xrssc rss2 rss3 vss sky130_fd_pr__res_high_po w=1.41 l=137.74
 xrssd rss3 rss4 vss sky130_fd_pr__res_high_po w=1.41 l=137.74
 xrsse rss4 vss vss sky130_fd_pr__res_high_po w=1.41 l=137.74
-* degenerated like the mirror's copy, so its noise and the copy ratio rest on the resistors
-xmfb s x nfb vss sky130_fd_pr__nfet_01v8 w=8 l=8
+* MNfb and its copy MNcopy: one common-centroid group (two 4/8 fingers each, crossed, with
+* dummies) and their six strips interleaved around a centre dummy, so that the gain's 1:1 copy
+* rests on matched devices. MNcopy's drain leaves the core as icopy for the mirror.
+* degenerated, so that their noise and the copy ratio rest on the resistors
+xmfb s x nfb vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 80 kOhm in three strips, split exactly like the mirror's copy
+xmcopy icopy x ncopy vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 80 kOhm each in three strips
 xrfba nfb rfb1 vss sky130_fd_pr__res_high_po w=1.41 l=114.58
 xrfbb rfb1 rfb2 vss sky130_fd_pr__res_high_po w=1.41 l=114.58
 xrfbc rfb2 vss vss sky130_fd_pr__res_high_po w=1.41 l=114.58
+xrcopya ncopy rcopy1 vss sky130_fd_pr__res_high_po w=1.41 l=114.58
+xrcopyb rcopy1 rcopy2 vss sky130_fd_pr__res_high_po w=1.41 l=114.58
+xrcopyc rcopy2 vss vss sky130_fd_pr__res_high_po w=1.41 l=114.58
 xcx xf vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * Rg with its trim

@@ -1,16 +1,7 @@
-* mirror: copy of the follower's shunt current, 1:6 to the output
-.subckt mirror vdd vss x pcasc iout
+* mirror: the core's copy current, 1:6 to the output
+.subckt mirror vdd vss pgm pcasc iout
 
-* NMOS copy
-* same size as MNfb in the core, gate on x
-xmcopy pgm x ncopy vss sky130_fd_pr__nfet_01v8 w=8 l=8
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
-* split like MNfb's resistor in the core, so the heads keep the copy 1:1
-xrcopya ncopy rcopy1 vss sky130_fd_pr__res_high_po w=1.41 l=114.58
-xrcopyb rcopy1 rcopy2 vss sky130_fd_pr__res_high_po w=1.41 l=114.58
-xrcopyc rcopy2 vss vss sky130_fd_pr__res_high_po w=1.41 l=114.58
-
-* PMOS diode side
+* PMOS diode side, fed at pgm by MNcopy in the core
 * lvt, since pfet_01v8 would need about 1.3 V of VSG at 2.5 uA
 xmpd pdc pgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=2
 + ad=2.32 as=4.64 pd=16.58 ps=33.16
@@ -28,6 +19,4 @@ xmpoc iout pcasc poc vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=12
 cw1 pgm vss 15f
 cw2 pdc vss 5f
 cw3 poc vss 10f
-cw4 x vss 10f
-cw5 ncopy vss 5f
 .ends mirror

@@ -18,10 +18,10 @@ xselect vdd vss d0 d1 d2 d3 pd_a pd_b park a0_n a1_n a2_n a3_n b0_n b1_n b2_n b3
 + p0_n p1_n p2_n p3_n select
 
 * channel A
-xcore_a vdd vss pd_a pd_a lo_a trim_a4 trim_a3 trim_a2 trim_a1 trim_a0 nbias_a pfc x_a x_a core
-xmirror_a vdd vss x_a pcasc iout_a mirror
+xcore_a vdd vss pd_a pd_a lo_a trim_a4 trim_a3 trim_a2 trim_a1 trim_a0 nbias_a pfc x_a x_a icopy_a core
+xmirror_a vdd vss icopy_a pcasc iout_a mirror
 
 * channel B
-xcore_b vdd vss pd_b pd_b lo_b trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 nbias_b pfc x_b x_b core
-xmirror_b vdd vss x_b pcasc iout_b mirror
+xcore_b vdd vss pd_b pd_b lo_b trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 nbias_b pfc x_b x_b icopy_b core
+xmirror_b vdd vss icopy_b pcasc iout_b mirror
 .ends pair

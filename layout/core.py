@@ -14,17 +14,28 @@ RF2_ORDER = (2, 3, 6, 9, 11, 8, 5, 0)
 RF1_ORDER = (1, 7, 10, 4)
 RF_PIECE = 4.65
 
+# MNfb's and MNcopy's strips among the copy group's nine columns: their centroids meet on the
+# centre dummy, and a dummy closes each end
+FEEDBACK_ORDER = (1, 5, 6)
+COPY_ORDER = (2, 3, 7)
+COPY_DUMMIES = (0, 4, 8)
+
 
 def draw_resistor_array(canvas, origin, turn=0, mirror=False):
     """Every long res_high_po of the core in one array of 1.41 um strips on a 2 um pitch.
 
-    Columns: Rsl, Rss (5), Rfb (3), dummy, Rf2 and Rf1 interleaved (12), dummy, Rg's fixed
-    part; Rf1's 4.65 um piece hangs below its last strip. Pins at the south edge, rg0 at the
+    Columns: Rsl, Rss (5), the copy group (Rfb and Rcopy, three strips each, with three
+    dummies), dummy, Rf2 and Rf1 interleaved (12), dummy, Rg's fixed part; Rf1's 4.65 um piece
+    hangs below its last strip. Pins at the south edge, rg0 at the
     east edge, vss on the ring's corners (with turn=0, mirror=False)."""
     width = RES_UNIT_WIDTH
-    columns = [("rsl", 33.53)] + [("rss", 137.74)] * 5 + [("rfb", 114.58)] * 3
+    copy_base = 6
+    group = [("rcopy", 114.58)] * 9
+    for position in COPY_DUMMIES:
+        group[position] = ("dummy", 114.58)
+    columns = [("rsl", 33.53)] + [("rss", 137.74)] * 5 + group
     columns += [("dummy", RF_UNIT)] + [("rf", RF_UNIT)] * 12 + [("dummy", RF_UNIT)] + [("rgfix", 88.73)]
-    rf_base = 10
+    rf_base = copy_base + len(group) + 1
     piece_column = rf_base + RF1_ORDER[-1]
 
     def left(column):
@@ -58,7 +69,8 @@ def draw_resistor_array(canvas, origin, turn=0, mirror=False):
     chains = [
         ([0], ["nsl", "vss"]),
         ([1, 2, 3, 4, 5], ["nss", "rss1", "rss2", "rss3", "rss4", "vss"]),
-        ([6, 7, 8], ["nfb", "rfb1", "rfb2", "vss"]),
+        ([copy_base + p for p in FEEDBACK_ORDER], ["nfb", "rfb1", "rfb2", "vss"]),
+        ([copy_base + p for p in COPY_ORDER], ["ncopy", "rcopy1", "rcopy2", "vss"]),
         (rf2, ["pd", "rf2a", "rf2b", "rf2c", "rf2d", "rf2e", "rf2f", "rf2g", "rf_mid"]),
         (rf1, ["rf_mid", "rf1a", "rf1b", "rf1c", "rf1d"]),
         ([len(columns) - 1], ["s", "rg0"]),
@@ -110,7 +122,8 @@ def draw_resistor_array(canvas, origin, turn=0, mirror=False):
 
     south_pin(0, "nsl")
     south_pin(1, "nss")
-    south_pin(6, "nfb")
+    south_pin(copy_base + FEEDBACK_ORDER[0], "nfb")
+    south_pin(copy_base + COPY_ORDER[0], "ncopy")
     south_pin(rf2[0], "pd")
     south_pin(rf_mid[0], "rf_mid")
     south_pin(len(columns) - 1, "s")
@@ -132,7 +145,7 @@ def draw_resistor_array(canvas, origin, turn=0, mirror=False):
     # vss ends and both ends of each dummy go to the ring in met1
     head = heads[0, "top"]
     pen.box("met1", ring[0], head[1], head[2], head[3])
-    for column in (5, 8):
+    for column in (5, copy_base + FEEDBACK_ORDER[-1], copy_base + COPY_ORDER[-1]):
         head = heads[column, "top"]
         pen.box("met1", head[0], head[1], head[2], ring[3])
     for column, (role, length) in enumerate(columns):
@@ -309,6 +322,93 @@ def matched_pair(cv, x, y):
     group.add("d2", "met2", (d2_exit[0], d2_exit[3] - 0.6, d2_exit[2], d2_exit[3]))
 
     group.bbox = (x, y, snap(outer[2]), snap(max(outer[3], ring[3] + 0.8)))
+    return group
+
+
+def copy_pair(cv, x, y):
+    """MNfb (A) and MNcopy (B) as two 4/8 fingers each, crossed on two rows (d A B d over
+    d B A d) in one p-tap ring, so that both centroids sit at the group's centre.
+
+    The x gate bars of both rows meet in the band between them. s and icopy cross in the
+    channel between the halves on two met2 lines, nfb and ncopy leave upwards on met3."""
+    w, l, sd, gap = 4.0, 8.0, 0.29, 2.4
+    group = Group()
+    x0 = snap(x + TAP_WIDTH + TAP_TO_DIFF)
+    y0 = snap(y + TAP_WIDTH + 0.35 + BAR_HEIGHT + BAR_GAP)
+    y1 = snap(y0 + w + 2 * BAR_GAP + BAR_HEIGHT)
+    half = 2 * l + 3 * sd
+    x1 = snap(x0 + half + gap)
+
+    # rows: (x, y, column nets, (net, side) of each finger); a dummy's gate, source and drain
+    # are all on the net of its neighbouring column, so that it is off and drops out of LVS
+    rows = [
+        (x0, y0, ["nfb", "nfb", "s"], [("nfb", "bottom"), ("x", "top")]),
+        (x1, y0, ["icopy", "ncopy", "ncopy"], [("x", "top"), ("ncopy", "bottom")]),
+        (x0, y1, ["ncopy", "ncopy", "icopy"], [("ncopy", "top"), ("x", "bottom")]),
+        (x1, y1, ["s", "nfb", "nfb"], [("x", "bottom"), ("nfb", "top")]),
+    ]
+    drawn = [finger_row(cv, rx, ry, "nfet_01v8", w, l, nets, gates, sd) for rx, ry, nets, gates in rows]
+    cv.box("nsdm", *grow(union(drawn[0].diff, drawn[3].diff), IMPLANT_ENCLOSURE))
+    ring = (x, y, snap(x1 + half + TAP_TO_DIFF + TAP_WIDTH), snap(y1 + w + BAR_GAP + BAR_HEIGHT + 0.35 + TAP_WIDTH))
+    ring_metal = tap_ring(cv, *ring, "p")
+    group.add("vss", "met1", ring_metal[0])
+
+    # each dummy's gate bar to the column on its right, the two x bars joined across the channel
+    bars = {"x": []}
+    for row, (rx, ry, nets, gates) in zip(drawn, rows):
+        for net, side, bar in row.bars:
+            if net == "x":
+                bars["x"].append((side, bar))
+                continue
+            finger = [k for k, gate in enumerate(gates) if gate[0] == net][0]
+            column = row.columns[finger + 1]
+            if side == "bottom":
+                cv.box("met1", bar[2] - 0.3, bar[1], column[2], column[1] + 0.3)
+            else:
+                cv.box("met1", bar[2] - 0.3, column[3] - 0.3, column[2], bar[3])
+    x_bars = sorted(bar for side, bar in bars["x"])
+    bridge = cv.box("met1", x_bars[0][0], x_bars[0][1], x_bars[-1][2], x_bars[0][3])
+    group.add("x", "met1", bridge)
+
+    # nfb and ncopy on met2 over their own fingers
+    track = (0.3, 1.1)
+    straps = {}
+    for row in drawn:
+        for net in ("nfb", "ncopy"):
+            if net in row.nets:
+                straps.setdefault(net, []).append(
+                    strap_columns(cv, row, net, row.diff[1] + track[0], row.diff[1] + track[1]))
+
+    # s and icopy: the inner columns, joined by met1 jogs to two met2 lines in the channel
+    left = snap(x0 + half)
+    line_s, line_i = snap(left + 0.8), snap(left + 1.7)
+    jogs = [(drawn[0], 2, line_s, 2.2), (drawn[1], 0, line_i, 2.2),
+            (drawn[2], 2, line_i, 1.2), (drawn[3], 0, line_s, 3.0)]
+    for row, index, line, height in jogs:
+        column = row.columns[index]
+        jy = snap(row.diff[1] + height)
+        cv.box("met1", min(column[0], line - 0.25), jy - 0.25, max(column[2], line + 0.25), jy + 0.25)
+        cv.cuts("via", line - 0.075, jy - 0.075, line + 0.075, jy + 0.075)
+    top = snap(ring[3] + 5.0)
+    s_line = cv.box("met2", line_s - 0.25, snap(y0 + 2.2 - 0.25), line_s + 0.25, top)
+    i_line = cv.box("met2", line_i - 0.25, snap(y0 + 1.2 - 0.25), line_i + 0.25, snap(y1 + 2.2 + 0.25))
+    group.add("s", "met2", (s_line[0], top - 0.6, s_line[2], top))
+    group.add("icopy", "met2", i_line)
+
+    # nfb and ncopy up on met3 from each row's strap; ncopy's pair of lines outside nfb's
+    rises = {"ncopy": [(straps["ncopy"][1], x0 + 1.5), (straps["ncopy"][0], x1 + half - 1.5)],
+             "nfb": [(straps["nfb"][0], x0 + 5.0), (straps["nfb"][1], x1 + half - 5.0)]}
+    levels = {"nfb": snap(ring[3] + 1.0), "ncopy": snap(ring[3] + 2.5)}
+    for net, pair in rises.items():
+        level = levels[net]
+        for strap, rx in pair:
+            rx = snap(rx)
+            via_stack(cv, rx - 0.3, strap[1], rx + 0.3, strap[3], "met2", "met3")
+            cv.box("met3", rx - 0.3, strap[1], rx + 0.3, level + 0.4)
+        xs = [snap(rx) for strap, rx in pair]
+        line = cv.box("met3", min(xs) - 0.3, level - 0.4, max(xs) + 0.3, level + 0.4)
+        group.add(net, "met3", line)
+    group.bbox = (x, y, ring[2], top)
     return group
 
 
@@ -506,8 +606,8 @@ def draw_core(cv):
     load = load_row(cv, 0.6, 0.0, nsl_exits=[50.0])
     pair = place(cv, lambda c: matched_pair(c, 0, 0), 61.5, 30.0, mirror=True)
     array = draw_resistor_array(cv, (41.0, 60.0), mirror=True)
-    cf2 = draw_mim_capacitor(cv, (95.67, 60.0), 44.3, "pd", "rf_mid", "east")
-    cf1 = draw_mim_capacitor(cv, (147.5, 60.0), 62.1, "rf_mid", "tia_out", "east")
+    cf2 = draw_mim_capacitor(cv, (107.67, 60.0), 39.6, "pd", "rf_mid", "east")
+    cf1 = draw_mim_capacitor(cv, (154.8, 60.0), 55.55, "rf_mid", "tia_out", "east")
     cc = draw_mim_capacitor(cv, (2.0, 62.0), 32.0, "tia_out", "vdd", "west")
     rg = draw_rg_segments(cv, (4.0, 136.67))
     trim_rows = [
@@ -522,11 +622,11 @@ def draw_core(cv):
     cx = draw_mim_capacitor(cv, (130.0, 13.0), 12.0, "xf", "vss", "east")
     mc2 = place(cv, lambda c: mos_group(c, 0, 0, "pfet_01v8_lvt", 8.0, 1.0, ["d2", "xf", "d2"], "pfc", "d2"),
                 118.3, 17.0, turns=2)
-    mfb = mos_group(cv, 103.0, 14.0, "nfet_01v8", 8.0, 8.0, ["nfb", "s"], "x", "vss")
+    copy = copy_pair(cv, 2.0, 11.0)
     swp = place(cv, lambda c: mos_group(c, 0, 0, "pfet_01v8_lvt", 10.0, 0.35, ["pd", "rf_mid"] * 4 + ["pd"],
-                                        "gate_p", "vdd"), 100.0, 44.5, turns=2)
+                                        "gate_p", "vdd"), 112.0, 44.5, turns=2)
     swn = place(cv, lambda c: mos_group(c, 0, 0, "nfet_01v8_lvt", 5.0, 0.15, ["pd", "rf_mid"] * 2 + ["pd"],
-                                        "gate_n", "vss"), 108.0, 49.6, turns=2)
+                                        "gate_n", "vss"), 120.0, 49.6, turns=2)
     drive = range_drive(cv, 182.5, 12.0)
 
     # tia_out: array to the pair's west end, Cc into that, and the load row, the pair's
@@ -563,7 +663,7 @@ def draw_core(cv):
     x_cf2 = centre(pin)[0]
     wire(cv, "met2", x_cf2, 57.5, x_cf2, 60.5, 1.2)
     via(cv, x_cf2, 57.5, "met2", "met3")
-    wire(cv, "met3", x_pd, 57.5, 112.0, 57.5)
+    wire(cv, "met3", x_pd, 57.5, 124.0, 57.5)
     for group in (swp, swn):
         track = group.pin("pd")
         x = snap(track[0] + 0.6)
@@ -585,42 +685,56 @@ def draw_core(cv):
         wire(cv, "met3", x, 53.0, x, centre(track)[1])
         via(cv, x, centre(track)[1], "met2", "met3")
 
-    # s: array down the west side, under the channel, to the pair's island and MNfb's drain
+    # s: array down the west side, under the channel, to the pair's island, and west to
+    # MNfb's drains in the copy pair
     x_s = centre(array.pin("s"))[0]
     pin = pair.pin("s")
     x_island = centre(pin)[0]
+    x_drain = centre(copy.pin("s"))[0]
     wire(cv, "met2", x_s, 27.0, x_s, 60.5, 1.3)
     via(cv, x_s, 27.0, "met2", "met3")
-    wire(cv, "met3", x_s, 27.0, x_island, 27.0)
+    wire(cv, "met3", x_drain, 27.0, x_island, 27.0)
     via(cv, x_island, 27.0, "met2", "met3")
     wire(cv, "met2", x_island, 27.0, x_island, pin[3], 1.0)
-    drain = centre(mfb.pin("s"))
-    via(cv, *drain, "met2", "met3")
-    wire(cv, "met3", drain[0], drain[1], drain[0], 27.0)
+    via(cv, x_drain, 27.0, "met2", "met3")
 
-    # nfb, nss, nsl: array down to the channel, west past the pair, then down to their rows
-    routes = [("nfb", 47.5, 56.0, 15.2), ("nss", 46.0, 53.0, 12.5), ("nsl", 44.5, 50.0, None)]
-    for net, y_turn, x_down, y_end in routes:
+    # nfb, ncopy, nss, nsl: array down to the channel, west past the pair, then down to their
+    # rows. nfb meets the copy pair on met1, under ncopy's met3 rise.
+    routes = [("ncopy", 49.0, 59.0), ("nfb", 47.5, 56.0), ("nss", 46.0, 53.0), ("nsl", 44.5, 50.0)]
+    for net, y_turn, x_down in routes:
         x_pin = centre(array.pin(net))[0]
         wire(cv, "met2", x_pin, y_turn, x_pin, 60.5, 1.3)
         via(cv, x_pin, y_turn, "met1", "met2")
         wire(cv, "met1", x_pin, y_turn, x_down, y_turn)
         via(cv, x_down, y_turn, "met1", "met2")
-        if y_end is None:
+        if net == "nsl":
             wire(cv, "met2", x_down, y_turn, x_down, load.pin("nsl")[1], 1.0)
-            continue
-        wire(cv, "met2", x_down, y_turn, x_down, y_end)
-        via(cv, x_down, y_end, "met2", "met3")
-        if net == "nfb":
-            end = centre(mfb.pin("nfb"))
-        else:
+        elif net == "nss":
+            y_end = 12.5
+            wire(cv, "met2", x_down, y_turn, x_down, y_end)
+            via(cv, x_down, y_end, "met2", "met3")
             sink = load.pin("nss")
-            end = (centre(sink)[0], y_end)
-            wire(cv, "met2", end[0], sink[1], end[0], y_end, 1.0)
-        wire(cv, "met3", x_down, y_end, end[0], y_end)
-        via(cv, end[0], y_end, "met2", "met3")
-        if net == "nfb":
-            wire(cv, "met2", end[0], end[1], end[0], y_end)
+            end = centre(sink)[0]
+            wire(cv, "met2", end, sink[1], end, y_end, 1.0)
+            wire(cv, "met3", x_down, y_end, end, y_end)
+            via(cv, end, y_end, "met2", "met3")
+        elif net == "ncopy":
+            line = copy.pin("ncopy")
+            y_end = centre(line)[1]
+            wire(cv, "met2", x_down, y_turn, x_down, y_end)
+            via(cv, x_down, y_end, "met2", "met3")
+            wire(cv, "met3", line[2] - 0.4, y_end, x_down, y_end)
+        else:
+            line = copy.pin("nfb")
+            y_end = centre(line)[1]
+            wire(cv, "met2", x_down, y_turn, x_down, y_end)
+            via(cv, x_down, y_end, "met1", "met2")
+            x_end = snap(line[2] - 0.3)
+            via(cv, x_end, y_end, "met1", "met3")
+            wire(cv, "met1", x_end, y_end, x_down, y_end)
+
+    # the copy pair's ring to the load row's
+    cv.box("met1", 4.0, load.pin("vss", 1)[1], 6.0, copy.pin("vss")[3])
 
     # d2 and xf around M2's cascode and the sink, Cx on xf
     pin = pair.pin("d2")
@@ -734,10 +848,11 @@ def draw_core(cv):
         ("vdd", "met1", pair.pins["vdd"][1][1:]), ("vss", "met1", vss_ring),
         ("pd", "met2", array.pin("pd")), ("g1", "met2", pair.pin("g1")),
         ("nbias", "met2", load.pin("nbias")), ("pfc", "met2", mc2.pin("pfc")),
-        ("xf", "met3", xf_line), ("x", "met2", mfb.pin("x")),
+        ("xf", "met3", xf_line), ("x", "met1", copy.pin("x")), ("icopy", "met2", copy.pin("icopy")),
         ("tia_out", "met2", pair.pin("tia_out")), ("rf_mid", "met2", array.pin("rf_mid")),
         ("s", "met2", pair.pin("s")), ("d2", "met2", pair.pin("d2")), ("nsl", "met2", load.pin("nsl")),
         ("nss", "met2", load.pin("nss")), ("nfb", "met2", array.pin("nfb")),
+        ("ncopy", "met2", array.pin("ncopy")),
         ("gate_p", "met2", swp.pin("gate_p")), ("gate_n", "met2", swn.pin("gate_n")),
         ("lo", "met2", drive.pin("lo")), ("lo_b", "met3", drive.pin("lo_b")),
     ]
