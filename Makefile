@@ -3,9 +3,9 @@
 SHELL := /bin/bash
 CONFIG := signoff/photoamp.toml
 
-.PHONY: all channel pair test pytest signoff pending datasheet layout model rtl crossed doppler clean
+.PHONY: all channel pair test pytest signoff pending datasheet layout model rtl crossed doppler yield clean
 
-# the main job: the single channel and the channel pair at tt, from the drawn core and the model
+# the main job: the single channel and the channel pair at tt, from the drawn blocks and the model
 all: channel pair
 
 # whole channel at tt: gain, standing current and supply current
@@ -46,19 +46,23 @@ datasheet:
 	signoff sim $(CONFIG) curves --corner tt --schematic
 	cp build/signoff/photoamp.sim.curves/spec/curves/tt/noise_breakdown.txt build/breakdown/
 	signoff sim $(CONFIG) curves --corner tt
-	signoff sim $(CONFIG) trim bandwidth noise --schematic --samples 0
+	signoff sim $(CONFIG) trim bandwidth noise standing startup --schematic --samples 0
 	signoff sim $(CONFIG) powerup
 	$(MAKE) doppler
 	python3 tools/plot_layout.py
+	python3 tools/plot_layout.py --block bias
+	python3 tools/plot_layout.py --block mirror
 	python3 tools/plot_layout.py --register $(REGISTER_GDS)
 	python3 tools/datasheet.py
 
 # the select register's routed GDS from the flow bench of the last 'make test'
 REGISTER_GDS := build/signoff/photoamp/spec/flow/tt/flow/results/sky130hd/select_reg/base/6_final.gds
 
-# drawn core
+# drawn blocks
 layout:
+	python3 layout/bias.py
 	python3 layout/core.py
+	python3 layout/mirror.py
 
 # behavioural model, loaded by every sign-off run through [spice] osdi
 model: build/photoamp.osdi
@@ -74,7 +78,7 @@ build/rtl/select_reg_cosim.vvp: rtl/select_reg.sv benches/select_reg_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s select_reg_cosim benches/select_reg_cosim.sv rtl/select_reg.sv
 
-# crossed corners of records/crossed.toml, outside CI, on the drawn core already built by
+# crossed corners of records/crossed.toml, outside CI, on the drawn blocks already built by
 # make layout. Every corner is run to its end even after a miss, and the misses are listed last.
 CROSSED := records/crossed.toml
 CROSSED_CORNERS := ss_cold_high_vdd ss_cold_low_rc ss_hot ff_hot_low_vdd ff_hot_high_rc \
@@ -91,6 +95,11 @@ crossed: model
 	echo "Crossed corners, rows missed or not measured:"; \
 	grep -H -E '^row [^,]*, (missed|not measured)' build/crossed/*.log || echo "none"; \
 	exit $$status
+
+# standing current over 200 fixed-seed mismatch samples at ss_cold and ff_hot, each at its own
+# trimmed code, into records/standing_yield.toml (outside CI; about 100 CPU-minutes)
+yield: layout model
+	python3 tools/standing_yield.py --samples 200 -j $(or $(JOBS),4)
 
 # Doppler-like record and the noise first moment on the model, outside CI, from the model
 # cards of the last 'make test' or of the run folders in DOPPLER_RUNS ([CORNER=]FOLDER ...)

@@ -109,6 +109,9 @@ def mirror_deck(environ, vdd, temp, dark, signal):
         "",
         "* the core's copy current, drawn from the diode side",
         f"ifeed pgm 0 dc {signal:.6e} ac 1",
+        "* an ideal feed can leave the operating point with pgm far below vss and the diode's",
+        "* cascode off, so pgm and pdc start near their working levels",
+        ".nodeset v(pgm)={vdd-0.6} v(xmirror.pdc)={vdd-0.5}",
         f"vhold iout 0 {VOUT:g}",
         "hsense sense 0 vhold 1",
     ]

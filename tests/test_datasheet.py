@@ -8,6 +8,8 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import datasheet  # noqa: E402
 
+CASES = Path(__file__).parent / "cases"
+
 BREAKDOWN = """frequency = 1.0000000000e+04
 inoise_spectrum = 2.0e-13
 onoise_spectrum = 2.0e-11
@@ -61,39 +63,52 @@ def test_results_block_replaced_between_markers():
 HEADER = "row,where,value,unit,netlist\n"
 
 
-def values_file(gain, bandwidth, noise, corners=datasheet.CORNERS):
+def values_file(gain, bandwidth, noise, corners=datasheet.CORNERS, standing=5.0, startup=8.0):
     lines = [HEADER.strip()]
     for corner in corners:
         lines += [f"gain_untrimmed,{corner},{gain},A/A,schematic", f"bandwidth,{corner},{bandwidth},kHz,schematic",
-                  f"noise,{corner},{noise},fA/rtHz,schematic", f"supply,{corner} lowrange=0,70,uA,schematic"]
+                  f"noise,{corner},{noise},fA/rtHz,schematic", f"supply,{corner} lowrange=0,70,uA,schematic",
+                  f"standing,{corner} lowrange=1 vout=0.5,{standing},uA,schematic",
+                  f"standing,{corner} lowrange=0 vout=0.5,9.9,uA,schematic",
+                  f"startup,{corner},{startup},us,schematic"]
     return "\n".join(lines) + "\n"
 
 
-def run_folder(folder, core, values):
-    """A signoff run folder with its core netlist and values.csv."""
+def run_folder(folder, netlist, values, odd=None):
+    """A signoff run folder with a netlist of each drawn block and values.csv; the block named
+    odd gets the other kind of netlist, and None writes no netlist at all."""
     (folder / "netlists").mkdir(parents=True)
     (folder / "spec").mkdir()
-    if core == "extracted":
-        (folder / "netlists" / "core.spice").write_text("* core, extracted by Magic\n.subckt core vdd vss\n")
-    elif core == "schematic":
-        (folder / "netlists" / "core.schematic.spice").write_text("* core\n.subckt core vdd vss\n")
+    for block in datasheet.DRAWN:
+        kind = netlist
+        if block == odd:
+            kind = "schematic" if netlist == "extracted" else "extracted"
+        if kind == "extracted":
+            (folder / "netlists" / f"{block}.spice").write_text(f"* {block}, extracted by Magic\n.subckt {block} vdd vss\n")
+        elif kind == "schematic":
+            (folder / "netlists" / f"{block}.schematic.spice").write_text(f"* {block}\n.subckt {block} vdd vss\n")
     (folder / "spec" / "values.csv").write_text(values)
     return folder
 
 
-def comparison(tmp_path, schematic_text, extracted_text, cores=("schematic", "extracted")):
-    schematic = datasheet.run_values(run_folder(tmp_path / "schematic", cores[0], schematic_text), "schematic")
-    extracted = datasheet.run_values(run_folder(tmp_path / "extracted", cores[1], extracted_text), "extracted")
+def comparison(tmp_path, schematic_text, extracted_text, netlists=("schematic", "extracted"), odd=None):
+    schematic = datasheet.run_values(run_folder(tmp_path / "schematic", netlists[0], schematic_text), "schematic")
+    extracted = datasheet.run_values(run_folder(tmp_path / "extracted", netlists[1], extracted_text, odd),
+                                     "extracted")
     return {(words, corner): (change, within)
             for words, corner, _, _, change, _, within in datasheet.extraction_rows(schematic, extracted)}
 
 
 def test_extraction_changes_have_their_sign_and_scale(tmp_path):
-    rows = comparison(tmp_path, values_file(100.0, 120.0, 240.0), values_file(100.4, 118.0, 243.0))
+    rows = comparison(tmp_path, values_file(100.0, 120.0, 240.0),
+                      values_file(100.4, 118.0, 243.0, standing=5.5, startup=7.0))
     change, within = rows[("untrimmed gain at code 16", "ss_cold")]
     assert change == pytest.approx(0.4) and within
     assert rows[("-3 dB bandwidth", "tt")] == (pytest.approx(2.0), True)
     assert rows[("input noise at 10 kHz", "ff_hot")] == (pytest.approx(3.0), True)
+    # the standing row of the low range at 0.5 V, not the other condition, in percent
+    assert rows[("standing current, low range, 0.5 V", "tt")] == (pytest.approx(10.0), True)
+    assert rows[("start-up time", "ff_hot")] == (pytest.approx(-1.0), True)
 
 
 def test_extraction_over_budget_in_either_direction(tmp_path):
@@ -107,12 +122,23 @@ def test_extraction_over_budget_in_either_direction(tmp_path):
     assert rows[("input noise at 10 kHz", "tt")] == (pytest.approx(-6.0), True)
 
 
+def test_figures_without_a_budget_are_printed_not_judged(tmp_path):
+    rows = comparison(tmp_path, values_file(100.0, 120.0, 240.0),
+                      values_file(100.0, 120.0, 240.0, standing=2.0, startup=30.0))
+    assert rows[("standing current, low range, 0.5 V", "tt")] == (pytest.approx(-60.0), True)
+    table = "\n".join(datasheet.extraction_table(datasheet.extraction_rows(
+        datasheet.read_values(values_file(100.0, 120.0, 240.0)),
+        datasheet.read_values(values_file(100.0, 120.0, 240.0, startup=30.0)))))
+    assert "| start-up time | tt | 8 | 30 | +22 us (added) | none | printed |" in table
+    assert "| -3 dB bandwidth | tt | 120 | 120 | +0 kHz (lost) | at most 3.0 kHz lost | within |" in table
+
+
 def test_extraction_runs_swapped_or_missing_fail(tmp_path):
     good = values_file(100.0, 120.0, 240.0)
-    with pytest.raises(datasheet.DatasheetError, match="simulated the extracted core"):
-        comparison(tmp_path / "a", good, good, cores=("extracted", "schematic"))
-    with pytest.raises(datasheet.DatasheetError, match="no core netlist"):
-        comparison(tmp_path / "b", good, good, cores=("schematic", None))
+    with pytest.raises(datasheet.DatasheetError, match="simulated the extracted bias"):
+        comparison(tmp_path / "a", good, good, netlists=("extracted", "schematic"))
+    with pytest.raises(datasheet.DatasheetError, match="no bias netlist"):
+        comparison(tmp_path / "b", good, good, netlists=("schematic", None))
     with pytest.raises(datasheet.DatasheetError, match="ff_hot"):
         comparison(tmp_path / "c", good, values_file(100.0, 120.0, 240.0, corners=("tt", "ss_cold")))
     with pytest.raises(datasheet.DatasheetError, match="no number"):
@@ -121,11 +147,17 @@ def test_extraction_runs_swapped_or_missing_fail(tmp_path):
         comparison(tmp_path / "e", "row;where\n", good)
 
 
-def test_core_netlist_that_does_not_say_extracted_fails(tmp_path):
+def test_one_block_left_schematic_fails(tmp_path):
+    good = values_file(100.0, 120.0, 240.0)
+    with pytest.raises(datasheet.DatasheetError, match="simulated the schematic mirror"):
+        comparison(tmp_path, good, good, odd="mirror")
+
+
+def test_netlist_that_does_not_say_extracted_fails(tmp_path):
     folder = run_folder(tmp_path / "run", None, values_file(100.0, 120.0, 240.0))
     (folder / "netlists" / "core.spice").write_text("* core\n")
     with pytest.raises(datasheet.DatasheetError, match="does not say"):
-        datasheet.core_netlist(folder)
+        datasheet.block_netlist(folder, "core")
 
 
 def test_printed_figures_take_the_named_values():
@@ -301,3 +333,30 @@ def test_pair_moves_name_the_moved_and_the_held_channel():
         datasheet.pair_moves(text.replace("peak_2_b_ua = 1.5", ""), ["into A", "swap"])
     with pytest.raises(datasheet.DatasheetError):
         datasheet.pair_moves(text + "\nsettle_1_a_us = 6.0", ["into A", "swap"])
+
+
+def test_drawn_area_from_the_figures_line():
+    log = "PASS  drc\nfigures: mirror.area_um2=2924.2, mirror.wiring_fF=55\nSIGNOFF PASS mirror\n"
+    assert datasheet.drawn_area(log, "mirror") == pytest.approx(2924.2)
+    with pytest.raises(datasheet.DatasheetError, match="bias.area_um2"):
+        datasheet.drawn_area(log, "bias")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.drawn_area("figures: mirror.area_um2=\n", "mirror")
+
+
+def test_yield_record_gives_both_corners():
+    command, lines = datasheet.yield_table((CASES / "standing_yield.toml").read_text())
+    assert "commit abc1234" in command and "--corner ss_cold" in command and "--corner ff_hot" in command
+    assert lines[2] == ("| ss_cold | lowrange=1 vout=0.5 | at least 2.5 uA | 200 | 4.100 | 0.300 | 3.200 | "
+                        "5.000 | 5.33 |")
+    assert lines[3].startswith("| ff_hot | lowrange=0 vout=0.1 | at most 10 uA | 200 | 7.500 | 0.400 |")
+
+
+def test_yield_record_missing_a_corner_or_garbled_fails():
+    text = (CASES / "standing_yield.toml").read_text()
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.yield_table(text.split("[ff_hot]")[0])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.yield_table(text.replace("mean_ua = 4.1000", "mean_ua = four"))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.yield_table("")

@@ -87,11 +87,12 @@ def block_noise(onoise, gain, stand_ins, stand_in_value):
 
 
 def test_input_noise_takes_out_the_stand_ins_and_refers_the_mirror_back():
-    # core: 5 at its output with 3 of stand-ins, gain 2; mirror: 13 at its output with 5 of stand-ins, gain 4
+    # core: 5 at its output with 3 of stand-ins, gain 2; mirror: 12 at its output, gain 4, fed
+    # from an ideal source and so with no stand-in
+    assert model.MIRROR_STAND_INS == ()
     core_stand_in = 3 / math.sqrt(len(model.CORE_STAND_INS))
-    mirror_stand_in = 5 / math.sqrt(len(model.MIRROR_STAND_INS))
     core = {1e3: block_noise(5.0, 2.0, model.CORE_STAND_INS, core_stand_in)}
-    mirror = {1e3: block_noise(13.0, 4.0, model.MIRROR_STAND_INS, mirror_stand_in)}
+    mirror = {1e3: block_noise(12.0, 4.0, model.MIRROR_STAND_INS, 0.0)}
     [(frequency, density)] = model.input_noise(core, mirror)
     assert frequency == 1e3
     # core 4 / 2 = 2 at the input, mirror 12 / (4 * 2) = 1.5 at the input

@@ -7,6 +7,7 @@ import datetime
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -35,18 +36,33 @@ GROUPS = (
     ("range switch and its gate drive", r"xcore\.(xsw[pn]|xinv[pn]|xramp\w+|x[pn](source|up|down|sink)|xcgate[pn])$"),
     ("Rg with its trim segments and switches", r"xcore\.(xrg\w*|xsw[0-4])$"),
     ("follower sink and its resistor", r"xcore\.(xmsink|xrss[a-e])$"),
-    ("MNfb and its resistor", r"xcore\.(xmfb|xrfb[a-c])$"),
+    ("MNfb, MNcopy and their resistors", r"xcore\.(xm(fb|copy)|xr(fb|copy)[a-c])$"),
     ("mirror", r"xmirror\."),
     ("bias block", r"xbias\."),
     ("photodiode shunt", r"xpd\."),
 )
 
 
-# schematic against extraction: row, words, unit, how the change is taken, budget
+# the channel's drawn blocks, each with its own analog configuration: what that run judges
+DRAWN = ("bias", "core", "mirror")
+DRAWN_WORDS = {
+    "bias": "the drawn reference, and its start-up time with the reference alone and the channel's gate loads",
+    "core": "the drawn core, and the noise row on the whole channel with the extracted core",
+    "mirror": "the drawn mirror, and its output noise at 10 kHz referred to the channel's input",
+}
+DRAWN_NAMES = {"bias": "reference", "core": "core", "mirror": "mirror"}
+
+# standing current over mismatch, written by make yield
+YIELD_RECORD = ROOT / "records" / "standing_yield.toml"
+
+# schematic against extraction: row, its conditions after the corner, words, unit, how the
+# change is taken, budget (None: printed, no budget)
 EXTRACTION_BUDGET = (
-    ("gain_untrimmed", "untrimmed gain at code 16", "A/A", "moved", 0.55),
-    ("bandwidth", "-3 dB bandwidth", "kHz", "lost", 3.0),
-    ("noise", "input noise at 10 kHz", "fA/rtHz", "added", 5.0),
+    ("gain_untrimmed", "", "untrimmed gain at code 16", "A/A", "moved", 0.55),
+    ("bandwidth", "", "-3 dB bandwidth", "kHz", "lost", 3.0),
+    ("noise", "", "input noise at 10 kHz", "fA/rtHz", "added", 5.0),
+    ("standing", " lowrange=1 vout=0.5", "standing current, low range, 0.5 V", "uA", "moved", None),
+    ("startup", "", "start-up time", "us", "added", None),
 )
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
@@ -236,12 +252,12 @@ def read_values(text):
     return values
 
 
-def core_netlist(folder):
-    """'extracted' or 'schematic': the core netlist that a signoff run folder simulated.
+def block_netlist(folder, block):
+    """'extracted' or 'schematic': the netlist of one block that a signoff run folder simulated.
 
-    values.csv cannot tell, since the reference and the mirror are schematics in both."""
+    values.csv cannot tell, since the pair's own blocks are schematics in both."""
     netlists = folder / "netlists"
-    extracted, schematic = netlists / "core.spice", netlists / "core.schematic.spice"
+    extracted, schematic = netlists / f"{block}.spice", netlists / f"{block}.schematic.spice"
     if extracted.is_file():
         first = extracted.read_text().split("\n", 1)[0]
         if "extracted" in first:
@@ -249,49 +265,83 @@ def core_netlist(folder):
         raise DatasheetError(f"{extracted} does not say that it is extracted")
     if schematic.is_file():
         return "schematic"
-    raise DatasheetError(f"{netlists} holds no core netlist")
+    raise DatasheetError(f"{netlists} holds no {block} netlist")
 
 
 def run_values(folder, netlist):
-    """Row values of a run folder, which must have simulated the named core netlist."""
-    found = core_netlist(folder)
-    if found != netlist:
-        raise DatasheetError(f"{folder} simulated the {found} core, not the {netlist} one")
+    """Row values of a run folder, which must have simulated the named netlist of every drawn block."""
+    for block in DRAWN:
+        found = block_netlist(folder, block)
+        if found != netlist:
+            raise DatasheetError(f"{folder} simulated the {found} {block}, not the {netlist} one")
     return read_values(read_text(folder / "spec" / "values.csv"))
 
 
 def extraction_rows(schematic, extracted):
     """(words, corner, schematic, extracted, change, unit of change, within budget) for each budget row."""
     rows = []
-    for row, words, unit, kind, budget in EXTRACTION_BUDGET:
+    for row, where, words, unit, kind, budget in EXTRACTION_BUDGET:
         for corner in CORNERS:
-            key = (row, corner)
+            key = (row, corner + where)
             for values, netlist in ((schematic, "schematic"), (extracted, "extracted")):
                 if key not in values:
                     raise DatasheetError(f"the {netlist} run has no {row} at {corner}")
             before, after = schematic[key], extracted[key]
             if kind == "moved":
                 change, change_unit = (after - before) / before * 100, "%"
-                within = abs(change) < budget
+                within = budget is None or abs(change) < budget
             elif kind == "lost":
                 change, change_unit = before - after, unit
-                within = change <= budget
+                within = budget is None or change <= budget
             else:
                 change, change_unit = after - before, unit
-                within = change <= budget
+                within = budget is None or change <= budget
             rows.append((words, corner, before, after, change, change_unit, within))
     return rows
 
 
 def extraction_table(rows):
-    budget = {words: (kind, limit) for _, words, _, kind, limit in EXTRACTION_BUDGET}
+    budget = {words: (kind, limit) for _, _, words, _, kind, limit in EXTRACTION_BUDGET}
     lines = ["| Figure | Corner | Schematic | Extracted | Change | Budget | Status |", "|---" * 7 + "|"]
     for words, corner, before, after, change, change_unit, within in rows:
         kind, limit = budget[words]
-        bound = f"under {limit} %" if kind == "moved" else f"at most {limit} {change_unit} {kind}"
+        if limit is None:
+            bound, status = "none", "printed"
+        else:
+            bound = f"under {limit} %" if kind == "moved" else f"at most {limit} {change_unit} {kind}"
+            status = "within" if within else "over budget"
         lines.append(f"| {words} | {corner} | {before:.5g} | {after:.5g} | {change:+.3g} {change_unit} ({kind}) | "
-                     f"{bound} | {'within' if within else 'over budget'} |")
+                     f"{bound} | {status} |")
     return lines
+
+
+def drawn_area(log_text, block):
+    """The block's drawn area in um2, from the figures line of its sign-off log."""
+    match = re.search(rf"^figures:.*\b{block}\.area_um2=([0-9.eE+-]+)", log_text, re.MULTILINE)
+    if not match:
+        raise DatasheetError(f"the {block} sign-off log prints no {block}.area_um2")
+    return float(match[1])
+
+
+def yield_table(text):
+    """The run line and the table of the standing-current record written by make yield."""
+    try:
+        record = tomllib.loads(text)
+        lines = ["| Corner | Conditions | Limit | Samples | Mean (uA) | Sigma (uA) | Least (uA) | Greatest (uA) | "
+                 "Margin (sigma) |", "|---" * 9 + "|"]
+        commands = []
+        for corner in ("ss_cold", "ff_hot"):
+            case = record[corner]
+            conditions = " ".join(part for part in case["command"].split() if "=" in part)
+            lines.append(f"| {corner} | {conditions} | {case['limit']} | {case['samples']} | {case['mean_ua']:.3f} | "
+                         f"{case['sigma_ua']:.3f} | {case['least_ua']:.3f} | {case['greatest_ua']:.3f} | "
+                         f"{case['sigmas_to_limit']:.2f} |")
+            commands.append(f"`{case['command']}` ({case['netlist']} netlists)")
+        command = (f"From `make yield` at commit {record['commit']} on {record['date']}, which ran "
+                   + " and ".join(commands) + ".")
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise DatasheetError(f"the standing-current record cannot be read: {error}") from None
+    return command, lines
 
 
 def printed_figures(text, names):
@@ -481,9 +531,9 @@ def plot(curves, spectra, folder):
         pyplot.close(figure)
 
     folder.mkdir(parents=True, exist_ok=True)
-    draw("gain.png", "Output current gain, tt, 50 nA, 70 pF (extracted core)", "gain (A/A)",
+    draw("gain.png", "Output current gain, tt, 50 nA, 70 pF (extracted blocks)", "gain (A/A)",
          [("high range", curves["gain_high.txt"], 1), ("low range", curves["gain_low.txt"], 1)])
-    draw("noise.png", "Input-referred noise, 100 nA, 70 pF (extracted core)", "input noise (fA/rtHz)",
+    draw("noise.png", "Input-referred noise, 100 nA, 70 pF (extracted blocks)", "input noise (fA/rtHz)",
          [(corner, spectra[corner], 1e15) for corner in CORNERS], limit=300)
 
 
@@ -542,15 +592,18 @@ def main():
     run = args.build / "signoff" / "photoamp"
     curves_folder = args.build / "signoff" / "photoamp.sim.curves" / "spec" / "curves" / "tt"
     breakdown_file = args.build / "breakdown" / "noise_breakdown.txt"
-    schematic_run = args.build / "signoff" / "photoamp.sim.trim+bandwidth+noise"
-    core_run = args.build / "signoff" / "core" / "spec" / "table.md"
+    schematic_run = args.build / "signoff" / "photoamp.sim.trim+bandwidth+noise+standing+startup"
     try:
         source = commit(args.build.resolve().parent)
         today = datetime.date.today().isoformat()
         final = verdict(read_text(args.build / "signoff-photoamp.log"))
         rows, pair_rows, register_rows = split_rows(results_table(read_text(run / "spec" / "table.md")))
-        core_final = verdict(read_text(args.build / "signoff-core.log"))
-        core_rows = results_table(read_text(core_run))
+        drawn = {}
+        for name in DRAWN:
+            log = read_text(args.build / f"signoff-{name}.log")
+            drawn[name] = (verdict(log), results_table(read_text(args.build / "signoff" / name / "spec" / "table.md")),
+                           drawn_area(log, name))
+        spread_command, spread_lines = yield_table(read_text(YIELD_RECORD))
         total, gain, breakdown = noise_breakdown(read_text(breakdown_file))
         curves = {name: read_curve(curves_folder / name) for name in ("gain_high.txt", "gain_low.txt")}
         spectra = {corner: read_curve(run / "spec" / "noise_spectrum" / corner / "noise_spectrum.txt")
@@ -582,21 +635,27 @@ def main():
         return 1
 
     run_line = (f"From `signoff run signoff/photoamp.toml` at commit {source} on {today}, which ended "
-                f"`{final}`. The core is simulated from its drawn layout, extracted by Magic with wiring "
-                "capacitance; the reference and the mirror are schematics, which is why signoff marks each row "
-                "\"on the schematic\". Worst is the value with the least margin over the row's corners, conditions "
+                f"`{final}`. The reference, the core and the mirror are simulated from their drawn layouts, "
+                "extracted by Magic with wiring capacitance, so every row of the channel is judged on the "
+                "extraction. Worst is the value with the least margin over the row's corners, conditions "
                 "and samples.\n")
-    core_line = (f"From `signoff run signoff/core.toml` at commit {source} on {today}, which ended "
-                 f"`{core_final}`: DRC (KLayout and Magic), LVS and extraction of the drawn core, and the noise "
-                 "row on the whole channel with the extracted core.\n")
-    block = run_line + "\n" + "\n".join(rows) + "\n\n" + core_line + "\n" + "\n".join(core_rows) + "\n"
+    drawn_lines = []
+    for name in DRAWN:
+        final_line, table, _ = drawn[name]
+        drawn_lines += [f"From `signoff run signoff/{name}.toml` at commit {source} on {today}, which ended "
+                        f"`{final_line}`: DRC (KLayout and Magic), LVS and extraction of {DRAWN_WORDS[name]}.", "",
+                        *table, ""]
+    block = run_line + "\n" + "\n".join(rows) + "\n\n" + "\n".join(drawn_lines)
     pair_block = (f"From the pair's rows of `signoff run signoff/photoamp.toml` at commit {source} on {today} "
-                  "(the run above), with both cores extracted and every other block a schematic.\n\n"
+                  "(the run above). The reference, both cores and both mirrors are extracted; the replica, the "
+                  "two filters, park and select are not drawn yet and are simulated as schematics, which is why "
+                  "signoff marks these rows \"on the schematic\".\n\n"
                   + "\n".join(pair_rows) + "\n")
     register_block = (f"From the register's rows of `signoff run signoff/photoamp.toml` at commit {source} on "
                       f"{today} (the run above). The flow's rows are judged once, at its own slow and fast "
                       "Liberty corners, and the pair that the register routes runs at every analog corner with "
-                      "both cores extracted.\n\n" + "\n".join(register_rows) + "\n")
+                      "the reference, both cores and both mirrors extracted and the pair's own blocks schematics."
+                      "\n\n" + "\n".join(register_rows) + "\n")
     readme = ROOT / "README.md"
     text = replace_block(readme.read_text(), block)
     text = replace_block(text, pair_block, PAIR_BEGIN, PAIR_END)
@@ -609,7 +668,8 @@ def main():
         "",
         "hoop-photoamp turns a photodiode's current into an output current with a trimmed gain of 100 A/A "
         "(33.3 A/A in the low range) for a laser Doppler perfusion probe, on SKY130 with the 1.8 V devices. "
-        "Every figure below names the run that made it and says whether it comes from the extracted core, the "
+        "Every figure below names the run that made it and says whether it comes from the extracted blocks (the "
+        "reference, the core and the mirror, each drawn and extracted by Magic with wiring capacitance), the "
         "schematic or the Verilog-A model.",
         "",
         "## Pins",
@@ -629,18 +689,25 @@ def main():
         run_line,
         *rows,
         "",
-        core_line,
-        *core_rows,
+        *drawn_lines,
+        "## Standing current over mismatch",
+        "",
+        "The standing current at each mismatch sample's own trimmed code, at the two corners that bound it: "
+        "ss_cold in the low range with the output at 0.5 V, where it reads lowest, and ff_hot in the high range "
+        "at 0.1 V, where it reads highest. The margin is the distance from the mean to the limit in sample "
+        f"sigmas. {spread_command}",
+        "",
+        *spread_lines,
         "",
         "## Frequency response and noise",
         "",
         f"Gain from `signoff sim signoff/photoamp.toml curves --corner tt` at commit {source} on {today}, "
-        "with the extracted core, code 16, 50 nA.",
+        "with the extracted blocks, code 16, 50 nA.",
         "",
         "![gain](plots/gain.png)",
         "",
         f"Input noise from the noise_spectrum bench of `signoff run signoff/photoamp.toml` at commit {source}, "
-        "with the extracted core, code 16, 100 nA, high range, diode shot noise excluded: `.noise` from 10 Hz "
+        "with the extracted blocks, code 16, 100 nA, high range, diode shot noise excluded: `.noise` from 10 Hz "
         "to 1 MHz at 20 points a decade. The band figure is the input noise integrated over the Doppler band, "
         "20 Hz to 40 kHz, from a second sweep in 10 Hz steps; its row holds it to 300 fA/rtHz over the band "
         "(59.98 pA).",
@@ -662,7 +729,7 @@ def main():
         "## Noise at 10 kHz by block",
         "",
         f"Input-referred, at tt, 100 nA, high range, 70 pF, from `signoff sim signoff/photoamp.toml curves "
-        f"--corner tt --schematic` at commit {source}, on the schematic netlists, because the extracted core's "
+        f"--corner tt --schematic` at commit {source}, on the schematic netlists, because the extracted blocks' "
         f"devices are renumbered and cannot be grouped by name. The total is {total:.1f} fA/rtHz at a gain of "
         f"{gain:.4g} A/A from the diode current to the output current. The groups add in power.",
         "",
@@ -673,14 +740,15 @@ def main():
         "## Trim",
         "",
         f"Output slope for every code between 40 and 60 nA at 1.8 V and 27 C, from the trim search of "
-        f"`signoff run signoff/photoamp.toml` at tt, commit {source}, with the extracted core. The search picks "
+        f"`signoff run signoff/photoamp.toml` at tt, commit {source}, with the extracted blocks. The search picks "
         "the code whose slope is nearest 100 A/A, and the gain rows above are measured at that code.",
         "",
         *trim_lines,
         "",
         "## Extraction against schematic",
         "",
-        f"Schematic figures from `signoff sim signoff/photoamp.toml trim bandwidth noise --schematic --samples 0`, "
+        f"Schematic figures from `signoff sim signoff/photoamp.toml trim bandwidth noise standing startup --schematic "
+        "--samples 0`, with every block a schematic, "
         f"extracted figures from the sign-off run above, both at commit {source}. The budget is a move of the "
         "untrimmed gain under one trim step (0.55 %), at most 3 kHz of bandwidth lost and at most 5 fA/rtHz of "
         "noise added. The trimmed gain is not compared, because the trim search reruns on the extraction.",
@@ -689,7 +757,7 @@ def main():
         "",
         "## Power-up",
         "",
-        f"From `signoff sim signoff/photoamp.toml powerup` at commit {source}, with the extracted core: the whole "
+        f"From `signoff sim signoff/photoamp.toml powerup` at commit {source}, with the extracted blocks: the whole "
         "channel from a 10 us supply ramp at 50 nA and code 16. The settling time runs from the start of the ramp "
         "to the last moment the output is more than 1 % away from its final level (the average over the last "
         "50 us of a 4 ms run). Most of it is the nbias filter, whose time constant is 235 us.",
@@ -701,7 +769,7 @@ def main():
         "## Range change",
         "",
         f"From the range_change bench of `signoff run signoff/photoamp.toml` at commit {source}, with the "
-        "extracted core: the whole channel at 50 nA and code 16, 70 pF, lo stepped up and back down through "
+        "extracted blocks: the whole channel at 50 nA and code 16, 70 pF, lo stepped up and back down through "
         "10 kOhm with 5 ns edges. The switch gates ramp over 15 to 40 us, so the switch's channel charge reaches "
         "pd as a few nA. The spike is the excursion beyond the band between the settled levels.",
         "",
@@ -719,8 +787,8 @@ def main():
         "|---|---|---|",
         *[f"| {pin} | {kind} | {words} |" for pin, kind, words in PAIR_PINS],
         "",
-        f"Figures from the pair's benches in `signoff run signoff/photoamp.toml` at commit {source}, with both "
-        "cores extracted and every other block a schematic. A takes d0 and B takes d1, 70 pF each, unless a row "
+        f"Figures from the pair's benches in `signoff run signoff/photoamp.toml` at commit {source}, with the "
+        "reference, both cores and both mirrors extracted and the pair's own blocks schematics. A takes d0 and B takes d1, 70 pF each, unless a row "
         "says otherwise. A cell with two figures spans the row's conditions at that corner.",
         "",
         *pair_lines,
@@ -759,8 +827,8 @@ def main():
         "![register layout](plots/register_layout.png)",
         "",
         "The pair with its register, from the pair_register bench of the same run: the register runs under "
-        "d_cosim (Icarus) and drives the pair's pins through 1 kOhm, with both cores extracted and every other "
-        "block a schematic. After a supply ramp and reset, a word written at 40 us puts the lit diode d2 (50 nA "
+        "d_cosim (Icarus) and drives the pair's pins through 1 kOhm, with the reference, both cores and "
+        "both mirrors extracted and the pair's own blocks schematics. After a supply ramp and reset, a word written at 40 us puts the lit diode d2 (50 nA "
         "with a 10 nA, 10 kHz signal) on A and the dark d3 on B, and a second word at 2.21 ms swaps them. Each "
         "figure is read over the two signal periods before the next write or the end. d0 and d1 carry "
         "100 nA each, so a wrong route would show at an output. The run fails unless every gate, range and "
@@ -770,10 +838,11 @@ def main():
         "",
         "## Layout",
         "",
-        "The drawn core, rendered from `build/gds/core.gds` by `tools/plot_layout.py`. Its area is in the "
-        "sign-off table of the core above.",
+        "The drawn blocks, rendered from `build/gds/NAME.gds` by `tools/plot_layout.py`, with the areas that "
+        "their sign-off runs above printed.",
         "",
-        "![core layout](plots/core_layout.png)",
+        *[line for name in DRAWN for line in (
+            f"The {DRAWN_NAMES[name]}, {drawn[name][2]:.0f} um2:", "", f"![{name} layout](plots/{name}_layout.png)", "")],
         "",
         "## Behavioural model",
         "",
@@ -784,17 +853,18 @@ def main():
         "",
         f"The model bench (`benches/model.py`, in `signoff run signoff/photoamp.toml` at commit {source}) fits "
         "every parameter at each corner from two block runs at the code that the trim search picks there. The "
-        "core run has the reference and the extracted core, with x loaded by a bench copy of the mirror's MNcopy "
-        "whose drain current is sensed, and gives the input impedance, the core's gain and section, and its noise. "
-        "The mirror run has the reference and the mirror schematic, with x driven by a bench copy of MNfb fed "
-        "from a current source, and gives the mirror's ratio, its section, its noise and i0. Each bench copy's "
-        "own noise is taken out of its run, since it stands for a device of the other block. The fitted card is "
+        "core run has the reference and the core, all extracted, with the core's copy output icopy held by a "
+        "bench copy of the mirror's diode side and its current read at that port, and gives the input impedance, "
+        "the core's gain and section, and its noise; the bench copy's own noise is taken out, since it stands for "
+        "the mirror. The mirror run has the reference and the extracted mirror, fed at pgm by a current source at "
+        "the core's dark and lit copy currents, and gives the mirror's ratio, its section, its noise and i0. The "
+        "fitted card is "
         "then simulated and compared with the whole channel on transistors at the same corner and code, at 50 nA "
         "and 70 pF.",
         "",
         *model_parameters,
         "",
-        "Model against transistors (the transistors are the whole channel with the extracted core):",
+        "Model against transistors (the transistors are the whole channel with the extracted blocks):",
         "",
         *model_against,
         "",

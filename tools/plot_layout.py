@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Generates doc/plots/core_layout.png from build/gds/core.gds (run after make layout), and with
---register GDS, doc/plots/register_layout.png from the select register's routed GDS."""
+"""Generates doc/plots/core_layout.png from build/gds/core.gds (run after make layout); with
+--block NAME, doc/plots/NAME_layout.png from build/gds/NAME.gds; and with --register GDS,
+doc/plots/register_layout.png from the select register's routed GDS."""
 import sys
 from pathlib import Path
 
@@ -47,8 +48,12 @@ def plot(gds, out, style, pixels):
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
+    # the longer side gets the pixels, the shorter its share, plus a margin
+    box = view.cellview(0).layout().top_cell().dbbox()
+    width, height = (pixels, round(pixels * box.height() / box.width())) if box.width() >= box.height() \
+        else (round(pixels * box.width() / box.height()), pixels)
     out.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image_with_options(str(out), pixels, pixels, 1, 2, 0, db.DBox(), False)
+    view.save_image_with_options(str(out), width + 20, height + 20, 1, 2, 0, db.DBox(), False)
 
 
 def main(arguments):
@@ -56,6 +61,12 @@ def main(arguments):
         if len(arguments) != 2 or not Path(arguments[1]).is_file():
             sys.exit("usage: plot_layout.py --register GDS (an existing file)")
         plot(Path(arguments[1]), ROOT / "doc" / "plots" / "register_layout.png", REGISTER_STYLE, 500)
+        return
+    if arguments[:1] == ["--block"]:
+        gds = ROOT / "build" / "gds" / f"{arguments[1]}.gds" if len(arguments) == 2 else None
+        if gds is None or not gds.is_file():
+            sys.exit("usage: plot_layout.py --block NAME (with build/gds/NAME.gds drawn)")
+        plot(gds, ROOT / "doc" / "plots" / f"{arguments[1]}_layout.png", STYLE, 600)
         return
     gds = Path(arguments[0]) if arguments else ROOT / "build" / "gds" / "core.gds"
     out = Path(arguments[1]) if len(arguments) > 1 else ROOT / "doc" / "plots" / "core_layout.png"

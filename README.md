@@ -5,10 +5,10 @@ transistor level on SKY130 with the 1.8 V devices. It turns a photodiode's curre
 output current with a trimmed AC gain of 100 A/A (33.3 A/A in the low range), adds under
 300 fA/rtHz of input noise at 10 kHz, and passes at least 80 kHz. It runs from 1.62 to 1.98 V
 and 0 to 70 C. The output carries the AC gain, the DC photocurrent times the same gain, and a
-standing current of about 5 uA, into a node held between 0.1 and 0.5 V. The core
-(transimpedance stage, follower and trim array) is drawn, and every figure of the channel is
-simulated with its extracted layout; the reference and the mirror are schematics. A
-Verilog-A model of the whole channel, fitted at each corner from block runs, carries the
+standing current of about 5 uA, into a node held between 0.1 and 0.5 V. Its three blocks,
+the reference, the core (transimpedance stage, follower and trim array) and the output
+mirror, are drawn, and every figure of the channel is simulated with their extracted
+layouts. A Verilog-A model of the whole channel, fitted at each corner from block runs, carries the
 records that are too long for transistors. A channel pair, two of these channels on one
 reference with four photodiode inputs switched to either channel or to a park node, is the
 second view of the IP (see "Channel pair" below). Its switches, ranges and trim codes are
@@ -22,17 +22,18 @@ register").
         photodiode 4.7..70 pF                 trim4..trim0
              | pd                                  |
    +---------+---------+  tia_out  +--------------+-----+    x    +------------------+
-   | transimpedance    |---------->| flipped voltage    |-------->| NMOS 1:1, then   |---> iout
-   | M1, Rf = 400k     |           | follower M2, Rg    |         | cascoded PMOS 1:6|   (0.1..0.5 V)
-   | lo: Rf2 shorted   |           | trimmed, to vdd    |         |                  |
+   | transimpedance    |---------->| flipped voltage    |  icopy  | cascoded PMOS    |---> iout
+   | M1, Rf = 400k     |           | follower M2, Rg,   |-------->| mirror 1:6       |   (0.1..0.5 V)
+   | lo: Rf2 shorted   |           | MNfb and its 1:1   |         |                  |
+   |                   |           | copy MNcopy        |         |                  |
    +---------+---------+           +---------+----------+         +--------+---------+
              | nbias                         | nbias, pfc                  | pcasc
    +---------+-------------------------------+-----------------------------+---------+
    | constant-gm reference: lvt beta multiplier (K = 3, Rref = 34k), start-up,       |
    | filtered nbias, cascode gate lines                                                |
    +-----------------------------------------------------------------------------------+
-      core = transimpedance stage + follower + trim: drawn (layout/core.py), DRC and LVS clean,
-             simulated from its extraction; bias and mirror are schematics
+      bias, core and mirror: each drawn by its own script (layout/bias.py, core.py, mirror.py),
+      DRC and LVS clean, and simulated from its extraction
 ```
 
 ## Results
@@ -139,8 +140,9 @@ pending list.
 Every DC level hangs from vdd. The input node sits one source-gate voltage of M1 below vdd,
 so the stage output is `vdd - VSG1 - Iph*Rf`. The follower M2 lifts that by its own VSG2 to
 node s, and Rg from vdd to s carries `(VSG1 - VSG2 + Iph*Rf)/Rg`. M2's current is held at
-Ib by the follower's sink, so the shunt MNfb takes the rest, and the mirror copies it to
-the output six times. The gain is `6*Rf/Rg`, a resistor ratio times a mirror ratio.
+Ib by the follower's sink, so the shunt MNfb takes the rest. Its 1:1 copy MNcopy, drawn
+beside it in one crossed group, hands that current to the mirror, which copies it to the
+output six times. The gain is `6*Rf/Rg`, a resistor ratio times a mirror ratio.
 
 M1 runs at the current density of the reference's unit PMOS and M2 at that of its K device,
 with equal L, so `VSG1 - VSG2` is the reference's own `Iref*Rref`. The standing current is
@@ -185,9 +187,9 @@ A few choices that a reader may not expect:
 
 | block | file | contents |
 |---|---|---|
-| bias | `cells/bias.spice` | lvt beta multiplier (K = 3, Rref = 34 kOhm), start-up, nbias filter, pcasc and pfc gate lines; pg leaves the cell for the pair's copy of the K branch |
-| core | `cells/core.spice`, drawn by `layout/core.py` | transimpedance stage (M1 40 fingers of 8/2, Rf1 + Rf2 = 400 kOhm in twelve strips, Cf1 and Cf2), range switch with its ramped gate drive, follower with cascode, Rg with its 5-bit trim |
-| mirror | `cells/mirror.spice` | MNcopy, then the low-voltage cascoded PMOS 1:6 mirror |
+| bias | `cells/bias.spice`, drawn by `layout/bias.py` | lvt beta multiplier (K = 3, Rref = 34 kOhm), start-up, nbias filter, pcasc and pfc gate lines; pg leaves the cell for the pair's copy of the K branch |
+| core | `cells/core.spice`, drawn by `layout/core.py` | transimpedance stage (M1 40 fingers of 8/2, Rf1 + Rf2 = 400 kOhm in twelve strips, Cf1 and Cf2), range switch with its ramped gate drive, follower with cascode, MNfb and its copy MNcopy, Rg with its 5-bit trim |
+| mirror | `cells/mirror.spice`, drawn by `layout/mirror.py` | the low-voltage cascoded PMOS 1:6 mirror, fed at pgm by MNcopy |
 | photoamp | `cells/photoamp.spice` | the three blocks wired together |
 
 ## Channel pair
@@ -492,12 +494,14 @@ The parameters are not typed in anywhere. At each corner the `model` bench
 
 | run | what it holds | what it gives |
 |---|---|---|
-| core | reference, core, photodiode at 70 pF; x loaded by a bench copy of the mirror's MNcopy (its drain held by a copy of the diode side) whose drain current is sensed | vsg, input impedance, the core's gain and section, its input noise |
-| mirror | reference, mirror; x driven by a bench copy of MNfb as a diode from a current source at the core's copy current | the mirror's ratio and section, its output noise, i0 at the dark current |
+| core | reference, core, photodiode at 70 pF; the core's copy output icopy held by a bench copy of the mirror's diode side, its current read at that port | vsg, input impedance, the core's gain and section, its input noise |
+| mirror | reference, mirror; pgm fed by a current source at the core's dark and lit copy currents | the mirror's ratio and section, its output noise, i0 at the dark current |
 
 No block current is read as a voltage over a nominal resistor, since the resistors move
-14 % over the corners. Each bench copy's own noise is taken out of its run, because it stands
-for a device of the other block. The fits are in `photoamp/fit.py`. The bench then runs the
+14 % over the corners. The bench copy's own noise is taken out of the core run, because it
+stands for the mirror. The mirror run starts its operating point with pgm and pdc near their
+working levels (`.nodeset`), since an ideal current source into the diode can otherwise
+settle with pgm far below vss. The fits are in `photoamp/fit.py`. The bench then runs the
 fitted card and the whole channel on transistors at the same corner and code, and prints
 both. `model_agreement` holds the two gains at 10 kHz within 2 %, and own rows hold the
 model's own gain to 98 to 102 A/A and its bandwidth, standing current and noise within 10 %
