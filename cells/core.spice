@@ -90,12 +90,14 @@ xmc2 xf pfc d2 d2 sky130_fd_pr__pfet_01v8_lvt w=16 l=1
 * one NMOS unit; its noise reaches the output one to one, hence the long L and degeneration
 xmsink xf nbias nss vss sky130_fd_pr__nfet_01v8 w=8 l=8
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 160 kOhm in five strips, shortened so the four extra heads keep the reference's value
-xrssa nss rss1 vss sky130_fd_pr__res_high_po w=1.41 l=137.74
-xrssb rss1 rss2 vss sky130_fd_pr__res_high_po w=1.41 l=137.74
-xrssc rss2 rss3 vss sky130_fd_pr__res_high_po w=1.41 l=137.74
-xrssd rss3 rss4 vss sky130_fd_pr__res_high_po w=1.41 l=137.74
-xrsse rss4 vss vss sky130_fd_pr__res_high_po w=1.41 l=137.74
+* five strips, 0.9 % above the reference's 160 kOhm with their heads, so Ib sits about 1 %
+* under Iref: that lifts the standing current by 4 % and centres it between its limits
+* over mismatch (make yield)
+xrssa nss rss1 vss sky130_fd_pr__res_high_po w=1.41 l=139.0
+xrssb rss1 rss2 vss sky130_fd_pr__res_high_po w=1.41 l=139.0
+xrssc rss2 rss3 vss sky130_fd_pr__res_high_po w=1.41 l=139.0
+xrssd rss3 rss4 vss sky130_fd_pr__res_high_po w=1.41 l=139.0
+xrsse rss4 vss vss sky130_fd_pr__res_high_po w=1.41 l=139.0
 * MNfb and its copy MNcopy: one common-centroid group (two 4/8 fingers each, crossed, with
 * dummies) and their six strips interleaved around a centre dummy, so that the gain's 1:1 copy
 * rests on matched devices. MNcopy's drain leaves the core as icopy for the mirror.

@@ -33,7 +33,7 @@ def draw_resistor_array(canvas, origin, turn=0, mirror=False):
     group = [("rcopy", 114.58)] * 9
     for position in COPY_DUMMIES:
         group[position] = ("dummy", 114.58)
-    columns = [("rsl", 33.53)] + [("rss", 137.74)] * 5 + group
+    columns = [("rsl", 33.53)] + [("rss", 139.0)] * 5 + group
     columns += [("dummy", RF_UNIT)] + [("rf", RF_UNIT)] * 12 + [("dummy", RF_UNIT)] + [("rgfix", 88.73)]
     rf_base = copy_base + len(group) + 1
     piece_column = rf_base + RF1_ORDER[-1]
