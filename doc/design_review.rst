@@ -8,7 +8,8 @@ R20, and a fourth read the plan of the channel pair and added R21 to R25. Each f
 was worked by hand as a concrete case, so the figures in the failing cases are hand
 calculations on the plan, not simulations. The table keeps the case, how bad it was, what
 we changed, and the run that now covers it. Bench and row names are those of
-``signoff/photoamp.toml`` and ``signoff/core.toml``, and every covering run is part of
+``signoff/photoamp.toml`` and of the drawn blocks' ``signoff/bias.toml``, ``core.toml`` and
+``mirror.toml``, and every covering run is part of
 ``make test`` unless the row says otherwise.
 
 .. list-table::
@@ -151,6 +152,9 @@ we changed, and the run that now covers it. Bench and row names are those of
      - low
      - The extraction budget is on the untrimmed gain at code 16 (under 0.55 %), with 3 kHz
        of bandwidth and 5 fA/rtHz of noise, from a schematic run and the extracted run.
+       Since the reference and the mirror were drawn too, the comparison is of the whole
+       channel (all three blocks extracted against all three schematics), with the standing
+       current and the start-up time printed beside the budgeted figures.
      - The extraction table of ``doc/datasheet.md``, written by ``make datasheet`` from
        ``signoff sim --schematic`` and the sign-off run; not part of ``make test``
    * - R18
@@ -381,3 +385,66 @@ are both high at 70 C, so Rf*Cf is at its largest; at ff the stage's lower loop 
 a further 6 %. ``noise_stretch`` (250 fA/rtHz, stated at tt only) read 267.9 fA/rtHz at
 ff_hot_low_vdd, which is Rf's thermal noise at low resistance and 70 C, as at the locked
 ff_hot.
+
+After the reference and the mirror were drawn, MNcopy moved into the core and Cf1 and Cf2
+were made 20 % smaller (see ``doc/failures.rst``), ``make crossed`` was run again at commit
+dac8a2d, now with all three blocks extracted. Every binding row was met at every crossed
+corner, and so was ``bandwidth_stretch``; the one row missed was ``noise_stretch``, as
+before, at 267.9 fA/rtHz at ff_hot_low_vdd (the stretch is stated at tt only). The extremes
+over the ten corners were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Least
+     - Greatest
+   * - ``gain_hi_27c`` (A/A)
+     - 98 to 102
+     - 99.36 (ff_hot_high_rc at 1.62 V)
+     - 100.3 (ss_cold_low_rc at 1.98 V)
+   * - ``gain_hi_temp`` (A/A)
+     - 97 to 103
+     - 99.39 (ss_hot, 0 C)
+     - 100.1 (ff_cold, 0 C)
+   * - ``gain_hi_full_scale`` (A/A)
+     - 97 to 103
+     - 99.25 (ss_hot, 0 C)
+     - 100.3 (ff_cold, 70 C)
+   * - ``gain_lo`` (A/A)
+     - 32.33 to 34.33
+     - 33.19 (sf_cold)
+     - 33.34 (ff_cold)
+   * - ``trim_covers``
+     - 1 to 30
+     - 14
+     - 16
+   * - ``noise`` (fA/rtHz)
+     - at most 300
+     - 212.8 (ss_cold_high_vdd)
+     - 267.9 (ff_hot_low_vdd)
+   * - ``bandwidth`` and ``bandwidth_stretch`` (kHz)
+     - at least 80 and 100
+     - 109.7 (ff_hot_high_rc)
+     - 191.6 (ss_cold_low_rc)
+   * - ``tia_phase_margin`` (deg)
+     - at least 50
+     - 88.31 (ss_cold_low_rc, 4.7 pF, low range)
+     - 102.5
+   * - ``fvf_phase_margin`` (deg)
+     - at least 50
+     - 86.51 (ff_cold, 70 pF, high range)
+     - 88.32
+   * - ``standing`` (uA)
+     - 2.5 to 10
+     - 3.975 (ss_cold_high_vdd, low range, 0.5 V)
+     - 8.001 (ff_hot_low_vdd, high range, 0.1 V)
+   * - ``startup`` (us)
+     - at most 20
+     - 6.89 (ss_cold_high_vdd)
+     - 10.01 (ss_cold_low_rc)
+   * - ``nonlinearity_high`` and ``_low`` (%)
+     - at most 1
+     - 0.015 (ss_cold_low_rc)
+     - 0.100 (ff_hot_high_rc)

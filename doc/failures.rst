@@ -220,3 +220,46 @@ Register's shift enable timed from the wrong edge
    cs_n port to the chain a 40 ns maximum delay and no hold check, as it does the path from
    the chain to the applied word. The worst hold slack at the fast corner then read
    0.064 ns, on chain[0] to chain[1].
+
+Copy pair's dummies counted by LVS
+   MNfb and MNcopy were first drawn as two rows of 4/8 fingers with a dummy at each end whose
+   source and drain sat on the neighbouring column's net (nfb or ncopy) and whose gate went
+   to the ring at vss. ``signoff extract signoff/core.toml`` reported 12 nfet_01v8 in the
+   layout against 10 in the schematic: a device with only its source and drain joined is
+   still a device to netgen. Each dummy's gate now goes to the column beside it, so gate,
+   source and drain share one net and the dummy drops out, as the matched pair's dummies at
+   vdd already did.
+
+Bandwidth stretch missed at two crossed corners
+   ``make crossed`` at 71b0d80 read the -3 dB frequency at 98.2 kHz at ss_hot and 92.5 kHz
+   at ff_hot_high_rc, against the 100 kHz stretch row. Both corners have resistors and
+   capacitors high at 70 C, so Rf times Cf is at its largest, and the feedback zero (150 kHz
+   at nominal) sets the response. Cf1 and Cf2 were made 20 % smaller in area (55.55 and
+   39.6 um a side, the zero near 190 kHz), which keeps their equal time constants. On the
+   schematic (``signoff sim records/crossed.toml bandwidth --corner ... --schematic``) the
+   two corners went from 93.5 and 99.3 kHz to 111.2 and 119.3 kHz; a first step of 15 %
+   gave only 106.1 and 113.5 kHz, too close to the row for the 3 kHz that the extraction
+   may take. With the extracted blocks the noise at 10 kHz at tt read 235.21 fA/rtHz,
+   against 235.19 before, and the transimpedance loop's least phase margin at ff_hot read
+   88.4 degrees on the schematic.
+
+Standing current 3.2 sigma from its lower limit
+   A 200-sample run of the standing current at ss_cold (low range, 0.5 V, each sample at
+   its trimmed code) at 71b0d80 read a mean of 3.70 uA and a sigma of 0.378 uA, 3.2 sigma
+   from 2.5 uA. Before any change, 50-sample runs with ``tools/standing_yield.py`` at
+   792a1d9 read 3.957 uA and 0.359 uA at ss_cold (4.05 sigma) and 7.367 uA and 0.427 uA at
+   ff_hot in the high range at 0.1 V (6.16 sigma to 10 uA), so the low side had the least
+   room. Moving MNcopy into the core beside MNfb lifted the ss_cold mean to 4.116 uA with a
+   sigma of 0.338 uA (4.78 sigma) and left ff_hot at 6.17 sigma. The follower's sink was
+   then degenerated 0.9 % more (five strips of 139.0 um instead of 137.74 um), which lowers
+   Ib by about 1 % and lifts the nominal standing current from 4.07 to 4.26 uA at ss_cold
+   and from 7.43 to 7.69 uA at ff_hot, to bring the two margins level. A first try at 2 %
+   (140.6 um) overshot to 4.48 and 8.05 uA. The 200-sample figures of the final design are
+   in the datasheet (``make yield``).
+
+Mirror fed from an ideal source found a false operating point
+   The mirror's own noise bench and the model's mirror run feed pgm from an ideal current
+   source. At ss_cold and ff_hot the operating point of the mirror bench settled with pgm at
+   -149 V or below and the diode's cascode off; the bench's own check caught it and printed
+   no figure. Both decks now start the operating point with pgm 0.6 V and pdc 0.5 V below
+   vdd (``.nodeset``), and read 31.8 to 32.0 fA/rtHz at the three corners.

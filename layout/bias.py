@@ -2,8 +2,8 @@
 """Drawn bias reference of hoop-photoamp: beta multiplier, start-up, gate lines and nbias filter."""
 from devices import (BAR_GAP, BAR_HEIGHT, FLAVOURS, Group, RES_HEAD, RES_NPC_MARGIN,
     RES_RPM_MARGIN, RES_TAP_GAP, RES_TAP_WIDTH, RES_UNIT_WIDTH, TAP_TO_DIFF, TAP_WIDTH,
-    WELL_ENCLOSURE, centre, draw_mim_capacitor, draw_res_high_po, finger_row, grow, label_on,
-    place, resistor_chain, resistor_tap_ring, snap, tap_ring, tap_strip, via_stack, write_cell)
+    WELL_ENCLOSURE, centre, draw_mim_capacitor, draw_res_high_po, finger_row, grow, island_in_well,
+    label_on, place, resistor_chain, resistor_tap_ring, snap, tap_ring, tap_strip, via_stack, write_cell)
 
 STUB = 0.32
 TRACK = 0.5
@@ -202,15 +202,9 @@ def beta_pair(cv, x, y, top):
     k_row = finger_row(cv, k_x, y0, flavour, w, l, ["sref", "ng"] * 3 + ["sref"], [("pg", "bottom")] * 6, sd)
     taps = [tap_strip(cv, tx, y0, tx + TAP_WIDTH, y0 + w, "n") for tx in (tap_left, tap_right)]
 
-    # wells: the island, and the unit's well around it with a hole 1.27 wider than the island
+    # wells: the island, and the unit's well around it
     island = (island_well_x, y0 - WELL_ENCLOSURE, island_well_x2, y0 + w + WELL_ENCLOSURE)
-    cv.box("nwell", *island)
-    hole = grow(island, 1.27)
-    outer = grow(tuple(ring), WELL_ENCLOSURE)
-    cv.box("nwell", outer[0], outer[1], hole[0], outer[3])
-    cv.box("nwell", hole[2], outer[1], outer[2], outer[3])
-    cv.box("nwell", hole[0], outer[1], hole[2], hole[1])
-    cv.box("nwell", hole[0], hole[3], hole[2], outer[3])
+    outer = island_in_well(cv, island, ring)
     ring_metal = guard_ring(cv, *ring, "n")
 
     # pg: every bar onto one bridge under the row, the unit's drains down to it

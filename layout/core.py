@@ -3,9 +3,9 @@
 from devices import (BAR_GAP, BAR_HEIGHT, Group, IMPLANT_ENCLOSURE, PassiveBlock, PassiveFrame,
     RES_HEAD, RES_NPC_MARGIN, RES_PITCH, RES_RPM_MARGIN, RES_TAP_GAP, RES_TAP_WIDTH, RES_TRACK,
     RES_UNIT_WIDTH, TAP_TO_DIFF, TAP_WIDTH, WELL_ENCLOSURE, centre, column_via,
-    draw_mim_capacitor, draw_res_high_po, finger_row, grow, label_on, mos_group, place,
-    resistor_chain, resistor_tap_ring, snap, strap_columns, strap_tracks, tap_ring, tap_strip,
-    turn_for_side, union, via, via_stack, wire, write_cell)
+    draw_mim_capacitor, draw_res_high_po, finger_row, grow, island_in_well, label_on, mos_group,
+    place, resistor_chain, resistor_tap_ring, snap, strap_columns, strap_tracks, tap_ring,
+    tap_strip, turn_for_side, union, via, via_stack, wire, write_cell)
 
 
 # Rf unit, the order of Rf2's and Rf1's strips among Rf's twelve columns, and Rf1's short piece
@@ -259,15 +259,9 @@ def matched_pair(cv, x, y):
                     [("tia_out", "bottom")] * 6, sd)
     taps = [tap_strip(cv, tx, y0, tx + TAP_WIDTH, y0 + w, "n") for tx in (tap_left, tap_right)]
 
-    # wells: the island, and M1's well around it with a hole 1.27 wider than the island
+    # wells: the island, and M1's well around it
     island = (island_well_x, y0 - WELL_ENCLOSURE, island_well_x2, y0 + w + WELL_ENCLOSURE)
-    cv.box("nwell", *island)
-    hole = grow(island, 1.27)
-    outer = grow(tuple(ring), WELL_ENCLOSURE)
-    cv.box("nwell", outer[0], outer[1], hole[0], outer[3])
-    cv.box("nwell", hole[2], outer[1], outer[2], outer[3])
-    cv.box("nwell", hole[0], outer[1], hole[2], hole[1])
-    cv.box("nwell", hole[0], hole[3], hole[2], outer[3])
+    outer = island_in_well(cv, island, ring)
     ring_metal = tap_ring(cv, *ring, "n")
 
     # tia_out: M1 drains on met2 across the whole row, out through both sides

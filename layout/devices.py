@@ -608,3 +608,16 @@ def write_cell(name, draw):
     out = sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "gds", name + ".gds")
     os.makedirs(os.path.dirname(out), exist_ok=True)
     layout.write(out)
+
+
+def island_in_well(cv, island, ring):
+    """An n-well island, and around it the ring's own n-well with a hole 1.27 um wider than
+    the island on every side, so that the island's well keeps its spacing."""
+    cv.box("nwell", *island)
+    hole = grow(island, 1.27)
+    outer = grow(tuple(ring), WELL_ENCLOSURE)
+    cv.box("nwell", outer[0], outer[1], hole[0], outer[3])
+    cv.box("nwell", hole[2], outer[1], outer[2], outer[3])
+    cv.box("nwell", hole[0], outer[1], hole[2], hole[1])
+    cv.box("nwell", hole[0], hole[3], hole[2], outer[3])
+    return outer

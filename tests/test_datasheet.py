@@ -360,3 +360,22 @@ def test_yield_record_missing_a_corner_or_garbled_fails():
         datasheet.yield_table(text.replace("mean_ua = 4.1000", "mean_ua = four"))
     with pytest.raises(datasheet.DatasheetError):
         datasheet.yield_table("")
+
+
+def test_yield_record_written_by_its_tool_reads_back():
+    import standing_yield
+
+    results = []
+    for corner, conditions, side, limit in standing_yield.CASES:
+        values = [3.0, 4.0, 5.0, 4.0] if side == "low" else [7.0, 8.0, 9.0, 8.0]
+        from photoamp import spread
+        result = spread.margin(values, **{side: limit})
+        result.update(command=standing_yield.command(corner, conditions, 4, 2), netlist="extracted",
+                      side="at least" if side == "low" else "at most", limit=limit)
+        results.append((corner, result))
+    text = standing_yield.record_text("abc1234", "2026-12-20", results)
+    command, lines = datasheet.yield_table(text)
+    assert "commit abc1234 on 2026-12-20" in command and "--out" not in command
+    assert lines[2].startswith("| ss_cold | lowrange=1 vout=0.5 | at least 2.5 uA | 4 | 4.000 | 0.817 |")
+    assert lines[3].startswith("| ff_hot | lowrange=0 vout=0.1 | at most 10 uA | 4 | 8.000 | 0.817 |")
+    assert lines[2].endswith("| 1.84 |") and lines[3].endswith("| 2.45 |")

@@ -329,16 +329,18 @@ def yield_table(text):
         record = tomllib.loads(text)
         lines = ["| Corner | Conditions | Limit | Samples | Mean (uA) | Sigma (uA) | Least (uA) | Greatest (uA) | "
                  "Margin (sigma) |", "|---" * 9 + "|"]
-        commands = []
+        commands, netlists = [], set()
         for corner in ("ss_cold", "ff_hot"):
             case = record[corner]
             conditions = " ".join(part for part in case["command"].split() if "=" in part)
             lines.append(f"| {corner} | {conditions} | {case['limit']} | {case['samples']} | {case['mean_ua']:.3f} | "
                          f"{case['sigma_ua']:.3f} | {case['least_ua']:.3f} | {case['greatest_ua']:.3f} | "
                          f"{case['sigmas_to_limit']:.2f} |")
-            commands.append(f"`{case['command']}` ({case['netlist']} netlists)")
+            commands.append(f"`{case['command']}`")
+            netlists.add(case["netlist"])
         command = (f"From `make yield` at commit {record['commit']} on {record['date']}, which ran "
-                   + " and ".join(commands) + ".")
+                   + " and ".join(commands) + f". signoff marked the runs' netlists `{', '.join(sorted(netlists))}`")
+        command += " (every drawn block from its extracted layout)." if netlists == {"configured"} else "."
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise DatasheetError(f"the standing-current record cannot be read: {error}") from None
     return command, lines

@@ -26,11 +26,13 @@ CASES = (
 )
 
 
-def command(corner, conditions, samples, cores, out):
-    line = ["signoff", "sim", CONFIG, "standing", "--corner", corner, "--samples", str(samples),
-            "-j", str(cores), "--out", str(out)]
+def command(corner, conditions, samples, cores, out=None):
+    """The signoff command of one corner's run; without out, as the record names it."""
+    line = ["signoff", "sim", CONFIG, "standing", "--corner", corner, "--samples", str(samples), "-j", str(cores)]
     for condition in conditions:
         line += ["--at", condition]
+    if out is not None:
+        line += ["--out", str(out)]
     return line
 
 
@@ -64,6 +66,16 @@ def main(arguments):
     parser.add_argument("--record", type=Path, default=RECORD)
     args = parser.parse_args(arguments)
 
+    # the tree as the runs read it
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True, check=True).stdout.strip()
+    status = ["git", "status", "--porcelain", "--untracked-files=no", "--", "."]
+    if args.record.resolve().is_relative_to(ROOT):
+        status.append(f":!{args.record.resolve().relative_to(ROOT)}")
+    changed = subprocess.run(status, cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    if changed:
+        commit += " with local changes"
+
     results = []
     for corner, conditions, side, limit in CASES:
         out = args.build / corner
@@ -75,20 +87,12 @@ def main(arguments):
         table = (out / "spec" / "values.csv").read_text()
         values = spread.complete(spread.read_samples(table, ROW, corner), args.samples, f"{ROW} at {corner}")
         result = spread.margin(values, **{side: limit})
-        result.update(command=line[:-2], netlist=netlists(table), side="at least" if side == "low" else "at most",
-                      limit=limit)
+        result.update(command=command(corner, conditions, args.samples, args.cores), netlist=netlists(table),
+                      side="at least" if side == "low" else "at most", limit=limit)
         results.append((corner, result))
         print(f"{corner}: mean {result['mean']:.3f} uA, sigma {result['sigma']:.3f} uA, "
               f"{result['sigmas']:.2f} sigma to {limit:g} uA", flush=True)
 
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True, check=True).stdout.strip()
-    status = ["git", "status", "--porcelain", "--untracked-files=no", "--", "."]
-    if args.record.resolve().is_relative_to(ROOT):
-        status.append(f":!{args.record.resolve().relative_to(ROOT)}")
-    changed = subprocess.run(status, cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-    if changed:
-        commit += " with local changes"
     args.record.write_text(record_text(commit, datetime.date.today().isoformat(), results))
     print(f"wrote {args.record}")
     return 0

@@ -105,14 +105,15 @@ empty at this commit. `doc/design_review.rst` also records the crossed-corner ru
 
 | command | what it does |
 |---|---|
-| `make` | the main job: draws the core, compiles the model and the register, then runs the whole channel at tt from power-up (chain, standing and supply benches) and the channel pair at tt (both trimmed gains and their match, every select change, supply current, and the pair routed by its register under d_cosim) |
-| `make test` | draws the core, runs the pytest tests, then `signoff run` whole on every configuration in `signoff/` (`core.toml`, then `photoamp.toml`), then prints the open items; `.ci/run` calls it after installing what it needs |
-| `make layout` | draws the core into `build/gds/core.gds` (never committed) |
+| `make` | the main job: draws the three blocks, compiles the model and the register, then runs the whole channel at tt from power-up (chain, standing and supply benches) and the channel pair at tt (both trimmed gains and their match, every select change, supply current, and the pair routed by its register under d_cosim) |
+| `make test` | draws the blocks, runs the pytest tests, then `signoff run` whole on every configuration in `signoff/` (`bias.toml`, `core.toml`, `mirror.toml`, then `photoamp.toml`), then prints the open items; `.ci/run` calls it after installing what it needs |
+| `make layout` | draws the reference, the core and the mirror into `build/gds/` (never committed) |
 | `make model` | compiles `model/photoamp.va` with OpenVAF into `build/photoamp.osdi`, which every sign-off run loads |
 | `make rtl` | compiles the register and its d_cosim wrapper with Icarus into `build/rtl/select_reg_cosim.vvp`, which the pair_register bench loads |
-| `make datasheet` | after `make test`: the datasheet curves, the schematic runs for the extraction table, the power-up runs and the Doppler record, then `doc/datasheet.md`, its plots, the register's layout plot and the results above |
+| `make datasheet` | after `make test`: the datasheet curves, the schematic runs for the extraction table, the power-up runs and the Doppler record, then `doc/datasheet.md`, its plots, the blocks' and the register's layout plots and the results above |
 | `make doppler` | the Doppler-like record and the noise first moment through the model fitted by the last `make test` (about a minute; not in CI) |
 | `make crossed` | each block's shortest benches at the crossed corners of `records/crossed.toml` (not in CI) |
+| `make yield` | the standing current over 200 fixed-seed mismatch samples at ss_cold and ff_hot, each at its own trimmed code, into `records/standing_yield.toml`, which the datasheet reads (about 100 CPU-minutes; not in CI; `JOBS=N` sets the cores) |
 
 `.ci/run` runs `make` on the clean checkout before `make test`, so a step that the main job
 needs and does not build fails CI. On a clean clone of 2cdebba with 8 cores and an empty
@@ -448,35 +449,71 @@ design (`benches/opcheck.ctl`).
 | noise_spectrum | in_10hz_fa .. in_1mhz_fa, in_band_pa | `.noise` at 100 nA from 10 Hz to 1 MHz, and the input noise integrated over 20 Hz to 40 kHz |
 | model | model_gain, chain_gain, gain_error_pct and the model's bandwidth, standing current and noise beside the transistors', with the fitted parameters | see the model section below |
 
-Five planted faults must each fail a check: `tests/faults/no_startup.patch` removes the
-start-up device (start-up row), `tests/faults/mirror_unit_short.patch` leaves the mirror's
-output one unit short, which no trim code covers (the model's own `model_gain` row),
-`tests/faults/range_pmos_on_lo.patch` drives the range PMOS's ramp inverter from the wrong
-phase of lo (the `range_step` row), `tests/faults/layout_dropped_via.patch` drops the via
-that joins M2's island to s (LVS of the core), and
-`tests/faults/register_blocking_shift.patch` writes the register's shift chain as a loop of
-blocking assignments from the first stage up, so that one clock edge fills the chain with
-sdi (the `register_failures` row). `doc/design_review.rst` keeps the review findings and
+Six planted faults must each fail a check. Four are slips in the block scripts, which
+signoff applies to a copy and rebuilds: `tests/faults/no_startup.patch` leaves the start-up
+device's drain off the pg line (start-up row), `tests/faults/mirror_unit_short.patch` puts
+one of the mirror's output drain columns on vdd, so that the output is one 16/8 unit short,
+which no trim code covers (the model's own `model_gain` row),
+`tests/faults/layout_dropped_via.patch` drops the via that joins M2's island to s (LVS of
+the core), and `tests/faults/mirror_pdc_via.patch` drops the via from the mirror diode's
+drain to its cascode (LVS of the mirror). `tests/faults/range_pmos_on_lo.patch` drives the range
+PMOS's ramp inverter from the wrong phase of lo in the netlist and the core's script alike
+(the `range_step` row), and `tests/faults/register_blocking_shift.patch` writes the
+register's shift chain as a loop of blocking assignments from the first stage up, so that
+one clock edge fills the chain with sdi (the `register_failures` row). `doc/design_review.rst` keeps the review findings and
 the runs that cover them, and `doc/failures.rst` the design failures met so far.
 
 ## Layout
 
+Each of the channel's three blocks is drawn by a short klayout.db script in `layout/`, which
+holds the block's floorplan and its wires. The devices themselves (finger rows, taps and
+rings, res_high_po strips, MIM capacitors and vias) come from `layout/devices.py`, which the
+scripts share. There are no kit PCells, no router and no schematic writer. `make layout`
+writes `build/gds/bias.gds`, `core.gds` and `mirror.gds` (never committed), and each block
+is checked by its own configuration (`signoff/bias.toml`, `core.toml`, `mirror.toml`: DRC
+with KLayout's and Magic's rules, LVS with netgen, extraction with Magic). The PNGs are
+rendered from the GDS by `tools/plot_layout.py`, and the areas are in the sign-off tables
+above.
+
 ![drawn core](doc/plots/core_layout.png)
 
-The core is 214 x 221 um (47,203 um2 in the core's sign-off run above), drawn by
-`layout/core.py` with klayout.db and no kit PCells, and checked by `signoff/core.toml` (DRC
-with KLayout's and Magic's rules, LVS with netgen, extraction with Magic). The NMOS load row
-with the sink at its centre runs along the bottom. Above it sit M2's cascode, MNfb and Cx,
-then the matched pair: M1's 40 fingers split in two halves around M2's six, which sit in
-one n-well island tied to s with its own n-taps, 1.27 um clear of M1's well. A dummy finger
+The core is 214 x 221 um. The NMOS load row with the sink at its centre runs along the
+bottom. Above its west end sits the copy pair: MNfb and MNcopy as two 4/8 fingers each,
+crossed on two rows (dummy, MNfb, MNcopy, dummy over dummy, MNcopy, MNfb, dummy) in one p-tap
+ring, so that both devices share one centroid. M2's cascode and Cx sit further east, then
+the matched pair: M1's 40 fingers split in two halves around M2's six, which sit in one
+n-well island tied to s with its own n-taps, 1.27 um clear of M1's well. A dummy finger
 closes each end, and one n-tap guard ring surrounds the row. The resistor array holds every
-long resistor as equal 1.41 um strips, with Rf1's strips interleaved among Rf2's and a dummy
-strip at each end. The trim segments and their five PMOS switches sit to its left above Cc,
-with the trim pins on the top edge, and Cf2 and Cf1 sit to its right. pd, g1 and tia_out
-run on met3 so that no other wire passes over them. The MIM top
-plates are contacted by two met4 straps each rather than a full plate, because Magic counts
-met4 over the met3 bottom plate as wiring capacitance even where the capm plate shields it.
-The PNG is rendered from the GDS by `tools/plot_layout.py`.
+long resistor of the core as equal 1.41 um strips. Rf1's strips are interleaved among Rf2's
+with a dummy strip at each end, and the six strips of MNfb's and MNcopy's degeneration sit
+in a group of nine whose centroids meet on its centre dummy. The trim segments and their
+five PMOS switches sit to the array's left above Cc, with the trim pins on the top edge, and
+Cf2 and Cf1 sit to its right. pd, g1 and tia_out run on met3 so that no other wire passes
+over them. The MIM top plates are contacted by two met4 straps each rather than a full
+plate, because Magic counts met4 over the met3 bottom plate as wiring capacitance even where
+the capm plate shields it.
+
+![drawn reference](doc/plots/bias_layout.png)
+
+The reference is 162 x 198 um. Its devices sit in one row along the bottom: the NMOS units
+(the multiplier's pair side by side, the pcasc and pfc sinks, the start-up devices) in one
+p-tap ring with each source straight below its resistor, the PMOS pair, the stacked pcasc
+diodes and the pfc diode in wells of their own, and the two decoupling MIMs. The PMOS pair
+is drawn in 8/2 fingers as the core's matched pair is: the K device's six fingers in an
+n-well island tied to sref, the unit's two fingers split around it in a well at vdd, with
+dummies and one guard ring. Above a channel of met3 tracks, one per net, stand three
+arrays: every long resistor as equal 1.41 um strips (Rref in two, each 160 kOhm in five, the
+pcasc line's 320 kOhm in ten, the pfc line's 182 kOhm in six), the 4 MOhm filter resistor
+as thirty 0.35 um strips, each array with a dummy strip at each end, and the filter's 59 pF
+MOS capacitor.
+
+![drawn mirror](doc/plots/mirror_layout.png)
+
+The mirror is 137 x 21 um, one n-well at vdd with an n-tap guard ring inside a p-tap ring.
+The lower row holds the diode's two 8/8 fingers in its middle and the output's twelve, six
+on each side, with a dummy at each end, so that the 1:6 pair share a centroid. The
+cascodes' row above it holds the diode's cascode in the middle and the output cascode's two
+halves on either side. iout leaves on one wide met2 strap over the output cascode.
 
 ## Model
 
@@ -523,11 +560,12 @@ the planted mirror fault is caught by the model's own gain, not by the agreement
   low range, the range change, start-up or the trim pins; those stay on transistors.
 - The noise stretch row (250 fA/rtHz) is stated at tt only. The noise at ff_hot is about
   267 fA/rtHz in the results above, inside the 300 fA/rtHz row but not the stretch goal.
-- The bias block holds a 59 pF MOS capacitor and long resistors, and is meant to stay
-  schematic; its area has not been estimated. The pair adds two more such filters.
+- Most of the reference's 32,000 um2 is its nbias filter (4 MOhm and 59 pF), and the pair
+  adds two more such filters.
 - The pair draws about 147 uA at tt with both channels at full scale, inside its 150 uA row
   but well above the 120 uA stretch goal. Most of it is the two M1 branches (44 uA each).
-- The pair's select, park, replica and filters are schematics; only the two cores are drawn.
+- The pair's select, park, replica and filters are schematics; its reference, cores and
+  mirrors are the drawn blocks of the single channel.
 - The register's hold slack at the fast corner is small (see its results), with the clock's
   0.25 ns of uncertainty already taken from it. The flow's hold repair did not lengthen the
   chain's flop-to-flop paths: with a margin of 0.3 ns it found no violation, and with 0.5 ns
