@@ -18,6 +18,9 @@ CONFIG = "signoff/photoamp.toml"
 ROW = "standing_mismatch"
 RECORD = ROOT / "records" / "standing_yield.toml"
 
+# what the runs read: a change to anything else leaves the record's commit as it is
+INPUTS = ("Makefile", "cells", "layout", "benches", "model", "photoamp", "signoff", "tools/standing_yield.py")
+
 # corner, its conditions, and the limit it runs towards: the slow cold corner in the low range
 # with the output at 0.5 V reads lowest, the fast hot one in the high range at 0.1 V highest
 CASES = (
@@ -69,9 +72,7 @@ def main(arguments):
     # the tree as the runs read it
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True, check=True).stdout.strip()
-    status = ["git", "status", "--porcelain", "--untracked-files=no", "--", "."]
-    if args.record.resolve().is_relative_to(ROOT):
-        status.append(f":!{args.record.resolve().relative_to(ROOT)}")
+    status = ["git", "status", "--porcelain", "--untracked-files=no", "--", *INPUTS]
     changed = subprocess.run(status, cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
     if changed:
         commit += " with local changes"

@@ -21,7 +21,7 @@ register").
              |
         photodiode 4.7..70 pF                 trim4..trim0
              | pd                                  |
-   +---------+---------+  tia_out  +--------------+-----+    x    +------------------+
+   +---------+---------+  tia_out  +--------------+-----+         +------------------+
    | transimpedance    |---------->| flipped voltage    |  icopy  | cascoded PMOS    |---> iout
    | M1, Rf = 400k     |           | follower M2, Rg,   |-------->| mirror 1:6       |   (0.1..0.5 V)
    | lo: Rf2 shorted   |           | MNfb and its 1:1   |         |                  |
