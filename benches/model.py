@@ -93,7 +93,9 @@ def core_deck(environ, code, vdd, temp):
         f"alter iforce dc={FORCE:g}",
         "op",
         "let core_copy = i(vcopy)",
-        "print core_copy",
+        "let core_gate = v(copy_g)",
+        "let core_drain = v(copy_c)",
+        "print core_copy core_gate core_drain",
         "ac dec 20 1k 10meg",
         *wrdata_control("core_transfer.txt", "i(vcopy) / i(vport)"),
         *wrdata_control("core_input.txt", "v(pdcore) / i(vport)"),
@@ -102,16 +104,16 @@ def core_deck(environ, code, vdd, temp):
     return spice.deck_text("\n".join(lines) + "\n", control)
 
 
-def mirror_deck(environ, vdd, temp, dark, signal):
+def mirror_deck(environ, vdd, temp, dark, signal, gate, drain):
     lines = block_header("photoamp mirror block run", environ)
     lines += [
         "xmirror vdd 0 pgm pcasc iout mirror",
         "",
         "* the core's copy current, drawn from the diode side",
         f"ifeed pgm 0 dc {signal:.6e} ac 1",
-        "* an ideal feed can leave the operating point with pgm far below vss and the diode's",
-        "* cascode off, so pgm and pdc start near their working levels",
-        ".nodeset v(pgm)={vdd-0.6} v(xmirror.pdc)={vdd-0.5}",
+        "* An ideal feed can leave the operating point with pgm far below vss, held there by gmin",
+        "* alone, so pgm and pdc start where the core run's copy of the diode side sat when lit.",
+        f".nodeset v(pgm)={gate:.4f} v(xmirror.pdc)={drain:.4f}",
         f"vhold iout 0 {VOUT:g}",
         "hsense sense 0 vhold 1",
     ]
@@ -265,7 +267,8 @@ def run(environ):
     deck = folder / "model_core.spice"
     deck.write_text(core_deck(environ, code, vdd, temp))
     text = spice.run_ngspice(deck, folder)
-    core = spice.read_figures(text.split("noise_point =")[0], ("core_dark", "core_vsg", "core_iref", "core_copy"))
+    core = spice.read_figures(text.split("noise_point =")[0],
+                              ("core_dark", "core_vsg", "core_iref", "core_copy", "core_gate", "core_drain"))
     core_noise = noise_blocks(text, ("onoise_spectrum", "inoise_spectrum") + CORE_STAND_INS)
     transfer = fit.fit_second_order(fit.read_response(folder / "core_transfer.txt", "core transfer"),
                                     *CORE_BAND, name="core transfer")
@@ -280,7 +283,8 @@ def run(environ):
 
     # mirror block, fed with the core's dark and lit copy currents
     deck = folder / "model_mirror.spice"
-    deck.write_text(mirror_deck(environ, vdd, temp, core["core_dark"], core["core_copy"]))
+    deck.write_text(mirror_deck(environ, vdd, temp, core["core_dark"], core["core_copy"], core["core_gate"],
+                                core["core_drain"]))
     text = spice.run_ngspice(deck, folder)
     mirror = spice.read_figures(text.split("noise_point =")[0], ("mirror_dark", "mirror_out"))
     mirror_noise = noise_blocks(text, ("onoise_spectrum", "inoise_spectrum") + MIRROR_STAND_INS)

@@ -260,6 +260,12 @@ Standing current 3.2 sigma from its lower limit
 Mirror fed from an ideal source found a false operating point
    The mirror's own noise bench and the model's mirror run feed pgm from an ideal current
    source. At ss_cold and ff_hot the operating point of the mirror bench settled with pgm at
-   -149 V or below and the diode's cascode off; the bench's own check caught it and printed
-   no figure. Both decks now start the operating point with pgm 0.6 V and pdc 0.5 V below
-   vdd (``.nodeset``), and read 31.8 to 32.0 fA/rtHz at the three corners.
+   -149 V or below and the diode's cascode off, a solution that only gmin holds; the bench's
+   own check caught it and printed no figure. Starting the operating point with pgm 0.6 V
+   and pdc 0.5 V below vdd (``.nodeset``) mended the bench, which then read 31.8 to
+   32.0 fA/rtHz at the three corners. The model's mirror run used the same start, and in
+   the sign-off run of 483542b on a clean clone the planted mirror-unit fault made it crash
+   at ss_cold (pgm at -612 kV in the lit operating point), so that fault was not caught
+   there. The real pgm sat 0.73 to 0.79 V below vdd. The model's mirror run now starts pgm
+   and pdc where the core run's bench copy of the diode side sat with the lit copy current,
+   and the fault then read a model gain of 90.4 to 91.3 A/A at the three corners.

@@ -536,9 +536,9 @@ The parameters are not typed in anywhere. At each corner the `model` bench
 
 No block current is read as a voltage over a nominal resistor, since the resistors move
 14 % over the corners. The bench copy's own noise is taken out of the core run, because it
-stands for the mirror. The mirror run starts its operating point with pgm and pdc near their
-working levels (`.nodeset`), since an ideal current source into the diode can otherwise
-settle with pgm far below vss. The fits are in `photoamp/fit.py`. The bench then runs the
+stands for the mirror. The mirror run starts its operating point with pgm and pdc where the core
+run's copy of the diode side sat (`.nodeset`), since an ideal current source into the diode
+can otherwise settle with pgm far below vss. The fits are in `photoamp/fit.py`. The bench then runs the
 fitted card and the whole channel on transistors at the same corner and code, and prints
 both. `model_agreement` holds the two gains at 10 kHz within 2 %, and own rows hold the
 model's own gain to 98 to 102 A/A and its bandwidth, standing current and noise within 10 %
