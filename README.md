@@ -39,60 +39,72 @@ register").
 ## Results
 
 <!-- results: written by tools/datasheet.py -->
-From `signoff run signoff/photoamp.toml` at commit 2cdebba on 2026-12-20, which ended `SIGNOFF PASS photoamp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The core is simulated from its drawn layout, extracted by Magic with wiring capacitance; the reference and the mirror are schematics, which is why signoff marks each row "on the schematic". Worst is the value with the least margin over the row's corners, conditions and samples.
+From `signoff run signoff/photoamp.toml` at commit ccbf8c0 on 2026-12-20, which ended `SIGNOFF PASS photoamp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The reference, the core and the mirror are simulated from their drawn layouts, extracted by Magic with wiring capacitance, so every row of the channel is judged on the extraction. Worst is the value with the least margin over the row's corners, conditions and samples.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| trimmed gain at 10 kHz and 50 nA, high range, 70 pF, at 27 C at every process and supply corner | at least 98, at most 102 | 99.059 | A/A | ss_cold temp=27 vdd=1.62 | 99.059 | 100.11 | met on the schematic |
-| trimmed gain at 10 kHz and 50 nA, high range, 70 pF, over 0 to 70 C | at least 97, at most 103 | 98.969 | A/A | ss_cold temp=0 | 98.969 | 100.01 | met on the schematic |
-| low-range gain at 10 kHz with the high range's trim code, 33.33 A/A within 3% | at least 32.33, at most 34.33 | 32.992 | A/A | ss_cold | 32.992 | 33.293 | met on the schematic |
-| chosen trim code stays inside the 5-bit range, so the range covers the untrimmed error | at least 1, at most 30 | 15 |  | tt | 15 | 16 | met on the schematic |
-| chosen trim code over the fixed-seed mismatch run | at least 1, at most 30 | 14 |  | tt sample 5 | 14 | 17 | met on the schematic |
-| gain at 10 kHz before trim (mid-scale code), printed for the datasheet | no limit | 99.372 | A/A | tt | 98.969 | 99.372 | measured on the schematic (stretch) |
-| input-referred noise at 10 kHz and 100 nA, high range, 70 pF, diode shot noise excluded | at most 300 | 267.22 | fA/rtHz | ff_hot | 213.55 | 267.22 | met on the schematic |
-| noise_stretch | at most 250 | 235.19 | fA/rtHz | tt | 235.19 | 235.19 | met on the schematic (stretch) |
-| -3 dB frequency of the output current, high range, 70 pF | at least 80 | 102.6 | kHz | ss_cold | 102.6 | 143.71 | met on the schematic |
-| bandwidth_stretch | at least 100 | 102.6 | kHz | ss_cold | 102.6 | 143.71 | met on the schematic (stretch) |
-| phase margin of the transimpedance loop, 4.7 and 70 pF, both ranges | at least 50 | 88.528 | deg | ff_hot cpd=4.7p lowrange=1 | 88.528 | 99.202 | met on the schematic |
-| phase margin of the flipped voltage follower's local loop, 4.7 and 70 pF, both ranges | at least 50 | 85.198 | deg | ff_hot cpd=70p lowrange=0 | 85.198 | 86.965 | met on the schematic |
-| output current at zero photocurrent, both ranges, output at 0.1 and 0.5 V | at least 2.5, at most 10 | 3.9252 | uA | ss_cold lowrange=1 vout=0.5 | 3.9252 | 7.378 | met on the schematic |
-| standing output current over the fixed-seed mismatch run | at least 2.5, at most 10 | 4.2657 | uA | tt lowrange=1 vout=0.5 sample 1 | 4.2657 | 5.6574 | met on the schematic |
-| supply current, output included, at full-scale photocurrent in each range | at most 150 | 74.074 | uA | tt lowrange=0 | 74.052 | 74.074 | met on the schematic |
-| time from the start of a 10 us supply ramp until the reference current first exceeds half its settled value; the run length if it settles under 0.5 uA | at most 20 | 10.177 | us | ss_cold | 6.3288 | 10.177 | met on the schematic |
-| whole channel in transient from power-up, 50 nA DC and 10 kHz signal, mid-scale trim code | at least 95, at most 105 | 99.658 | A/A | tt | 99.658 | 99.658 | met on the schematic |
-| whole channel in transient from power-up at every corner, mid-scale trim code | at least 90, at most 110 | 99.371 | A/A | ss_cold | 99.371 | 99.658 | met on the schematic |
-| Verilog-A model's trimmed gain at 10 kHz against the transistors at the same corner | at most 2 | 0.3572 | % | ss_cold | 0.2573 | 0.3572 | met on the schematic |
-| the model's own trimmed gain at 10 kHz, so that a fault inside one block, which moves the model and the transistors alike, still fails | at least 98, at most 102 | 98.616 | A/A | ss_cold | 98.616 | 99.64 | met on the schematic |
-| the model's -3 dB frequency against the transistors', at 50 nA, high range, trimmed code | at most 10 | 1.196 | % | ss_cold | 0.56 | 1.196 | met on the schematic |
-| the model's standing current at zero light against the transistors', output at 0.3 V | at most 10 | 1.278 | % | ff_hot | 0.7524 | 1.278 | met on the schematic |
-| the model's input-referred noise at 10 kHz and 50 nA against the transistors' | at most 10 | 0.3878 | % | ff_hot | 0.02829 | 0.3878 | met on the schematic |
-| standing current at the trimmed code of each mismatch sample at ss_cold, low range, output at 0.5 V | at least 2.5, at most 10 | 3.1307 | uA | ss_cold lowrange=1 vout=0.5 sample 1 | 3.1307 | 4.3812 | met on the schematic |
-| trimmed gain at 10 kHz and 100 nA (full scale), high range, 70 pF, over 0 to 70 C | at least 97, at most 103 | 98.826 | A/A | ss_cold temp=0 | 98.826 | 100.18 | met on the schematic |
-| follower phase margin at full-scale photocurrent (100 nA high range, 300 nA low range) | at least 50 | 85.198 | deg | ff_hot cpd=70p lowrange=0 | 85.198 | 87.055 | met on the schematic |
-| follower phase margin at zero photocurrent | at least 50 | 85.893 | deg | ff_hot cpd=70p lowrange=0 | 85.893 | 87.029 | met on the schematic |
-| output excursion beyond the band between its settled levels after lo rises, 50 nA, 70 pF | at most 1 | 0.31877 | uA | ff_hot | 0.17341 | 0.31877 | met on the schematic |
-| output excursion beyond the band between its settled levels after lo falls, 50 nA, 70 pF | at most 1 | 0.033718 | uA | ss_cold | 0.021855 | 0.033718 | met on the schematic |
-| time from the rising edge of lo until the output stays within 1% of its low-range level | at most 100 | 43.649 | us | tt | 34.019 | 43.649 | met on the schematic |
-| time from the falling edge of lo until the output stays within 1% of its high-range level | at most 100 | 35.048 | us | ff_hot | 18.031 | 35.048 | met on the schematic |
-| fall of the settled output when lo rises at 50 nA, mid-scale code: 50 nA times 100 less 33.3 A/A, within 10% | at least 3, at most 3.67 | 3.3189 | uA | ff_hot | 3.3189 | 3.3343 | met on the schematic |
-| largest deviation of the DC output from its best-fit line over 0 to 100 nA, high range, mid-scale code, in % of the fitted span (slope times 100 nA) | at most 1 | 0.14837 | % | ff_hot | 0.013263 | 0.14837 | met on the schematic |
-| largest deviation of the DC output from its best-fit line over 0 to 300 nA, low range, mid-scale code, in % of the fitted span (slope times 300 nA) | at most 1 | 0.14819 | % | ff_hot | 0.012502 | 0.14819 | met on the schematic |
-| slope of the best-fit line of the DC output over 0 to 100 nA, high range, mid-scale code, printed for the datasheet | no limit | 99.633 | A/A | tt | 99.37 | 99.633 | measured on the schematic (stretch) |
-| slope of the best-fit line of the DC output over 0 to 300 nA, low range, mid-scale code, printed for the datasheet | no limit | 33.173 | A/A | tt | 33.097 | 33.173 | measured on the schematic (stretch) |
-| input-referred noise integrated over 20 Hz to 40 kHz at 100 nA, high range, 70 pF, diode shot noise excluded, against 300 fA/rtHz over the band | at most 59.98 | 55.747 | pA | ff_hot | 45.082 | 55.747 | met on the schematic |
-| input-referred noise density at 10 Hz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 1269 | fA/rtHz | tt | 1149.9 | 1436.6 | measured on the schematic (stretch) |
-| input-referred noise density at 100 Hz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 516.95 | fA/rtHz | tt | 468.12 | 586.21 | measured on the schematic (stretch) |
-| input-referred noise density at 1 kHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 274.92 | fA/rtHz | tt | 248.84 | 313.43 | measured on the schematic (stretch) |
-| input-referred noise density at 10 kHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 235.19 | fA/rtHz | tt | 213.55 | 267.22 | measured on the schematic (stretch) |
-| input-referred noise density at 100 kHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 361.36 | fA/rtHz | tt | 347.24 | 387.11 | measured on the schematic (stretch) |
-| input-referred noise density at 1 MHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 2967.5 | fA/rtHz | tt | 2936.8 | 3134.4 | measured on the schematic (stretch) |
+| trimmed gain at 10 kHz and 50 nA, high range, 70 pF, at 27 C at every process and supply corner | at least 98, at most 102 | 99.519 | A/A | ss_cold temp=27 vdd=1.62 | 99.519 | 100.12 | met |
+| trimmed gain at 10 kHz and 50 nA, high range, 70 pF, over 0 to 70 C | at least 97, at most 103 | 99.387 | A/A | ss_cold temp=0 | 99.387 | 100.11 | met |
+| low-range gain at 10 kHz with the high range's trim code, 33.33 A/A within 3% | at least 32.33, at most 34.33 | 33.122 | A/A | ss_cold | 33.122 | 33.305 | met |
+| chosen trim code stays inside the 5-bit range, so the range covers the untrimmed error | at least 1, at most 30 | 15 |  | tt | 15 | 15 | met |
+| chosen trim code over the fixed-seed mismatch run | at least 1, at most 30 | 13 |  | tt sample 4 | 13 | 17 | met |
+| gain at 10 kHz before trim (mid-scale code), printed for the datasheet | no limit | 99.382 | A/A | tt | 98.821 | 99.424 | measured (stretch) |
+| input-referred noise at 10 kHz and 100 nA, high range, 70 pF, diode shot noise excluded | at most 300 | 267.22 | fA/rtHz | ff_hot | 213.71 | 267.22 | met |
+| noise_stretch | at most 250 | 235.26 | fA/rtHz | tt | 235.26 | 235.26 | met (stretch) |
+| -3 dB frequency of the output current, high range, 70 pF | at least 80 | 123.14 | kHz | ss_cold | 123.14 | 167.28 | met |
+| bandwidth_stretch | at least 100 | 123.14 | kHz | ss_cold | 123.14 | 167.28 | met (stretch) |
+| phase margin of the transimpedance loop, 4.7 and 70 pF, both ranges | at least 50 | 88.715 | deg | ff_hot cpd=4.7p lowrange=1 | 88.715 | 98.604 | met |
+| phase margin of the flipped voltage follower's local loop, 4.7 and 70 pF, both ranges | at least 50 | 86.759 | deg | ff_hot cpd=70p lowrange=0 | 86.759 | 88.036 | met |
+| output current at zero photocurrent, both ranges, output at 0.1 and 0.5 V | at least 2.5, at most 10 | 4.2634 | uA | ss_cold lowrange=1 vout=0.5 | 4.2634 | 7.6947 | met |
+| standing output current over the fixed-seed mismatch run | at least 2.5, at most 10 | 4.7977 | uA | tt lowrange=1 vout=0.5 sample 23 | 4.7977 | 6.2126 | met |
+| supply current, output included, at full-scale photocurrent in each range | at most 150 | 74.028 | uA | tt lowrange=0 | 74.006 | 74.028 | met |
+| time from the start of a 10 us supply ramp until the reference current first exceeds half its settled value; the run length if it settles under 0.5 uA | at most 20 | 9.6953 | us | ss_cold | 6.3632 | 9.6953 | met |
+| whole channel in transient from power-up, 50 nA DC and 10 kHz signal, mid-scale trim code | at least 95, at most 105 | 99.671 | A/A | tt | 99.671 | 99.671 | met |
+| whole channel in transient from power-up at every corner, mid-scale trim code | at least 90, at most 110 | 99.229 | A/A | ss_cold | 99.229 | 99.671 | met |
+| Verilog-A model's trimmed gain at 10 kHz against the transistors at the same corner | at most 2 | 0.02024 | % | ss_cold | 0.006699 | 0.02024 | met |
+| the model's own trimmed gain at 10 kHz, so that a fault inside one block, which moves the model and the transistors alike, still fails | at least 98, at most 102 | 99.407 | A/A | ss_cold | 99.407 | 100.02 | met |
+| the model's -3 dB frequency against the transistors', at 50 nA, high range, trimmed code | at most 10 | 1.157 | % | ss_cold | 0.4195 | 1.157 | met |
+| the model's standing current at zero light against the transistors', output at 0.3 V | at most 10 | 0.1554 | % | ss_cold | 0.05867 | 0.1554 | met |
+| the model's input-referred noise at 10 kHz and 50 nA against the transistors' | at most 10 | 0.4056 | % | ff_hot | 0.07999 | 0.4056 | met |
+| standing current at the trimmed code of each mismatch sample at ss_cold, low range, output at 0.5 V | at least 2.5, at most 10 | 3.6098 | uA | ss_cold lowrange=1 vout=0.5 sample 23 | 3.6098 | 4.8846 | met |
+| trimmed gain at 10 kHz and 100 nA (full scale), high range, 70 pF, over 0 to 70 C | at least 97, at most 103 | 99.246 | A/A | ss_cold temp=0 | 99.246 | 100.26 | met |
+| follower phase margin at full-scale photocurrent (100 nA high range, 300 nA low range) | at least 50 | 86.985 | deg | ff_hot cpd=70p lowrange=0 | 86.985 | 89.138 | met |
+| follower phase margin at zero photocurrent | at least 50 | 86.759 | deg | ff_hot cpd=70p lowrange=0 | 86.759 | 88.036 | met |
+| output excursion beyond the band between its settled levels after lo rises, 50 nA, 70 pF | at most 1 | 0.31653 | uA | ff_hot | 0.16664 | 0.31653 | met |
+| output excursion beyond the band between its settled levels after lo falls, 50 nA, 70 pF | at most 1 | 0.032378 | uA | tt | 0.031471 | 0.032378 | met |
+| time from the rising edge of lo until the output stays within 1% of its low-range level | at most 100 | 44.647 | us | tt | 35.417 | 44.647 | met |
+| time from the falling edge of lo until the output stays within 1% of its high-range level | at most 100 | 34.848 | us | ff_hot | 18.029 | 34.848 | met |
+| fall of the settled output when lo rises at 50 nA, mid-scale code: 50 nA times 100 less 33.3 A/A, within 10% | at least 3, at most 3.67 | 3.3215 | uA | ss_cold | 3.3215 | 3.3322 | met |
+| largest deviation of the DC output from its best-fit line over 0 to 100 nA, high range, mid-scale code, in % of the fitted span (slope times 100 nA) | at most 1 | 0.11665 | % | ff_hot | 0.012837 | 0.11665 | met |
+| largest deviation of the DC output from its best-fit line over 0 to 300 nA, low range, mid-scale code, in % of the fitted span (slope times 300 nA) | at most 1 | 0.11642 | % | ff_hot | 0.012045 | 0.11642 | met |
+| slope of the best-fit line of the DC output over 0 to 100 nA, high range, mid-scale code, printed for the datasheet | no limit | 99.552 | A/A | tt | 99.076 | 99.552 | measured (stretch) |
+| slope of the best-fit line of the DC output over 0 to 300 nA, low range, mid-scale code, printed for the datasheet | no limit | 33.145 | A/A | tt | 33.006 | 33.145 | measured (stretch) |
+| input-referred noise integrated over 20 Hz to 40 kHz at 100 nA, high range, 70 pF, diode shot noise excluded, against 300 fA/rtHz over the band | at most 59.98 | 55.697 | pA | ff_hot | 45.054 | 55.697 | met |
+| input-referred noise density at 10 Hz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 1264.4 | fA/rtHz | tt | 1147.8 | 1429 | measured (stretch) |
+| input-referred noise density at 100 Hz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 515.4 | fA/rtHz | tt | 467.46 | 583.62 | measured (stretch) |
+| input-referred noise density at 1 kHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 274.98 | fA/rtHz | tt | 249.17 | 313.21 | measured (stretch) |
+| input-referred noise density at 10 kHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 235.26 | fA/rtHz | tt | 213.71 | 267.22 | measured (stretch) |
+| input-referred noise density at 100 kHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 358.05 | fA/rtHz | tt | 343.54 | 384.07 | measured (stretch) |
+| input-referred noise density at 1 MHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 2885.5 | fA/rtHz | tt | 2871.2 | 3028.3 | measured (stretch) |
 
-From `signoff run signoff/core.toml` at commit 2cdebba on 2026-12-20, which ended `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn core, and the noise row on the whole channel with the extracted core.
+From `signoff run signoff/bias.toml` at commit ccbf8c0 on 2026-12-20, which ended `SIGNOFF PASS bias: 5 passed; not applicable: lef, rebuilt, goals, faults`: DRC (KLayout and Magic), LVS and extraction of the drawn reference, and its start-up time with the reference alone and the channel's gate loads.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input-referred noise at 10 kHz and 100 nA, high range, 70 pF, diode shot noise excluded, from .noise on the extracted core | at most 300 | 267.22 | fA/rtHz | ff_hot | 213.55 | 267.22 | met |
-| drawn area of the core, against its 250 x 250 um budget | at most 62500 | 47203 | um2 | the bounding box of core | 47203 | 47203 | met (stretch) |
+| time from the start of a 10 us supply ramp until Iref first exceeds half its value at the end of the run, the reference alone with the channel's gate loads | at most 20 | 10.029 | us | ss_cold | 6.8757 | 10.029 | met |
+
+From `signoff run signoff/core.toml` at commit ccbf8c0 on 2026-12-20, which ended `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn core, and the noise row on the whole channel with the extracted core.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| input-referred noise at 10 kHz and 100 nA, high range, 70 pF, diode shot noise excluded, from .noise on the extracted core | at most 300 | 267.28 | fA/rtHz | ff_hot | 213.65 | 267.28 | met |
+| drawn area of the core, against its 250 x 250 um budget | at most 62500 | 47369 | um2 | the bounding box of core | 47369 | 47369 | met (stretch) |
+
+From `signoff run signoff/mirror.toml` at commit ccbf8c0 on 2026-12-20, which ended `SIGNOFF PASS mirror: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn mirror, and its output noise at 10 kHz referred to the channel's input.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| mirror's output noise at 10 kHz and 1.7 uA of copy current, output at 0.3 V, referred to the channel input through its gain of 100 A/A, against the sink and mirror budget | at most 50 | 31.963 | fA/rtHz | ss_cold | 31.791 | 31.963 | met |
 <!-- end of results -->
 
 `doc/datasheet.md` has the frequency response, the noise spectrum, the linearity, the noise
@@ -116,14 +128,18 @@ empty at this commit. `doc/design_review.rst` also records the crossed-corner ru
 | `make yield` | the standing current over 200 fixed-seed mismatch samples at ss_cold and ff_hot, each at its own trimmed code, into `records/standing_yield.toml`, which the datasheet reads (about 100 CPU-minutes; not in CI; `JOBS=N` sets the cores) |
 
 `.ci/run` runs `make` on the clean checkout before `make test`, so a step that the main job
-needs and does not build fails CI. On a clean clone of 2cdebba with 8 cores and an empty
-HOME, `.ci/run` took 16 min 43 s and 106 CPU-minutes. About a third of that is the standing
-bench's 162 runs (35 CPU-minutes, measured with `signoff sim signoff/photoamp.toml standing
--j 8`; 79 before its trim search became one DC sweep in the same ngspice run as its
-transient), and the pair's 33 trim runs take about 37 more (68 s each in `signoff sim
-signoff/photoamp.toml pair_trim --corner tt --samples 4`). In the same run the register's
-flow bench took 149 s on two threads beside the other benches (the flow's own log sums its
-steps to 104 s), the logic bench 2 s, and the pair_register bench 43 to 46 s a corner.
+needs and does not build fails CI. On a clean clone of ccbf8c0 with 8 cores and an empty
+HOME, `.ci/run` took 29 min 41 s and 188 CPU-minutes, over the 20 minutes that CI is meant
+to stay under (it took 16 min 43 s and 106 CPU-minutes at 2cdebba, with the reference and the
+mirror still schematics). The sign-off run of the channel's configuration alone took 25 min
+(its spec check, 1516 s) and its four faults 75 s. Summed from the run folders of the same
+run, the standing bench's 162 runs took 83 CPU-minutes (31 s each), the pair's 33 trim runs
+53 (96 s each) and the trim bench's 48 runs 25. Each run now evaluates the reference and the
+mirror finger by finger from their extractions, and under the `ngbehavior=hsa` setting
+that signoff gives ngspice each step of the trim search's DC sweep takes about 330 Newton
+iterations (an operating point from scratch takes about 80), so the 64-point search that
+the trim, standing, model and pair benches each run dominates their time. The drawn
+blocks' three configurations took under a minute each.
 
 The project needs `signoff`, the sign-off command on this machine's PATH, ngspice 45,
 OpenVAF (for the model), Magic and netgen (which signoff runs for DRC, LVS and extraction),
@@ -255,32 +271,32 @@ through the stage's input, and the output leaves its new level by about 10 uA fo
 microsecond before it settles within 1 % in under 10 us.
 
 <!-- pair results: written by tools/datasheet.py -->
-From the pair's rows of `signoff run signoff/photoamp.toml` at commit 2cdebba on 2026-12-20 (the run above), with both cores extracted and every other block a schematic.
+From the pair's rows of `signoff run signoff/photoamp.toml` at commit ccbf8c0 on 2026-12-20 (the run above). The reference, both cores and both mirrors are extracted; the replica, the two filters, park and select are not drawn yet and are simulated as schematics, which is why signoff marks these rows "on the schematic".
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| pair: channel A's trimmed gain through its select switch, 10 kHz, 50 nA, 70 pF, 27 C | at least 98, at most 102 | 99.056 | A/A | ss_cold temp=27 | 99.056 | 100.01 | met on the schematic |
-| pair: channel B's trimmed gain through its select switch, 10 kHz, 50 nA, 70 pF, 27 C | at least 98, at most 102 | 99.056 | A/A | ss_cold temp=27 | 99.056 | 100.01 | met on the schematic |
-| pair: difference of the two trimmed gains in % of their mean | at most 1 | 9.9988e-10 | % | ff_hot temp=27 | 3.5018e-10 | 9.9988e-10 | met on the schematic |
-| pair: gain match after each channel is trimmed, over the fixed-seed mismatch run | at most 1 | 0.50934 | % | tt temp=27 sample 13 | 0.021032 | 0.50934 | met on the schematic |
-| pair: channel A's input-referred noise through its switch, 10 kHz, 100 nA, 70 pF, diode shot noise excluded | at most 300 | 266.95 | fA/rtHz | ff_hot | 213.41 | 266.95 | met on the schematic |
-| pair: channel B's input-referred noise through its switch, 10 kHz, 100 nA, 70 pF, diode shot noise excluded | at most 300 | 266.95 | fA/rtHz | ff_hot | 213.41 | 266.95 | met on the schematic |
-| pair: on-resistance of the switch from d0 to channel A at 100 nA; the budget is set at ss_cold and 0 C | at most 340 | 196.75 | Ohm | ss_cold | 57.639 | 196.75 | met on the schematic |
-| pair: on-resistance of the switch from d1 to channel B at 100 nA | at most 340 | 196.75 | Ohm | ss_cold | 57.639 | 196.75 | met on the schematic |
-| pair: channel A's -3 dB frequency through its switch, 50 nA, high range, 70 pF | at least 80 | 102.18 | kHz | ss_cold | 102.18 | 143.3 | met on the schematic |
-| pair: channel B's -3 dB frequency through its switch, 50 nA, high range, 70 pF | at least 80 | 102.18 | kHz | ss_cold | 102.18 | 143.3 | met on the schematic |
-| pair: phase margin of channel A's transimpedance loop with its switch, 4.7 and 70 pF, both ranges | at least 50 | 89.094 | deg | ff_hot cpd=4.7p lowrange=1 | 89.094 | 100.14 | met on the schematic |
-| pair: phase margin of channel B's transimpedance loop with its switch, 4.7 and 70 pF, both ranges | at least 50 | 89.094 | deg | ff_hot cpd=4.7p lowrange=1 | 89.094 | 100.14 | met on the schematic |
-| pair: largest ratio of B's output to A's over 20 Hz to 40 kHz with A's diode driven, vdd and vss each shared through 2 Ohm | at most -60 | -92.627 | dB | ff_hot | -94.048 | -92.627 | met on the schematic |
-| pair: largest ratio of A's output to B's over 20 Hz to 40 kHz with B's diode driven, vdd and vss each shared through 2 Ohm | at most -60 | -92.627 | dB | ff_hot | -94.048 | -92.627 | met on the schematic |
-| pair: park node less channel A's input, every diode parked, 0 and 1.2 uA in all | at least -50, at most 50 | 27.257 | mV | ss_cold parked=1.2e-06 | -0.50046 | 27.257 | met on the schematic |
-| pair: park node less channel B's input, every diode parked, 0 and 1.2 uA in all | at least -50, at most 50 | 27.257 | mV | ss_cold parked=1.2e-06 | -0.50046 | 27.257 | met on the schematic |
-| pair: longest time to settle within 1 % of the new level after the switch gates change, over eight moves (park to channel, channel to channel, both ways, and past three lit parked diodes) | at most 100 | 7.8601 | us | ss_cold lowrange=0 | 4.6573 | 7.8601 | met on the schematic |
-| pair: largest excursion of the channel whose diode stays while the other channel's diode moves | at most 1 | 0.0027645 | uA | ss_cold lowrange=1 | 0.0012901 | 0.0027645 | met on the schematic |
-| pair: largest distance of a moved channel's output from its new level after a move, printed for the datasheet | no limit | 10.617 | uA | tt lowrange=0 | 9.5313 | 12.656 | measured on the schematic (stretch) |
-| pair: supply current with both channels at full scale, outputs included | at most 150 | 146.77 | uA | tt lowrange=0 | 146.72 | 146.77 | met on the schematic |
-| pair: supply current against its stretch goal | at most 120 | 146.77 | uA | tt lowrange=0 | 146.72 | 146.77 | missed on the schematic (stretch) |
-| pair: time from the start of a 10 us supply ramp until the reference current first exceeds half its settled value, with the pair's three nbias filters charging | at most 20 | 10.109 | us | ss_cold | 6.836 | 10.109 | met on the schematic |
+| pair: channel A's trimmed gain through its select switch, 10 kHz, 50 nA, 70 pF, 27 C | at least 98, at most 102 | 99.516 | A/A | ss_cold temp=27 | 99.516 | 100.13 | met on the schematic |
+| pair: channel B's trimmed gain through its select switch, 10 kHz, 50 nA, 70 pF, 27 C | at least 98, at most 102 | 99.516 | A/A | ss_cold temp=27 | 99.516 | 100.13 | met on the schematic |
+| pair: difference of the two trimmed gains in % of their mean | at most 1 | 2.2971e-09 | % | ff_hot temp=27 | 1.9008e-10 | 2.2971e-09 | met on the schematic |
+| pair: gain match after each channel is trimmed, over the fixed-seed mismatch run | at most 1 | 0.45177 | % | tt temp=27 sample 12 | 0.020459 | 0.45177 | met on the schematic |
+| pair: channel A's input-referred noise through its switch, 10 kHz, 100 nA, 70 pF, diode shot noise excluded | at most 300 | 267.01 | fA/rtHz | ff_hot | 213.5 | 267.01 | met on the schematic |
+| pair: channel B's input-referred noise through its switch, 10 kHz, 100 nA, 70 pF, diode shot noise excluded | at most 300 | 267.01 | fA/rtHz | ff_hot | 213.5 | 267.01 | met on the schematic |
+| pair: on-resistance of the switch from d0 to channel A at 100 nA; the budget is set at ss_cold and 0 C | at most 340 | 196.3 | Ohm | ss_cold | 57.616 | 196.3 | met on the schematic |
+| pair: on-resistance of the switch from d1 to channel B at 100 nA | at most 340 | 196.3 | Ohm | ss_cold | 57.616 | 196.3 | met on the schematic |
+| pair: channel A's -3 dB frequency through its switch, 50 nA, high range, 70 pF | at least 80 | 122.44 | kHz | ss_cold | 122.44 | 166.69 | met on the schematic |
+| pair: channel B's -3 dB frequency through its switch, 50 nA, high range, 70 pF | at least 80 | 122.44 | kHz | ss_cold | 122.44 | 166.69 | met on the schematic |
+| pair: phase margin of channel A's transimpedance loop with its switch, 4.7 and 70 pF, both ranges | at least 50 | 89.264 | deg | ff_hot cpd=4.7p lowrange=1 | 89.264 | 99.389 | met on the schematic |
+| pair: phase margin of channel B's transimpedance loop with its switch, 4.7 and 70 pF, both ranges | at least 50 | 89.264 | deg | ff_hot cpd=4.7p lowrange=1 | 89.264 | 99.389 | met on the schematic |
+| pair: largest ratio of B's output to A's over 20 Hz to 40 kHz with A's diode driven, vdd and vss each shared through 2 Ohm | at most -60 | -92.498 | dB | ff_hot | -93.97 | -92.498 | met on the schematic |
+| pair: largest ratio of A's output to B's over 20 Hz to 40 kHz with B's diode driven, vdd and vss each shared through 2 Ohm | at most -60 | -92.498 | dB | ff_hot | -93.97 | -92.498 | met on the schematic |
+| pair: park node less channel A's input, every diode parked, 0 and 1.2 uA in all | at least -50, at most 50 | 27.966 | mV | ss_cold parked=1.2e-06 | -0.84197 | 27.966 | met on the schematic |
+| pair: park node less channel B's input, every diode parked, 0 and 1.2 uA in all | at least -50, at most 50 | 27.966 | mV | ss_cold parked=1.2e-06 | -0.84197 | 27.966 | met on the schematic |
+| pair: longest time to settle within 1 % of the new level after the switch gates change, over eight moves (park to channel, channel to channel, both ways, and past three lit parked diodes) | at most 100 | 6.6425 | us | ss_cold lowrange=0 | 3.9018 | 6.6425 | met on the schematic |
+| pair: largest excursion of the channel whose diode stays while the other channel's diode moves | at most 1 | 0.0044298 | uA | ss_cold lowrange=1 | 0.00209 | 0.0044298 | met on the schematic |
+| pair: largest distance of a moved channel's output from its new level after a move, printed for the datasheet | no limit | 10.884 | uA | tt lowrange=0 | 9.7304 | 14.197 | measured on the schematic (stretch) |
+| pair: supply current with both channels at full scale, outputs included | at most 150 | 146.69 | uA | tt lowrange=0 | 146.64 | 146.69 | met on the schematic |
+| pair: supply current against its stretch goal | at most 120 | 146.69 | uA | tt lowrange=0 | 146.64 | 146.69 | missed on the schematic (stretch) |
+| pair: time from the start of a 10 us supply ramp until the reference current first exceeds half its settled value, with the pair's three nbias filters charging | at most 20 | 9.8367 | us | ss_cold | 7.6488 | 9.8367 | met on the schematic |
 <!-- end of pair results -->
 
 The pair's benches are in `benches/` beside the channel's and share its fixture style
@@ -396,7 +412,7 @@ without the compiled register cannot pass with zeros, because its outputs stay l
 reset word's gates then read wrong (`tests/test_register.py` runs that case on a stand-in).
 
 <!-- register results: written by tools/datasheet.py -->
-From the register's rows of `signoff run signoff/photoamp.toml` at commit 2cdebba on 2026-12-20 (the run above). The flow's rows are judged once, at its own slow and fast Liberty corners, and the pair that the register routes runs at every analog corner with both cores extracted.
+From the register's rows of `signoff run signoff/photoamp.toml` at commit ccbf8c0 on 2026-12-20 (the run above). The flow's rows are judged once, at its own slow and fast Liberty corners, and the pair that the register routes runs at every analog corner with the reference, both cores and both mirrors extracted and the pair's own blocks schematics.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -409,10 +425,10 @@ From the register's rows of `signoff run signoff/photoamp.toml` at commit 2cdebb
 | register: DRC errors left by detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | register: nets with antenna violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | register: standard-cell area of the routed block, printed for the datasheet | no limit | 2297 | um2 | tt | 2297 | 2297 | measured (stretch) |
-| register: the pair under d_cosim, A's gain at 10 kHz from the lit diode (d2, 50 nA), code 16, after a word puts d2 on A and the dark d3 on B | at least 97, at most 103 | 99.479 | A/A | ss_cold | 99.479 | 99.726 | met on the schematic |
-| register: the pair under d_cosim, B's standing current from the dark diode d3 that the same word routes to it | at least 2.5, at most 10 | 3.9333 | uA | ss_cold | 3.9333 | 7.2385 | met on the schematic |
-| register: the pair under d_cosim, B's gain at 10 kHz from the lit diode after a second word swaps the two diodes | at least 97, at most 103 | 99.169 | A/A | ss_cold | 99.169 | 99.498 | met on the schematic |
-| register: the pair under d_cosim, A's standing current from the dark diode after the swap | at least 2.5, at most 10 | 3.9196 | uA | ss_cold | 3.9196 | 7.2332 | met on the schematic |
+| register: the pair under d_cosim, A's gain at 10 kHz from the lit diode (d2, 50 nA), code 16, after a word puts d2 on A and the dark d3 on B | at least 97, at most 103 | 99.324 | A/A | ss_cold | 99.324 | 99.735 | met on the schematic |
+| register: the pair under d_cosim, B's standing current from the dark diode d3 that the same word routes to it | at least 2.5, at most 10 | 4.1521 | uA | ss_cold | 4.1521 | 7.5999 | met on the schematic |
+| register: the pair under d_cosim, B's gain at 10 kHz from the lit diode after a second word swaps the two diodes | at least 97, at most 103 | 99.016 | A/A | ss_cold | 99.016 | 99.512 | met on the schematic |
+| register: the pair under d_cosim, A's standing current from the dark diode after the swap | at least 2.5, at most 10 | 4.1386 | uA | ss_cold | 4.1386 | 7.5946 | met on the schematic |
 <!-- end of register results -->
 
 | bench | figures | how |
@@ -566,6 +582,9 @@ the planted mirror fault is caught by the model's own gain, not by the agreement
   but well above the 120 uA stretch goal. Most of it is the two M1 branches (44 uA each).
 - The pair's select, park, replica and filters are schematics; its reference, cores and
   mirrors are the drawn blocks of the single channel.
+- CI takes about 30 minutes, not the 20 it is meant to stay under (see "Commands"). Most of
+  it is the trim search inside the trimmed benches, whose DC sweep steps cost about 330
+  Newton iterations each under signoff's ngspice settings.
 - The register's hold slack at the fast corner is small (see its results), with the clock's
   0.25 ns of uncertainty already taken from it. The flow's hold repair did not lengthen the
   chain's flop-to-flop paths: with a margin of 0.3 ns it found no violation, and with 0.5 ns

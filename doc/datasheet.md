@@ -2,7 +2,7 @@
 
 This page is written by `tools/datasheet.py`; edit the generator, not the page.
 
-hoop-photoamp turns a photodiode's current into an output current with a trimmed gain of 100 A/A (33.3 A/A in the low range) for a laser Doppler perfusion probe, on SKY130 with the 1.8 V devices. Every figure below names the run that made it and says whether it comes from the extracted core, the schematic or the Verilog-A model.
+hoop-photoamp turns a photodiode's current into an output current with a trimmed gain of 100 A/A (33.3 A/A in the low range) for a laser Doppler perfusion probe, on SKY130 with the 1.8 V devices. Every figure below names the run that made it and says whether it comes from the extracted blocks (the reference, the core and the mirror, each drawn and extracted by Magic with wiring capacitance), the schematic or the Verilog-A model.
 
 ## Pins
 
@@ -28,163 +28,190 @@ hoop-photoamp turns a photodiode's current into an output current with a trimmed
 
 ## Figures against the specification
 
-From `signoff run signoff/photoamp.toml` at commit 2cdebba on 2026-12-20, which ended `SIGNOFF PASS photoamp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The core is simulated from its drawn layout, extracted by Magic with wiring capacitance; the reference and the mirror are schematics, which is why signoff marks each row "on the schematic". Worst is the value with the least margin over the row's corners, conditions and samples.
+From `signoff run signoff/photoamp.toml` at commit ccbf8c0 on 2026-12-20, which ended `SIGNOFF PASS photoamp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The reference, the core and the mirror are simulated from their drawn layouts, extracted by Magic with wiring capacitance, so every row of the channel is judged on the extraction. Worst is the value with the least margin over the row's corners, conditions and samples.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| trimmed gain at 10 kHz and 50 nA, high range, 70 pF, at 27 C at every process and supply corner | at least 98, at most 102 | 99.059 | A/A | ss_cold temp=27 vdd=1.62 | 99.059 | 100.11 | met on the schematic |
-| trimmed gain at 10 kHz and 50 nA, high range, 70 pF, over 0 to 70 C | at least 97, at most 103 | 98.969 | A/A | ss_cold temp=0 | 98.969 | 100.01 | met on the schematic |
-| low-range gain at 10 kHz with the high range's trim code, 33.33 A/A within 3% | at least 32.33, at most 34.33 | 32.992 | A/A | ss_cold | 32.992 | 33.293 | met on the schematic |
-| chosen trim code stays inside the 5-bit range, so the range covers the untrimmed error | at least 1, at most 30 | 15 |  | tt | 15 | 16 | met on the schematic |
-| chosen trim code over the fixed-seed mismatch run | at least 1, at most 30 | 14 |  | tt sample 5 | 14 | 17 | met on the schematic |
-| gain at 10 kHz before trim (mid-scale code), printed for the datasheet | no limit | 99.372 | A/A | tt | 98.969 | 99.372 | measured on the schematic (stretch) |
-| input-referred noise at 10 kHz and 100 nA, high range, 70 pF, diode shot noise excluded | at most 300 | 267.22 | fA/rtHz | ff_hot | 213.55 | 267.22 | met on the schematic |
-| noise_stretch | at most 250 | 235.19 | fA/rtHz | tt | 235.19 | 235.19 | met on the schematic (stretch) |
-| -3 dB frequency of the output current, high range, 70 pF | at least 80 | 102.6 | kHz | ss_cold | 102.6 | 143.71 | met on the schematic |
-| bandwidth_stretch | at least 100 | 102.6 | kHz | ss_cold | 102.6 | 143.71 | met on the schematic (stretch) |
-| phase margin of the transimpedance loop, 4.7 and 70 pF, both ranges | at least 50 | 88.528 | deg | ff_hot cpd=4.7p lowrange=1 | 88.528 | 99.202 | met on the schematic |
-| phase margin of the flipped voltage follower's local loop, 4.7 and 70 pF, both ranges | at least 50 | 85.198 | deg | ff_hot cpd=70p lowrange=0 | 85.198 | 86.965 | met on the schematic |
-| output current at zero photocurrent, both ranges, output at 0.1 and 0.5 V | at least 2.5, at most 10 | 3.9252 | uA | ss_cold lowrange=1 vout=0.5 | 3.9252 | 7.378 | met on the schematic |
-| standing output current over the fixed-seed mismatch run | at least 2.5, at most 10 | 4.2657 | uA | tt lowrange=1 vout=0.5 sample 1 | 4.2657 | 5.6574 | met on the schematic |
-| supply current, output included, at full-scale photocurrent in each range | at most 150 | 74.074 | uA | tt lowrange=0 | 74.052 | 74.074 | met on the schematic |
-| time from the start of a 10 us supply ramp until the reference current first exceeds half its settled value; the run length if it settles under 0.5 uA | at most 20 | 10.177 | us | ss_cold | 6.3288 | 10.177 | met on the schematic |
-| whole channel in transient from power-up, 50 nA DC and 10 kHz signal, mid-scale trim code | at least 95, at most 105 | 99.658 | A/A | tt | 99.658 | 99.658 | met on the schematic |
-| whole channel in transient from power-up at every corner, mid-scale trim code | at least 90, at most 110 | 99.371 | A/A | ss_cold | 99.371 | 99.658 | met on the schematic |
-| Verilog-A model's trimmed gain at 10 kHz against the transistors at the same corner | at most 2 | 0.3572 | % | ss_cold | 0.2573 | 0.3572 | met on the schematic |
-| the model's own trimmed gain at 10 kHz, so that a fault inside one block, which moves the model and the transistors alike, still fails | at least 98, at most 102 | 98.616 | A/A | ss_cold | 98.616 | 99.64 | met on the schematic |
-| the model's -3 dB frequency against the transistors', at 50 nA, high range, trimmed code | at most 10 | 1.196 | % | ss_cold | 0.56 | 1.196 | met on the schematic |
-| the model's standing current at zero light against the transistors', output at 0.3 V | at most 10 | 1.278 | % | ff_hot | 0.7524 | 1.278 | met on the schematic |
-| the model's input-referred noise at 10 kHz and 50 nA against the transistors' | at most 10 | 0.3878 | % | ff_hot | 0.02829 | 0.3878 | met on the schematic |
-| standing current at the trimmed code of each mismatch sample at ss_cold, low range, output at 0.5 V | at least 2.5, at most 10 | 3.1307 | uA | ss_cold lowrange=1 vout=0.5 sample 1 | 3.1307 | 4.3812 | met on the schematic |
-| trimmed gain at 10 kHz and 100 nA (full scale), high range, 70 pF, over 0 to 70 C | at least 97, at most 103 | 98.826 | A/A | ss_cold temp=0 | 98.826 | 100.18 | met on the schematic |
-| follower phase margin at full-scale photocurrent (100 nA high range, 300 nA low range) | at least 50 | 85.198 | deg | ff_hot cpd=70p lowrange=0 | 85.198 | 87.055 | met on the schematic |
-| follower phase margin at zero photocurrent | at least 50 | 85.893 | deg | ff_hot cpd=70p lowrange=0 | 85.893 | 87.029 | met on the schematic |
-| output excursion beyond the band between its settled levels after lo rises, 50 nA, 70 pF | at most 1 | 0.31877 | uA | ff_hot | 0.17341 | 0.31877 | met on the schematic |
-| output excursion beyond the band between its settled levels after lo falls, 50 nA, 70 pF | at most 1 | 0.033718 | uA | ss_cold | 0.021855 | 0.033718 | met on the schematic |
-| time from the rising edge of lo until the output stays within 1% of its low-range level | at most 100 | 43.649 | us | tt | 34.019 | 43.649 | met on the schematic |
-| time from the falling edge of lo until the output stays within 1% of its high-range level | at most 100 | 35.048 | us | ff_hot | 18.031 | 35.048 | met on the schematic |
-| fall of the settled output when lo rises at 50 nA, mid-scale code: 50 nA times 100 less 33.3 A/A, within 10% | at least 3, at most 3.67 | 3.3189 | uA | ff_hot | 3.3189 | 3.3343 | met on the schematic |
-| largest deviation of the DC output from its best-fit line over 0 to 100 nA, high range, mid-scale code, in % of the fitted span (slope times 100 nA) | at most 1 | 0.14837 | % | ff_hot | 0.013263 | 0.14837 | met on the schematic |
-| largest deviation of the DC output from its best-fit line over 0 to 300 nA, low range, mid-scale code, in % of the fitted span (slope times 300 nA) | at most 1 | 0.14819 | % | ff_hot | 0.012502 | 0.14819 | met on the schematic |
-| slope of the best-fit line of the DC output over 0 to 100 nA, high range, mid-scale code, printed for the datasheet | no limit | 99.633 | A/A | tt | 99.37 | 99.633 | measured on the schematic (stretch) |
-| slope of the best-fit line of the DC output over 0 to 300 nA, low range, mid-scale code, printed for the datasheet | no limit | 33.173 | A/A | tt | 33.097 | 33.173 | measured on the schematic (stretch) |
-| input-referred noise integrated over 20 Hz to 40 kHz at 100 nA, high range, 70 pF, diode shot noise excluded, against 300 fA/rtHz over the band | at most 59.98 | 55.747 | pA | ff_hot | 45.082 | 55.747 | met on the schematic |
-| input-referred noise density at 10 Hz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 1269 | fA/rtHz | tt | 1149.9 | 1436.6 | measured on the schematic (stretch) |
-| input-referred noise density at 100 Hz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 516.95 | fA/rtHz | tt | 468.12 | 586.21 | measured on the schematic (stretch) |
-| input-referred noise density at 1 kHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 274.92 | fA/rtHz | tt | 248.84 | 313.43 | measured on the schematic (stretch) |
-| input-referred noise density at 10 kHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 235.19 | fA/rtHz | tt | 213.55 | 267.22 | measured on the schematic (stretch) |
-| input-referred noise density at 100 kHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 361.36 | fA/rtHz | tt | 347.24 | 387.11 | measured on the schematic (stretch) |
-| input-referred noise density at 1 MHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 2967.5 | fA/rtHz | tt | 2936.8 | 3134.4 | measured on the schematic (stretch) |
+| trimmed gain at 10 kHz and 50 nA, high range, 70 pF, at 27 C at every process and supply corner | at least 98, at most 102 | 99.519 | A/A | ss_cold temp=27 vdd=1.62 | 99.519 | 100.12 | met |
+| trimmed gain at 10 kHz and 50 nA, high range, 70 pF, over 0 to 70 C | at least 97, at most 103 | 99.387 | A/A | ss_cold temp=0 | 99.387 | 100.11 | met |
+| low-range gain at 10 kHz with the high range's trim code, 33.33 A/A within 3% | at least 32.33, at most 34.33 | 33.122 | A/A | ss_cold | 33.122 | 33.305 | met |
+| chosen trim code stays inside the 5-bit range, so the range covers the untrimmed error | at least 1, at most 30 | 15 |  | tt | 15 | 15 | met |
+| chosen trim code over the fixed-seed mismatch run | at least 1, at most 30 | 13 |  | tt sample 4 | 13 | 17 | met |
+| gain at 10 kHz before trim (mid-scale code), printed for the datasheet | no limit | 99.382 | A/A | tt | 98.821 | 99.424 | measured (stretch) |
+| input-referred noise at 10 kHz and 100 nA, high range, 70 pF, diode shot noise excluded | at most 300 | 267.22 | fA/rtHz | ff_hot | 213.71 | 267.22 | met |
+| noise_stretch | at most 250 | 235.26 | fA/rtHz | tt | 235.26 | 235.26 | met (stretch) |
+| -3 dB frequency of the output current, high range, 70 pF | at least 80 | 123.14 | kHz | ss_cold | 123.14 | 167.28 | met |
+| bandwidth_stretch | at least 100 | 123.14 | kHz | ss_cold | 123.14 | 167.28 | met (stretch) |
+| phase margin of the transimpedance loop, 4.7 and 70 pF, both ranges | at least 50 | 88.715 | deg | ff_hot cpd=4.7p lowrange=1 | 88.715 | 98.604 | met |
+| phase margin of the flipped voltage follower's local loop, 4.7 and 70 pF, both ranges | at least 50 | 86.759 | deg | ff_hot cpd=70p lowrange=0 | 86.759 | 88.036 | met |
+| output current at zero photocurrent, both ranges, output at 0.1 and 0.5 V | at least 2.5, at most 10 | 4.2634 | uA | ss_cold lowrange=1 vout=0.5 | 4.2634 | 7.6947 | met |
+| standing output current over the fixed-seed mismatch run | at least 2.5, at most 10 | 4.7977 | uA | tt lowrange=1 vout=0.5 sample 23 | 4.7977 | 6.2126 | met |
+| supply current, output included, at full-scale photocurrent in each range | at most 150 | 74.028 | uA | tt lowrange=0 | 74.006 | 74.028 | met |
+| time from the start of a 10 us supply ramp until the reference current first exceeds half its settled value; the run length if it settles under 0.5 uA | at most 20 | 9.6953 | us | ss_cold | 6.3632 | 9.6953 | met |
+| whole channel in transient from power-up, 50 nA DC and 10 kHz signal, mid-scale trim code | at least 95, at most 105 | 99.671 | A/A | tt | 99.671 | 99.671 | met |
+| whole channel in transient from power-up at every corner, mid-scale trim code | at least 90, at most 110 | 99.229 | A/A | ss_cold | 99.229 | 99.671 | met |
+| Verilog-A model's trimmed gain at 10 kHz against the transistors at the same corner | at most 2 | 0.02024 | % | ss_cold | 0.006699 | 0.02024 | met |
+| the model's own trimmed gain at 10 kHz, so that a fault inside one block, which moves the model and the transistors alike, still fails | at least 98, at most 102 | 99.407 | A/A | ss_cold | 99.407 | 100.02 | met |
+| the model's -3 dB frequency against the transistors', at 50 nA, high range, trimmed code | at most 10 | 1.157 | % | ss_cold | 0.4195 | 1.157 | met |
+| the model's standing current at zero light against the transistors', output at 0.3 V | at most 10 | 0.1554 | % | ss_cold | 0.05867 | 0.1554 | met |
+| the model's input-referred noise at 10 kHz and 50 nA against the transistors' | at most 10 | 0.4056 | % | ff_hot | 0.07999 | 0.4056 | met |
+| standing current at the trimmed code of each mismatch sample at ss_cold, low range, output at 0.5 V | at least 2.5, at most 10 | 3.6098 | uA | ss_cold lowrange=1 vout=0.5 sample 23 | 3.6098 | 4.8846 | met |
+| trimmed gain at 10 kHz and 100 nA (full scale), high range, 70 pF, over 0 to 70 C | at least 97, at most 103 | 99.246 | A/A | ss_cold temp=0 | 99.246 | 100.26 | met |
+| follower phase margin at full-scale photocurrent (100 nA high range, 300 nA low range) | at least 50 | 86.985 | deg | ff_hot cpd=70p lowrange=0 | 86.985 | 89.138 | met |
+| follower phase margin at zero photocurrent | at least 50 | 86.759 | deg | ff_hot cpd=70p lowrange=0 | 86.759 | 88.036 | met |
+| output excursion beyond the band between its settled levels after lo rises, 50 nA, 70 pF | at most 1 | 0.31653 | uA | ff_hot | 0.16664 | 0.31653 | met |
+| output excursion beyond the band between its settled levels after lo falls, 50 nA, 70 pF | at most 1 | 0.032378 | uA | tt | 0.031471 | 0.032378 | met |
+| time from the rising edge of lo until the output stays within 1% of its low-range level | at most 100 | 44.647 | us | tt | 35.417 | 44.647 | met |
+| time from the falling edge of lo until the output stays within 1% of its high-range level | at most 100 | 34.848 | us | ff_hot | 18.029 | 34.848 | met |
+| fall of the settled output when lo rises at 50 nA, mid-scale code: 50 nA times 100 less 33.3 A/A, within 10% | at least 3, at most 3.67 | 3.3215 | uA | ss_cold | 3.3215 | 3.3322 | met |
+| largest deviation of the DC output from its best-fit line over 0 to 100 nA, high range, mid-scale code, in % of the fitted span (slope times 100 nA) | at most 1 | 0.11665 | % | ff_hot | 0.012837 | 0.11665 | met |
+| largest deviation of the DC output from its best-fit line over 0 to 300 nA, low range, mid-scale code, in % of the fitted span (slope times 300 nA) | at most 1 | 0.11642 | % | ff_hot | 0.012045 | 0.11642 | met |
+| slope of the best-fit line of the DC output over 0 to 100 nA, high range, mid-scale code, printed for the datasheet | no limit | 99.552 | A/A | tt | 99.076 | 99.552 | measured (stretch) |
+| slope of the best-fit line of the DC output over 0 to 300 nA, low range, mid-scale code, printed for the datasheet | no limit | 33.145 | A/A | tt | 33.006 | 33.145 | measured (stretch) |
+| input-referred noise integrated over 20 Hz to 40 kHz at 100 nA, high range, 70 pF, diode shot noise excluded, against 300 fA/rtHz over the band | at most 59.98 | 55.697 | pA | ff_hot | 45.054 | 55.697 | met |
+| input-referred noise density at 10 Hz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 1264.4 | fA/rtHz | tt | 1147.8 | 1429 | measured (stretch) |
+| input-referred noise density at 100 Hz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 515.4 | fA/rtHz | tt | 467.46 | 583.62 | measured (stretch) |
+| input-referred noise density at 1 kHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 274.98 | fA/rtHz | tt | 249.17 | 313.21 | measured (stretch) |
+| input-referred noise density at 10 kHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 235.26 | fA/rtHz | tt | 213.71 | 267.22 | measured (stretch) |
+| input-referred noise density at 100 kHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 358.05 | fA/rtHz | tt | 343.54 | 384.07 | measured (stretch) |
+| input-referred noise density at 1 MHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 2885.5 | fA/rtHz | tt | 2871.2 | 3028.3 | measured (stretch) |
 
-From `signoff run signoff/core.toml` at commit 2cdebba on 2026-12-20, which ended `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn core, and the noise row on the whole channel with the extracted core.
+From `signoff run signoff/bias.toml` at commit ccbf8c0 on 2026-12-20, which ended `SIGNOFF PASS bias: 5 passed; not applicable: lef, rebuilt, goals, faults`: DRC (KLayout and Magic), LVS and extraction of the drawn reference, and its start-up time with the reference alone and the channel's gate loads.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input-referred noise at 10 kHz and 100 nA, high range, 70 pF, diode shot noise excluded, from .noise on the extracted core | at most 300 | 267.22 | fA/rtHz | ff_hot | 213.55 | 267.22 | met |
-| drawn area of the core, against its 250 x 250 um budget | at most 62500 | 47203 | um2 | the bounding box of core | 47203 | 47203 | met (stretch) |
+| time from the start of a 10 us supply ramp until Iref first exceeds half its value at the end of the run, the reference alone with the channel's gate loads | at most 20 | 10.029 | us | ss_cold | 6.8757 | 10.029 | met |
+
+From `signoff run signoff/core.toml` at commit ccbf8c0 on 2026-12-20, which ended `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn core, and the noise row on the whole channel with the extracted core.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| input-referred noise at 10 kHz and 100 nA, high range, 70 pF, diode shot noise excluded, from .noise on the extracted core | at most 300 | 267.28 | fA/rtHz | ff_hot | 213.65 | 267.28 | met |
+| drawn area of the core, against its 250 x 250 um budget | at most 62500 | 47369 | um2 | the bounding box of core | 47369 | 47369 | met (stretch) |
+
+From `signoff run signoff/mirror.toml` at commit ccbf8c0 on 2026-12-20, which ended `SIGNOFF PASS mirror: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn mirror, and its output noise at 10 kHz referred to the channel's input.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| mirror's output noise at 10 kHz and 1.7 uA of copy current, output at 0.3 V, referred to the channel input through its gain of 100 A/A, against the sink and mirror budget | at most 50 | 31.963 | fA/rtHz | ss_cold | 31.791 | 31.963 | met |
+
+## Standing current over mismatch
+
+The standing current at each mismatch sample's own trimmed code, at the two corners that bound it: ss_cold in the low range with the output at 0.5 V, where it reads lowest, and ff_hot in the high range at 0.1 V, where it reads highest. The margin is the distance from the mean to the limit in sample sigmas. From `make yield` at commit 483542b on 2026-12-20, which ran `signoff sim signoff/photoamp.toml standing --corner ss_cold --samples 200 -j 8 --at lowrange=1 --at vout=0.5` and `signoff sim signoff/photoamp.toml standing --corner ff_hot --samples 200 -j 8 --at lowrange=0 --at vout=0.1`. signoff marked the runs' netlists `configured` (every drawn block from its extracted layout).
+
+| Corner | Conditions | Limit | Samples | Mean (uA) | Sigma (uA) | Least (uA) | Greatest (uA) | Margin (sigma) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | lowrange=1 vout=0.5 | at least 2.5 uA | 200 | 4.242 | 0.365 | 3.217 | 5.362 | 4.77 |
+| ff_hot | lowrange=0 vout=0.1 | at most 10 uA | 200 | 7.668 | 0.445 | 6.487 | 9.063 | 5.24 |
 
 ## Frequency response and noise
 
-Gain from `signoff sim signoff/photoamp.toml curves --corner tt` at commit 2cdebba on 2026-12-20, with the extracted core, code 16, 50 nA.
+Gain from `signoff sim signoff/photoamp.toml curves --corner tt` at commit ccbf8c0 on 2026-12-20, with the extracted blocks, code 16, 50 nA.
 
 ![gain](plots/gain.png)
 
-Input noise from the noise_spectrum bench of `signoff run signoff/photoamp.toml` at commit 2cdebba, with the extracted core, code 16, 100 nA, high range, diode shot noise excluded: `.noise` from 10 Hz to 1 MHz at 20 points a decade. The band figure is the input noise integrated over the Doppler band, 20 Hz to 40 kHz, from a second sweep in 10 Hz steps; its row holds it to 300 fA/rtHz over the band (59.98 pA).
+Input noise from the noise_spectrum bench of `signoff run signoff/photoamp.toml` at commit ccbf8c0, with the extracted blocks, code 16, 100 nA, high range, diode shot noise excluded: `.noise` from 10 Hz to 1 MHz at 20 points a decade. The band figure is the input noise integrated over the Doppler band, 20 Hz to 40 kHz, from a second sweep in 10 Hz steps; its row holds it to 300 fA/rtHz over the band (59.98 pA).
 
 ![noise](plots/noise.png)
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| input noise at 10 Hz | fA/rtHz | 1269 | 1150 | 1437 |
-| input noise at 100 Hz | fA/rtHz | 516.9 | 468.1 | 586.2 |
-| input noise at 1 kHz | fA/rtHz | 274.9 | 248.8 | 313.4 |
-| input noise at 10 kHz | fA/rtHz | 235.2 | 213.6 | 267.2 |
-| input noise at 100 kHz | fA/rtHz | 361.4 | 347.2 | 387.1 |
-| input noise at 1 MHz | fA/rtHz | 2968 | 3134 | 2937 |
-| input noise over 20 Hz to 40 kHz | pA rms | 49.35 | 45.08 | 55.75 |
+| input noise at 10 Hz | fA/rtHz | 1264 | 1148 | 1429 |
+| input noise at 100 Hz | fA/rtHz | 515.4 | 467.5 | 583.6 |
+| input noise at 1 kHz | fA/rtHz | 275 | 249.2 | 313.2 |
+| input noise at 10 kHz | fA/rtHz | 235.3 | 213.7 | 267.2 |
+| input noise at 100 kHz | fA/rtHz | 358 | 343.5 | 384.1 |
+| input noise at 1 MHz | fA/rtHz | 2885 | 3028 | 2871 |
+| input noise over 20 Hz to 40 kHz | pA rms | 49.31 | 45.05 | 55.7 |
 
 ## DC linearity
 
-From the linearity bench of `signoff run signoff/photoamp.toml` at commit 2cdebba, with the extracted core: the whole channel at DC with the 70 pF photodiode, output at 0.3 V, code 16, swept from 0 to 100 nA in 1 nA steps in the high range and 0 to 300 nA in 3 nA steps in the low range. The deviation is the largest distance of the output from its least-squares line, in % of the fitted span (the slope times 100 nA or 300 nA).
+From the linearity bench of `signoff run signoff/photoamp.toml` at commit ccbf8c0, with the extracted core: the whole channel at DC with the 70 pF photodiode, output at 0.3 V, code 16, swept from 0 to 100 nA in 1 nA steps in the high range and 0 to 300 nA in 3 nA steps in the low range. The deviation is the largest distance of the output from its least-squares line, in % of the fitted span (the slope times 100 nA or 300 nA).
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| DC slope, high range | A/A | 99.63 | 99.37 | 99.42 |
-| largest deviation, high range | % of span | 0.0438 | 0.01326 | 0.1484 |
-| DC slope, low range | A/A | 33.17 | 33.11 | 33.1 |
-| largest deviation, low range | % of span | 0.0433 | 0.0125 | 0.1482 |
+| DC slope, high range | A/A | 99.55 | 99.08 | 99.51 |
+| largest deviation, high range | % of span | 0.03372 | 0.01284 | 0.1166 |
+| DC slope, low range | A/A | 33.15 | 33.01 | 33.13 |
+| largest deviation, low range | % of span | 0.03322 | 0.01205 | 0.1164 |
 
 ## Noise at 10 kHz by block
 
-Input-referred, at tt, 100 nA, high range, 70 pF, from `signoff sim signoff/photoamp.toml curves --corner tt --schematic` at commit 2cdebba, on the schematic netlists, because the extracted core's devices are renumbered and cannot be grouped by name. The total is 235.2 fA/rtHz at a gain of 99.41 A/A from the diode current to the output current. The groups add in power.
+Input-referred, at tt, 100 nA, high range, 70 pF, from `signoff sim signoff/photoamp.toml curves --corner tt --schematic` at commit ccbf8c0, on the schematic netlists, because the extracted blocks' devices are renumbered and cannot be grouped by name. The total is 235.3 fA/rtHz at a gain of 99.4 A/A from the diode current to the output current. The groups add in power.
 
 | Group | fA/rtHz |
 |---|---|
 | Rf (twelve units and the trim piece) | 204.1 |
-| M1 | 35.6 |
+| M1 | 35.5 |
 | TIA load and its resistor | 15.2 |
-| M2 and its cascode | 54.8 |
+| M2 and its cascode | 54.9 |
 | range switch and its gate drive | 0.1 |
-| Rg with its trim segments and switches | 50.4 |
+| Rg with its trim segments and switches | 50.3 |
 | follower sink and its resistor | 48.4 |
-| MNfb and its resistor | 33.5 |
-| mirror | 49.8 |
-| bias block | 25.8 |
+| MNfb, MNcopy and their resistors | 47.5 |
+| mirror | 37.0 |
+| bias block | 26.1 |
 | photodiode shunt | 1.3 |
 | everything else | 1.0 |
 
 ## Trim
 
-Output slope for every code between 40 and 60 nA at 1.8 V and 27 C, from the trim search of `signoff run signoff/photoamp.toml` at tt, commit 2cdebba, with the extracted core. The search picks the code whose slope is nearest 100 A/A, and the gain rows above are measured at that code.
+Output slope for every code between 40 and 60 nA at 1.8 V and 27 C, from the trim search of `signoff run signoff/photoamp.toml` at tt, commit ccbf8c0, with the extracted blocks. The search picks the code whose slope is nearest 100 A/A, and the gain rows above are measured at that code.
 
 | Code | Slope (A/A) | Code | Slope (A/A) | Code | Slope (A/A) | Code | Slope (A/A) |
 |---|---|---|---|---|---|---|---|
-| 0 | 109.606 | 8 | 104.408 | 16 | 99.666 | 24 | 95.338 |
-| 1 | 108.929 | 9 | 103.792 | 17 | 99.104 | 25 | 94.823 |
-| 2 | 108.260 | 10 | 103.184 | 18 | 98.549 | 26 | 94.313 |
-| 3 | 107.599 | 11 | 102.583 | 19 | 97.999 | 27 | 93.809 |
-| 4 | 106.947 | 12 | 101.989 | 20 | 97.457 | 28 | 93.310 |
-| 5 | 106.301 | 13 | 101.401 | 21 | 96.919 | 29 | 92.816 |
-| 6 | 105.664 | 14 | 100.821 | 22 | 96.388 | 30 | 92.327 |
-| 7 | 105.034 | 15 (chosen) | 100.246 | 23 | 95.861 | 31 | 91.843 |
+| 0 | 109.496 | 8 | 104.310 | 16 | 99.581 | 24 | 95.265 |
+| 1 | 108.820 | 9 | 103.696 | 17 | 99.020 | 25 | 94.751 |
+| 2 | 108.153 | 10 | 103.090 | 18 | 98.467 | 26 | 94.243 |
+| 3 | 107.494 | 11 | 102.490 | 19 | 97.919 | 27 | 93.740 |
+| 4 | 106.843 | 12 | 101.898 | 20 | 97.377 | 28 | 93.243 |
+| 5 | 106.199 | 13 | 101.312 | 21 | 96.841 | 29 | 92.750 |
+| 6 | 105.564 | 14 | 100.733 | 22 | 96.311 | 30 | 92.263 |
+| 7 | 104.935 | 15 (chosen) | 100.159 | 23 | 95.786 | 31 | 91.780 |
 
 ## Extraction against schematic
 
-Schematic figures from `signoff sim signoff/photoamp.toml trim bandwidth noise --schematic --samples 0`, extracted figures from the sign-off run above, both at commit 2cdebba. The budget is a move of the untrimmed gain under one trim step (0.55 %), at most 3 kHz of bandwidth lost and at most 5 fA/rtHz of noise added. The trimmed gain is not compared, because the trim search reruns on the extraction.
+Schematic figures from `signoff sim signoff/photoamp.toml trim bandwidth noise standing startup --schematic --samples 0`, with every block a schematic, extracted figures from the sign-off run above, both at commit ccbf8c0. The budget is a move of the untrimmed gain under one trim step (0.55 %), at most 3 kHz of bandwidth lost and at most 5 fA/rtHz of noise added. The trimmed gain is not compared, because the trim search reruns on the extraction.
 
 | Figure | Corner | Schematic | Extracted | Change | Budget | Status |
 |---|---|---|---|---|---|---|
-| untrimmed gain at code 16 | tt | 99.378 | 99.372 | -0.00624 % (moved) | under 0.55 % | within |
-| untrimmed gain at code 16 | ss_cold | 98.985 | 98.969 | -0.0156 % (moved) | under 0.55 % | within |
-| untrimmed gain at code 16 | ff_hot | 99.293 | 99.289 | -0.00413 % (moved) | under 0.55 % | within |
-| -3 dB bandwidth | tt | 124.6 | 123.31 | +1.29 kHz (lost) | at most 3.0 kHz lost | within |
-| -3 dB bandwidth | ss_cold | 103.65 | 102.6 | +1.05 kHz (lost) | at most 3.0 kHz lost | within |
-| -3 dB bandwidth | ff_hot | 145.23 | 143.71 | +1.52 kHz (lost) | at most 3.0 kHz lost | within |
-| input noise at 10 kHz | tt | 235.17 | 235.19 | +0.0127 fA/rtHz (added) | at most 5.0 fA/rtHz added | within |
-| input noise at 10 kHz | ss_cold | 213.53 | 213.55 | +0.0251 fA/rtHz (added) | at most 5.0 fA/rtHz added | within |
-| input noise at 10 kHz | ff_hot | 267.21 | 267.22 | +0.00952 fA/rtHz (added) | at most 5.0 fA/rtHz added | within |
+| untrimmed gain at code 16 | tt | 99.388 | 99.382 | -0.00574 % (moved) | under 0.55 % | within |
+| untrimmed gain at code 16 | ss_cold | 99 | 98.821 | -0.181 % (moved) | under 0.55 % | within |
+| untrimmed gain at code 16 | ff_hot | 99.337 | 99.424 | +0.0873 % (moved) | under 0.55 % | within |
+| -3 dB bandwidth | tt | 148.79 | 146.53 | +2.26 kHz (lost) | at most 3.0 kHz lost | within |
+| -3 dB bandwidth | ss_cold | 124.95 | 123.14 | +1.81 kHz (lost) | at most 3.0 kHz lost | within |
+| -3 dB bandwidth | ff_hot | 169.95 | 167.28 | +2.66 kHz (lost) | at most 3.0 kHz lost | within |
+| input noise at 10 kHz | tt | 235.25 | 235.26 | +0.00593 fA/rtHz (added) | at most 5.0 fA/rtHz added | within |
+| input noise at 10 kHz | ss_cold | 213.63 | 213.71 | +0.0851 fA/rtHz (added) | at most 5.0 fA/rtHz added | within |
+| input noise at 10 kHz | ff_hot | 267.27 | 267.22 | -0.0532 fA/rtHz (added) | at most 5.0 fA/rtHz added | within |
+| standing current, low range, 0.5 V | tt | 5.5251 | 5.5238 | -0.0243 % (moved) | none | printed |
+| standing current, low range, 0.5 V | ss_cold | 4.2435 | 4.2634 | +0.469 % (moved) | none | printed |
+| standing current, low range, 0.5 V | ff_hot | 7.715 | 7.6904 | -0.319 % (moved) | none | printed |
+| start-up time | tt | 8.3127 | 8.2471 | -0.0656 us (added) | none | printed |
+| start-up time | ss_cold | 9.4213 | 9.6953 | +0.274 us (added) | none | printed |
+| start-up time | ff_hot | 6.9981 | 6.3632 | -0.635 us (added) | none | printed |
 
 ## Power-up
 
-From `signoff sim signoff/photoamp.toml powerup` at commit 2cdebba, with the extracted core: the whole channel from a 10 us supply ramp at 50 nA and code 16. The settling time runs from the start of the ramp to the last moment the output is more than 1 % away from its final level (the average over the last 50 us of a 4 ms run). Most of it is the nbias filter, whose time constant is 235 us.
+From `signoff sim signoff/photoamp.toml powerup` at commit ccbf8c0, with the extracted blocks: the whole channel from a 10 us supply ramp at 50 nA and code 16. The settling time runs from the start of the ramp to the last moment the output is more than 1 % away from its final level (the average over the last 50 us of a 4 ms run). Most of it is the nbias filter, whose time constant is 235 us.
 
 | Corner | Final output (uA) | Settled within 1 % after (us) |
 |---|---|---|
-| tt | 10.107 | 1467 |
-| ss_cold | 8.878 | 1588 |
-| ff_hot | 12.181 | 1328 |
+| tt | 10.385 | 1459 |
+| ss_cold | 9.123 | 1578 |
+| ff_hot | 12.505 | 1320 |
 
 ## Range change
 
-From the range_change bench of `signoff run signoff/photoamp.toml` at commit 2cdebba, with the extracted core: the whole channel at 50 nA and code 16, 70 pF, lo stepped up and back down through 10 kOhm with 5 ns edges. The switch gates ramp over 15 to 40 us, so the switch's channel charge reaches pd as a few nA. The spike is the excursion beyond the band between the settled levels.
+From the range_change bench of `signoff run signoff/photoamp.toml` at commit ccbf8c0, with the extracted blocks: the whole channel at 50 nA and code 16, 70 pF, lo stepped up and back down through 10 kOhm with 5 ns edges. The switch gates ramp over 15 to 40 us, so the switch's channel charge reaches pd as a few nA. The spike is the excursion beyond the band between the settled levels.
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| spike after lo rises | uA | 0.2234 | 0.1734 | 0.3188 |
-| spike after lo falls | uA | 0.03309 | 0.03372 | 0.02186 |
-| settling to 1 % after lo rises | us | 43.65 | 34.02 | 39.34 |
-| settling to 1 % after lo falls | us | 32.65 | 18.03 | 35.05 |
-| settled step at 50 nA | uA | 3.334 | 3.331 | 3.319 |
+| spike after lo rises | uA | 0.2152 | 0.1666 | 0.3165 |
+| spike after lo falls | uA | 0.03238 | 0.03228 | 0.03147 |
+| settling to 1 % after lo rises | us | 44.65 | 35.42 | 39.54 |
+| settling to 1 % after lo falls | us | 33.05 | 18.03 | 34.85 |
+| settled step at 50 nA | uA | 3.332 | 3.322 | 3.323 |
 
 ## Channel pair
 
@@ -199,50 +226,50 @@ The pair is the second product built from the same blocks: one reference, two ch
 | trim_a4..trim_a0, trim_b4..trim_b0 | digital in | each channel's static gain code, as the single channel's |
 | a0_n..a3_n, b0_n..b3_n, p0_n..p3_n | digital in | switch gates, active low: ak_n joins dk to channel A, bk_n to channel B, pk_n to the park node |
 
-Figures from the pair's benches in `signoff run signoff/photoamp.toml` at commit 2cdebba, with both cores extracted and every other block a schematic. A takes d0 and B takes d1, 70 pF each, unless a row says otherwise. A cell with two figures spans the row's conditions at that corner.
+Figures from the pair's benches in `signoff run signoff/photoamp.toml` at commit ccbf8c0, with the reference, both cores and both mirrors extracted and the pair's own blocks schematics. A takes d0 and B takes d1, 70 pF each, unless a row says otherwise. A cell with two figures spans the row's conditions at that corner.
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| A's trimmed gain at 10 kHz, 50 nA, 27 C | A/A | 99.95 | 99.06 | 100 |
-| B's trimmed gain at 10 kHz, 50 nA, 27 C | A/A | 99.95 | 99.06 | 100 |
-| gain match after trim | % | 3.502e-10 | 3.533e-10 | 9.999e-10 |
-| A's input noise at 10 kHz, 100 nA | fA/rtHz | 235 | 213.4 | 266.9 |
-| B's input noise at 10 kHz, 100 nA | fA/rtHz | 235 | 213.4 | 266.9 |
-| on-resistance of d0's switch to A | Ohm | 82.49 | 196.8 | 57.64 |
-| on-resistance of d1's switch to B | Ohm | 82.49 | 196.8 | 57.64 |
-| A's -3 dB frequency | kHz | 123 | 102.2 | 143.3 |
-| B's -3 dB frequency | kHz | 123 | 102.2 | 143.3 |
-| A's loop phase margin, 4.7 and 70 pF, both ranges | deg | 89.41 to 97.02 | 89.99 to 97.89 | 89.09 to 100.1 |
-| B's loop phase margin, 4.7 and 70 pF, both ranges | deg | 89.41 to 97.02 | 89.99 to 97.89 | 89.09 to 100.1 |
-| crosstalk from A's input to B's output, 20 Hz to 40 kHz | dB | -92.79 | -94.05 | -92.63 |
-| crosstalk from B's input to A's output, 20 Hz to 40 kHz | dB | -92.79 | -94.05 | -92.63 |
-| park less A's input, 0 and 1.2 uA parked | mV | 0.01117 to 22.7 | 0.5346 to 27.26 | -0.5005 to 18.82 |
-| park less B's input, 0 and 1.2 uA parked | mV | 0.01117 to 22.7 | 0.5346 to 27.26 | -0.5005 to 18.82 |
-| settling to 1 % after a select change, both ranges | us | 6.091 to 6.297 | 7.844 to 7.86 | 4.657 to 5.083 |
-| the other channel's excursion, both ranges | uA | 0.00129 to 0.002529 | 0.002169 to 0.002765 | 0.001697 to 0.002113 |
-| peak distance of a moved output from its new level | uA | 9.583 to 10.62 | 9.898 to 11.27 | 9.531 to 12.66 |
-| reference start-up with three filters charging | us | 8.399 | 10.11 | 6.836 |
+| A's trimmed gain at 10 kHz, 50 nA, 27 C | A/A | 99.96 | 99.52 | 100.1 |
+| B's trimmed gain at 10 kHz, 50 nA, 27 C | A/A | 99.96 | 99.52 | 100.1 |
+| gain match after trim | % | 1.901e-10 | 6.934e-10 | 2.297e-09 |
+| A's input noise at 10 kHz, 100 nA | fA/rtHz | 235 | 213.5 | 267 |
+| B's input noise at 10 kHz, 100 nA | fA/rtHz | 235 | 213.5 | 267 |
+| on-resistance of d0's switch to A | Ohm | 82.42 | 196.3 | 57.62 |
+| on-resistance of d1's switch to B | Ohm | 82.42 | 196.3 | 57.62 |
+| A's -3 dB frequency | kHz | 146 | 122.4 | 166.7 |
+| B's -3 dB frequency | kHz | 146 | 122.4 | 166.7 |
+| A's loop phase margin, 4.7 and 70 pF, both ranges | deg | 89.53 to 96.05 | 90.1 to 96.86 | 89.26 to 99.39 |
+| B's loop phase margin, 4.7 and 70 pF, both ranges | deg | 89.53 to 96.05 | 90.1 to 96.86 | 89.26 to 99.39 |
+| crosstalk from A's input to B's output, 20 Hz to 40 kHz | dB | -92.65 | -93.97 | -92.5 |
+| crosstalk from B's input to A's output, 20 Hz to 40 kHz | dB | -92.65 | -93.97 | -92.5 |
+| park less A's input, 0 and 1.2 uA parked | mV | 0.00881 to 22.85 | 0.8603 to 27.97 | -0.842 to 18.51 |
+| park less B's input, 0 and 1.2 uA parked | mV | 0.00881 to 22.85 | 0.8603 to 27.97 | -0.842 to 18.51 |
+| settling to 1 % after a select change, both ranges | us | 4.941 to 5.273 | 6.299 to 6.643 | 3.902 to 4.241 |
+| the other channel's excursion, both ranges | uA | 0.00209 to 0.004186 | 0.003373 to 0.00443 | 0.002844 to 0.00355 |
+| peak distance of a moved output from its new level | uA | 10.88 to 11.22 | 12.15 to 14.2 | 9.73 to 13.21 |
+| reference start-up with three filters charging | us | 8.322 | 9.837 | 7.649 |
 
-Over the 30 fixed-seed mismatch samples at tt, each channel trimmed on its own, the two gains lie 0.021 to 0.509 % apart. The pair draws 146.7 to 146.8 uA at tt with both channels at full scale in either range (outputs included), against 150 uA.
+Over the 30 fixed-seed mismatch samples at tt, each channel trimmed on its own, the two gains lie 0.0205 to 0.452 % apart. The pair draws 146.6 to 146.7 uA at tt with both channels at full scale in either range (outputs included), against 150 uA.
 
 Each move of the select bench changes the switch gates with 2 ns edges from 1 kOhm, as the register's flip-flops would, with the diodes lit at 100, 90, 80, 70 nA (d0 to d3) in the high range. Below are the eight moves at tt in the high range, from the same run; the rows above hold every corner and both ranges. A moved channel's peak is its largest distance from its new level, right after the move, while the step between the park node and the channel's input charges 70 pF through the stage's input.
 
 | Move | A | B |
 |---|---|---|
-| 1. d2 from park into A, d0 to park | settles in 5.27 us, peak 4.72 uA | held, moves 0.421 nA |
-| 2. back: d0 into A, d2 to park | settles in 4.87 us, peak 3.51 uA | held, moves 0.685 nA |
-| 3. d3 from park into B, d1 to park | held, moves 0.459 nA | settles in 5.47 us, peak 4.85 uA |
-| 4. back: d1 into B, d3 to park | held, moves 0.735 nA | settles in 5.08 us, peak 3.65 uA |
-| 5. d0 from A to B and d1 from B to A | settles in 2.34 us, peak 1.02 uA | settles in 2.54 us, peak 0.997 uA |
-| 6. back: d0 to A, d1 to B | settles in 2.54 us, peak 0.997 uA | settles in 2.34 us, peak 1.02 uA |
-| 7. B's d1 to park, three lit diodes parked | held, moves 0.814 nA | settles in 6.3 us, peak 10.6 uA |
-| 8. d1 from park into B past three parked | held, moves 1.29 nA | settles in 4.48 us, peak 8.97 uA |
+| 1. d2 from park into A, d0 to park | settles in 4.47 us, peak 5.06 uA | held, moves 1.07 nA |
+| 2. back: d0 into A, d2 to park | settles in 4.27 us, peak 4.17 uA | held, moves 1.12 nA |
+| 3. d3 from park into B, d1 to park | held, moves 1.1 nA | settles in 4.67 us, peak 5.21 uA |
+| 4. back: d1 into B, d3 to park | held, moves 1.17 nA | settles in 4.46 us, peak 4.32 uA |
+| 5. d0 from A to B and d1 from B to A | settles in 1.93 us, peak 1.02 uA | settles in 2.13 us, peak 0.997 uA |
+| 6. back: d0 to A, d1 to B | settles in 2.13 us, peak 0.997 uA | settles in 1.93 us, peak 1.02 uA |
+| 7. B's d1 to park, three lit diodes parked | held, moves 1.35 nA | settles in 5.27 us, peak 10.9 uA |
+| 8. d1 from park into B past three parked | held, moves 2.09 nA | settles in 4.37 us, peak 8.96 uA |
 
 ## Diode-select register
 
 `rtl/select_reg.sv` holds the pair's 18-bit word, shifted in on sclk while cs_n is low and applied on the rising edge of cs_n, with the switch gates held in flip-flops that load the decoded word on that edge. The word, its reset value and the interface timing are in the README.
 
-Testbench and synthesis, from the logic bench of `signoff run signoff/photoamp.toml` at commit 2cdebba (Icarus on the RTL, then Yosys with `read_slang` mapping to sky130_fd_sc_hd):
+Testbench and synthesis, from the logic bench of `signoff run signoff/photoamp.toml` at commit ccbf8c0 (Icarus on the RTL, then Yosys with `read_slang` mapping to sky130_fd_sc_hd):
 
 | Figure | Value | Unit |
 |---|---|---|
@@ -266,59 +293,70 @@ Routed block, from the flow bench of the same run: the OpenROAD flow scripts on 
 
 ![register layout](plots/register_layout.png)
 
-The pair with its register, from the pair_register bench of the same run: the register runs under d_cosim (Icarus) and drives the pair's pins through 1 kOhm, with both cores extracted and every other block a schematic. After a supply ramp and reset, a word written at 40 us puts the lit diode d2 (50 nA with a 10 nA, 10 kHz signal) on A and the dark d3 on B, and a second word at 2.21 ms swaps them. Each figure is read over the two signal periods before the next write or the end. d0 and d1 carry 100 nA each, so a wrong route would show at an output. The run fails unless every gate, range and trim output showed each word applied and sdo read each word back.
+The pair with its register, from the pair_register bench of the same run: the register runs under d_cosim (Icarus) and drives the pair's pins through 1 kOhm, with the reference, both cores and both mirrors extracted and the pair's own blocks schematics. After a supply ramp and reset, a word written at 40 us puts the lit diode d2 (50 nA with a 10 nA, 10 kHz signal) on A and the dark d3 on B, and a second word at 2.21 ms swaps them. Each figure is read over the two signal periods before the next write or the end. d0 and d1 carry 100 nA each, so a wrong route would show at an output. The run fails unless every gate, range and trim output showed each word applied and sdo read each word back.
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| A's gain at 10 kHz from the lit diode d2, code 16 | A/A | 99.73 | 99.48 | 99.51 |
-| B's standing current from the dark diode d3 | uA | 5.146 | 3.933 | 7.238 |
-| B's gain from d2 after the swap | A/A | 99.5 | 99.17 | 99.35 |
-| A's standing current from d3 after the swap | uA | 5.137 | 3.92 | 7.233 |
+| A's gain at 10 kHz from the lit diode d2, code 16 | A/A | 99.73 | 99.32 | 99.65 |
+| B's standing current from the dark diode d3 | uA | 5.427 | 4.152 | 7.6 |
+| B's gain from d2 after the swap | A/A | 99.51 | 99.02 | 99.49 |
+| A's standing current from d3 after the swap | uA | 5.417 | 4.139 | 7.595 |
 
 ## Layout
 
-The drawn core, rendered from `build/gds/core.gds` by `tools/plot_layout.py`. Its area is in the sign-off table of the core above.
+The drawn blocks, rendered from `build/gds/NAME.gds` by `tools/plot_layout.py`, with the areas that their sign-off runs above printed.
+
+The reference, 32177 um2:
+
+![bias layout](plots/bias_layout.png)
+
+The core, 47369 um2:
 
 ![core layout](plots/core_layout.png)
+
+The mirror, 2924 um2:
+
+![mirror layout](plots/mirror_layout.png)
+
 
 ## Behavioural model
 
 `model/photoamp.va` is one Verilog-A module compiled by OpenVAF (`make model`). Its input node sits vsg below vdd through an input resistance rin that steps down to rin_hf above fin. The output current is `i0 + gain * H(s) * iin`, where H is the core's second-order section times the mirror's, and an input-referred noise current with a white part and a 1/f corner sits in parallel with the photodiode.
 
-The model bench (`benches/model.py`, in `signoff run signoff/photoamp.toml` at commit 2cdebba) fits every parameter at each corner from two block runs at the code that the trim search picks there. The core run has the reference and the extracted core, with x loaded by a bench copy of the mirror's MNcopy whose drain current is sensed, and gives the input impedance, the core's gain and section, and its noise. The mirror run has the reference and the mirror schematic, with x driven by a bench copy of MNfb fed from a current source, and gives the mirror's ratio, its section, its noise and i0. Each bench copy's own noise is taken out of its run, since it stands for a device of the other block. The fitted card is then simulated and compared with the whole channel on transistors at the same corner and code, at 50 nA and 70 pF.
+The model bench (`benches/model.py`, in `signoff run signoff/photoamp.toml` at commit ccbf8c0) fits every parameter at each corner from two block runs at the code that the trim search picks there. The core run has the reference and the core, all extracted, with the core's copy output icopy held by a bench copy of the mirror's diode side and its current read at that port, and gives the input impedance, the core's gain and section, and its noise; the bench copy's own noise is taken out, since it stands for the mirror. The mirror run has the reference and the extracted mirror, fed at pgm by a current source at the core's dark and lit copy currents, and gives the mirror's ratio, its section, its noise and i0. The fitted card is then simulated and compared with the whole channel on transistors at the same corner and code, at 50 nA and 70 pF.
 
 | Parameter | Unit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| trim code | | 15 | 16 | 15 | the trim search at 1.8 V and 27 C |
-| vsg | V | 0.5504 | 0.6644 | 0.4185 | pd below vdd at zero light (core run) |
-| rin | kOhm | 4.815 | 5.341 | 4.863 | input resistance at low frequency (core run) |
-| rin_hf | kOhm | 3.293 | 3.68 | 2.919 | input resistance above fin (core run) |
-| fin | kHz | 200.2 | 183.2 | 219.3 | where the input resistance steps down (core run) |
-| gain | A/A | 99.93 | 99.03 | 99.83 | core times mirror at low frequency, at the trimmed code |
-| core_f0 | kHz | 330.9 | 274.5 | 404.4 | natural frequency of the core's section |
-| core_q |  | 0.3819 | 0.3743 | 0.3922 | quality factor of the core's section |
-| mirror_f0 | kHz | 1319 | 1353 | 1292 | natural frequency of the mirror's section |
-| mirror_q |  | 0.4126 | 0.4298 | 0.3958 | quality factor of the mirror's section |
-| i0 | uA | 5.288 | 3.934 | 7.46 | mirror output at the core's dark copy current |
-| in_white | fA/rtHz | 229.8 | 208.2 | 262.1 | white input noise (both blocks, 100 Hz to 10 kHz fit) |
-| f_corner | Hz | 384.4 | 385.9 | 380.7 | 1/f corner of the input noise |
+| trim code | | 15 | 15 | 15 | the trim search at 1.8 V and 27 C |
+| vsg | V | 0.5499 | 0.6635 | 0.4183 | pd below vdd at zero light (core run) |
+| rin | kOhm | 4.827 | 5.373 | 4.867 | input resistance at low frequency (core run) |
+| rin_hf | kOhm | 3.677 | 4.122 | 3.251 | input resistance above fin (core run) |
+| fin | kHz | 291.5 | 281.6 | 289.4 | where the input resistance steps down (core run) |
+| gain | A/A | 100.2 | 99.68 | 100.2 | core times mirror at low frequency, at the trimmed code |
+| core_f0 | kHz | 369.1 | 305.8 | 450.9 | natural frequency of the core's section |
+| core_q |  | 0.4101 | 0.403 | 0.42 | quality factor of the core's section |
+| mirror_f0 | kHz | 2901 | 3266 | 2618 | natural frequency of the mirror's section |
+| mirror_q |  | 0.2175 | 0.214 | 0.2207 | quality factor of the mirror's section |
+| i0 | uA | 5.515 | 4.249 | 7.687 | mirror output at the core's dark copy current |
+| in_white | fA/rtHz | 230 | 208.4 | 262.2 | white input noise (both blocks, 100 Hz to 10 kHz fit) |
+| f_corner | Hz | 380.6 | 380.6 | 375.9 | 1/f corner of the input noise |
 
-Model against transistors (the transistors are the whole channel with the extracted core):
+Model against transistors (the transistors are the whole channel with the extracted blocks):
 
 | Figure | Corner | Transistors | Model | Apart |
 |---|---|---|---|---|
-| trimmed gain at 10 kHz (A/A) | tt | 99.95 | 99.64 | 0.31 % |
-| trimmed gain at 10 kHz (A/A) | ss_cold | 98.969 | 98.616 | 0.36 % |
-| trimmed gain at 10 kHz (A/A) | ff_hot | 99.88 | 99.623 | 0.26 % |
-| -3 dB bandwidth (kHz) | tt | 123.35 | 124.34 | 0.80 % |
-| -3 dB bandwidth (kHz) | ss_cold | 102.6 | 103.83 | 1.20 % |
-| -3 dB bandwidth (kHz) | ff_hot | 143.79 | 144.6 | 0.56 % |
-| standing current (uA) | tt | 5.2343 | 5.2934 | 1.13 % |
-| standing current (uA) | ss_cold | 3.9107 | 3.9401 | 0.75 % |
-| standing current (uA) | ff_hot | 7.3698 | 7.464 | 1.28 % |
-| input noise at 10 kHz (fA/rtHz) | tt | 233.8 | 234.23 | 0.18 % |
-| input noise at 10 kHz (fA/rtHz) | ss_cold | 212.08 | 212.14 | 0.03 % |
-| input noise at 10 kHz (fA/rtHz) | ff_hot | 265.99 | 267.02 | 0.39 % |
+| trimmed gain at 10 kHz (A/A) | tt | 99.96 | 99.972 | 0.01 % |
+| trimmed gain at 10 kHz (A/A) | ss_cold | 99.387 | 99.407 | 0.02 % |
+| trimmed gain at 10 kHz (A/A) | ff_hot | 100.01 | 100.02 | 0.01 % |
+| -3 dB bandwidth (kHz) | tt | 146.6 | 147.66 | 0.72 % |
+| -3 dB bandwidth (kHz) | ss_cold | 123.16 | 124.59 | 1.16 % |
+| -3 dB bandwidth (kHz) | ff_hot | 167.41 | 168.11 | 0.42 % |
+| standing current (uA) | tt | 5.5151 | 5.5206 | 0.10 % |
+| standing current (uA) | ss_cold | 4.249 | 4.2556 | 0.16 % |
+| standing current (uA) | ff_hot | 7.6863 | 7.6908 | 0.06 % |
+| input noise at 10 kHz (fA/rtHz) | tt | 233.89 | 234.38 | 0.21 % |
+| input noise at 10 kHz (fA/rtHz) | ss_cold | 212.16 | 212.33 | 0.08 % |
+| input noise at 10 kHz (fA/rtHz) | ff_hot | 266.01 | 267.09 | 0.41 % |
 
 ## Doppler record
 
@@ -326,12 +364,12 @@ The model carries the record that is too long for the transistors. The photodiod
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| model gain at 10 kHz | A/A | 99.64 | 98.62 | 99.62 |
+| model gain at 10 kHz | A/A | 99.97 | 99.41 | 100.02 |
 | signal M1 at the input | Hz | 199.1 | 199.1 | 199.1 |
-| signal M1 at the output, referred to the input | Hz | 191.5 | 188.3 | 193.4 |
-| M1 kept, output over input |  | 0.9620 | 0.9461 | 0.9718 |
+| signal M1 at the output, referred to the input | Hz | 193.8 | 191.7 | 195.0 |
+| M1 kept, output over input |  | 0.9738 | 0.9631 | 0.9798 |
 | mean Doppler frequency at the input | Hz | 19975 | 19975 | 19975 |
-| mean Doppler frequency at the output | Hz | 19679 | 19552 | 19756 |
-| input noise over 20 Hz to 40 kHz | pA rms | 47.63 | 43.14 | 54.28 |
-| noise M1 | Hz | 0.01723 | 0.01413 | 0.0224 |
-| noise M1 over signal M1 |  | 8.66e-05 | 7.1e-05 | 0.000113 |
+| mean Doppler frequency at the output | Hz | 19772 | 19688 | 19819 |
+| input noise over 20 Hz to 40 kHz | pA rms | 47.65 | 43.16 | 54.29 |
+| noise M1 | Hz | 0.01726 | 0.01416 | 0.02241 |
+| noise M1 over signal M1 |  | 8.67e-05 | 7.11e-05 | 0.000113 |
