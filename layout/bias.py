@@ -64,18 +64,6 @@ def ring_riser(cv, side, x, top):
     return x
 
 
-def guard_ring(cv, x1, y1, x2, y2, kind):
-    """tap_ring with met1 patches over its corners.
-
-    On some ring lengths the sides' centred contacts leave a met1 notch under 0.14 um between
-    a corner post and the side's strip, so each corner is filled 0.6 um along the side."""
-    sides = tap_ring(cv, x1, y1, x2, y2, kind)
-    inset = 0.03
-    for x, y, dx, dy in ((x1, y1, 1, 1), (x2, y1, -1, 1), (x1, y2, 1, -1), (x2, y2, -1, -1)):
-        cv.box("met1", x + dx * inset, y + dy * inset, x + dx * 0.6, y + dy * (TAP_WIDTH - inset))
-    return sides
-
-
 def strip_array(cv, x, y, width, pitch, columns, chains):
     """res_high_po strips on a pitch, joined by chains into series resistors, in a p-tap ring.
 
@@ -205,7 +193,7 @@ def beta_pair(cv, x, y, top):
     # wells: the island, and the unit's well around it
     island = (island_well_x, y0 - WELL_ENCLOSURE, island_well_x2, y0 + w + WELL_ENCLOSURE)
     outer = island_in_well(cv, island, ring)
-    ring_metal = guard_ring(cv, *ring, "n")
+    ring_metal = tap_ring(cv, *ring, "n")
 
     # pg: every bar onto one bridge under the row, the unit's drains down to it
     bridge = cv.box("met1", left.bars[-1][2][0], y0 - 1.3, right.bars[0][2][2], y0 - 0.9)
@@ -274,7 +262,7 @@ def nmos_units(cv, sources, y, top):
                        ["ng", "pg"], [("st", "top")])
     ring = (snap(rows[0].diff[0] - TAP_TO_DIFF - TAP_WIDTH), y, snap(start.diff[2] + TAP_TO_DIFF + TAP_WIDTH),
             snap(y_top + 1.29))
-    ring_metal = guard_ring(cv, *ring, "p")
+    ring_metal = tap_ring(cv, *ring, "p")
     group.add("vss", "met1", ring_metal[0])
     group.add("vss", "met1", ring_metal[1])
 
@@ -319,7 +307,7 @@ def mos_capacitor(cv, x, y):
     upper = finger_row(cv, x0, y_high, "nfet_01v8", w, l, ["vss"] * (count + 1), [("nbias", "top")] * count, sd)
     x2 = snap(lower.diff[2] + TAP_TO_DIFF + TAP_WIDTH)
     y2 = snap(y_high + w + BAR_GAP + BAR_HEIGHT + 0.6 + TAP_WIDTH)
-    ring_metal = guard_ring(cv, x, y, x2, y2, "p")
+    ring_metal = tap_ring(cv, x, y, x2, y2, "p")
 
     # sources and drains onto the middle tap, which joins the ring at both ends
     middle = tap_strip(cv, x0, y_mid, lower.diff[2], y_mid + TAP_WIDTH, "p")

@@ -384,6 +384,10 @@ def tap_ring(cv, x1, y1, x2, y2, kind, width=TAP_WIDTH):
     for layer, inset in (("tap", 0.0), ("li", 0.06), ("met1", 0.03)):
         cv.box(layer, x1 + inset, y1 + inset, x1 + width - inset, y2 - inset)
         cv.box(layer, x2 - width + inset, y1 + inset, x2 - inset, y2 - inset)
+    # The top and bottom sides' met1 covers only their centred cuts, which on some lengths
+    # leaves a notch under 0.14 um beside a corner post, so both run the full length in met1.
+    cv.box("met1", x1 + 0.03, y1 + 0.03, x2 - 0.03, y1 + width - 0.03)
+    cv.box("met1", x1 + 0.03, y2 - width + 0.03, x2 - 0.03, y2 - 0.03)
     return metal
 
 
