@@ -3,7 +3,9 @@
 sample at its own trimmed code, written to records/standing_yield.toml (make yield)."""
 
 import argparse
+import csv
 import datetime
+import io
 import subprocess
 import sys
 from pathlib import Path
@@ -40,7 +42,7 @@ def command(corner, conditions, samples, cores, out=None):
 
 
 def netlists(text):
-    kinds = sorted({line.rsplit(",", 1)[-1] for line in text.splitlines()[1:] if line})
+    kinds = sorted({line["netlist"] for line in csv.DictReader(io.StringIO(text))})
     return " and ".join(kinds)
 
 
