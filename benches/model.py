@@ -248,8 +248,10 @@ def run(environ):
     netlist = spice.netlist_text(ROOT, environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"],
                                  title="photoamp model against transistors")
 
-    # trim code at this corner
-    code = trim.pick_code(trim.slopes_from_points(trim.run_search(netlist, folder, "model_search")))
+    # trim code at this corner: the search's code on the whole table, once the table's slope
+    # falls with the code as the search assumes
+    slopes = trim.falling(trim.slopes_from_points(trim.run_table(netlist, folder, "model_search")))
+    code, _ = trim.bracket_code(slopes.__getitem__)
 
     # whole channel on transistors
     chain_deck = folder / "model_chain.spice"

@@ -1,6 +1,7 @@
 * Pair pins: range and trim of each channel through 10 kOhm, switch gates through 1 kOhm
 * Each trim code is a node voltage, decoded as in pins.spice. B's code source sits on A's
-* code node, so that a trim search can step both codes with vcode_a alone.
+* code node, so that a sweep of vcode_a steps both codes and the search sets B's own code
+* through the difference of the two.
 vcode_a code_a 0 {code_a}
 vcode_b code_b code_a {code_b - code_a}
 vlo_a lo_a_drive 0 {vdd*lowrange}

@@ -1,5 +1,5 @@
 * Range and trim pins, driven through 10 kOhm
-* The code is a node voltage so that one DC sweep can step it. Each bit rounds it before
+* The code is a node voltage so that a DC sweep or an alter of vcode can step it. Each bit rounds it before
 * taking its floor, since a swept node can land a hair below an integer.
 vcode code 0 {code}
 vlo lodrive 0 {vdd*lowrange}

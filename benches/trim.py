@@ -49,7 +49,7 @@ def run(environ):
     # search and measurement in one run, so that both see the same mismatch draw
     text, codes = trim.run_trimmed(netlist, folder, "trim", search_bias_control(), measure_control(vdd, temp))
     code = codes["code"]
-    slopes = trim.slopes_from_text(text)
+    slopes = trim.measured_slopes(text)
     figures = spice.read_figures(text, FIGURES + BIAS)
 
     # operating point

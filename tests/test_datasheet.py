@@ -379,3 +379,12 @@ def test_yield_record_written_by_its_tool_reads_back():
     assert lines[2].startswith("| ss_cold | lowrange=1 vout=0.5 | at least 2.5 uA | 4 | 4.000 | 0.817 |")
     assert lines[3].startswith("| ff_hot | lowrange=0 vout=0.1 | at most 10 uA | 4 | 8.000 | 0.817 |")
     assert lines[2].endswith("| 1.84 |") and lines[3].endswith("| 2.45 |")
+
+
+def test_search_codes_in_the_order_measured():
+    text = (Path(__file__).resolve().parent / "cases" / "search_bracket_tt.log").read_text()
+    assert datasheet.search_codes(text) == [15, 23, 19, 17, 16]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.search_codes(text.replace("trim_chosen = 1.5", "trim_chosen = 1.6"))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.search_codes(search_text(lambda code: 110 - 0.6 * code) + "trim_chosen = 17\n")

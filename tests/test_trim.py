@@ -72,6 +72,60 @@ def test_tie_goes_to_lower_code(slopes):
     assert trim.pick_code(slopes) == 5
 
 
+# the search on known slopes
+
+def test_search_on_a_known_table():
+    # 110 - 0.6 code crosses 100 at 16.7: 100.4 at 16, 99.8 at 17
+    assert trim.bracket_code(lambda code: 110 - 0.6 * code) == (17, [15, 23, 19, 17, 16])
+
+
+def test_search_of_twice_the_slope_ends_elsewhere():
+    assert trim.bracket_code(lambda code: 2 * (110 - 0.6 * code))[0] == 31
+    assert trim.bracket_code(lambda code: (110 - 0.6 * code) / 2)[0] == 0
+
+
+@pytest.mark.parametrize("low, high, code", [
+    (100.4, 99.7, 6), (100.2, 99.7, 5), (100.5, 99.5, 5),
+])
+def test_search_takes_the_nearer_of_its_last_two_codes(low, high, code):
+    # codes 0 to 5 above the target and 6 to 31 below it
+    def slope_of(c):
+        return low + (5 - c) if c <= 5 else high - (c - 6)
+    assert trim.bracket_code(slope_of)[0] == code
+
+
+@pytest.mark.parametrize("slope, code, visited", [
+    (105.0, 31, [15, 23, 27, 29, 30, 31]),
+    (95.0, 0, [15, 7, 3, 1, 0]),
+])
+def test_search_beyond_the_trim_takes_the_end(slope, code, visited):
+    assert trim.bracket_code(lambda c: slope - 1e-3 * c) == (code, visited)
+
+
+def test_search_on_a_slope_that_is_not_finite_raises():
+    with pytest.raises(trim.TrimError, match="not finite"):
+        trim.bracket_code(lambda code: math.nan if code == 19 else 110 - 0.6 * code)
+
+
+def test_falling_table():
+    table = {code: 110 - 0.6 * code for code in trim.CODES}
+    assert trim.falling(table) is table
+    with pytest.raises(trim.TrimError, match="from code 20 to 21"):
+        trim.falling({**table, 21: table[20]})
+    with pytest.raises(trim.TrimError, match="from code 3 to 4"):
+        trim.falling({**table, 4: table[3] + 0.1})
+    with pytest.raises(trim.TrimError, match="codes"):
+        trim.falling({code: slope for code, slope in table.items() if code != 9})
+
+
+def test_measured_slopes_refuse_a_code_outside_the_trim():
+    text = "".join(f"trim_code = 40\ntrim_force = {force}\ntrim_iout = {force * 100}\n" for force in (4e-8, 6e-8))
+    with pytest.raises(trim.TrimError, match="outside"):
+        trim.measured_slopes(text)
+    with pytest.raises(trim.TrimError, match="no points"):
+        trim.measured_slopes("trim_chosen = 1\n")
+
+
 # refusals
 
 @pytest.mark.parametrize("reading", ["7.4O0000000000e-06", "", "nan", "7.4e-06,1.0e-09", "-inf", "7_4e-07"])
@@ -219,21 +273,36 @@ def test_top_level_included_once(tmp_path, names, included):
     assert 'benches/photodiode.spice"' in netlist
 
 
-@pytest.mark.parametrize("search, sweep", [
-    (trim.SINGLE, "dc iforce 40n 60n 20n vcode 0 31 1"),
-    (trim.PAIR, "dc iforce_a 40n 60n 20n vcode_a 0 31 1"),
+def test_table_is_one_sweep_after_one_reset():
+    lines = trim.table_control(1.62, -40)
+    assert lines.count("reset") == 1
+    reset = lines.index("reset")
+    assert lines[reset + 1] == "option temp=-40"
+    assert "alterparam vdd=1.62" in lines[:reset] and "alterparam code=16" in lines[:reset]
+    assert [line for line in lines if line.startswith("dc ")] == ["dc iforce 40n 60n 20n vcode 0 31 1"]
+    assert lines.index("dc iforce 40n 60n 20n vcode 0 31 1") == reset + 2
+    assert not any("_chosen" in line for line in lines)
+
+
+@pytest.mark.parametrize("search, sweep, sources", [
+    (trim.SINGLE, "  dc iforce 40n 60n 20n", ["  alter vcode dc = $&trim_mid"]),
+    (trim.PAIR, "  dc iforce_a 40n 60n 20n",
+     ["  alter vcode_a dc = $&trim_a_mid", "  alter vcode_b dc = $&trim_b_offset"]),
 ])
-@pytest.mark.parametrize("pick", [False, True])
-def test_one_sweep_after_one_reset(search, sweep, pick):
-    lines = trim.search_control(1.62, -40, search, pick)
+def test_search_steps_the_forcing_source_at_each_middle_code(search, sweep, sources):
+    lines = trim.search_control(1.62, -40, search)
     assert lines.count("reset") == 1
     reset = lines.index("reset")
     assert lines[reset + 1] == "option temp=-40"
     assert "alterparam vdd=1.62" in lines[:reset]
     assert all(f"alterparam {channel.code}=16" in lines[:reset] for channel in search.channels)
-    assert [line for line in lines if line.startswith("dc ")] == [sweep]
-    assert lines.index(sweep) == reset + 2
-    assert any("_chosen" in line for line in lines) == pick
+    # six steps halve the 33 codes' gaps from -1 to 32 down to one
+    assert trim.STEPS == 6
+    assert [line for line in lines if line.strip().startswith("dc ")] == [sweep] * trim.STEPS
+    assert [line for line in lines if line.strip().startswith("alter ")] == sources * trim.STEPS
+    assert all(f'set {channel.points}_chosen = "$&{channel.points}_best"' in lines for channel in search.channels)
+    if search is trim.PAIR:
+        assert "  let trim_b_offset = trim_b_mid - trim_a_mid" in lines
 
 
 def test_condition_codes():
@@ -274,7 +343,8 @@ def test_measurement_runs_at_the_chosen_code():
 
 
 # captured ngspice output
-# The two logs are trim runs at tt on an earlier cut of the circuit, which picked code 13.
+# search_tt.log and measure_tt.log are whole tables and measurements at tt on an earlier cut
+# of the circuit, whose nearest code was 13.
 
 def test_captured_search():
     slopes = trim.slopes_from_text(case("search_tt.log"))
@@ -283,13 +353,56 @@ def test_captured_search():
     assert trim.pick_code(slopes) == 13
 
 
-def test_captured_search_checks_the_printed_choice():
-    text = case("search_tt.log")
-    assert trim.chosen_in_run(text + "trim_chosen = 1.300000000000e+01\n") == {"code": 13}
-    with pytest.raises(trim.TrimError, match="13"):
-        trim.chosen_in_run(text + "trim_chosen = 1.600000000000e+01\n")
+def test_captured_table_falls_and_the_search_picks_its_nearest_code():
+    slopes = trim.falling(trim.slopes_from_text(case("search_tt.log")))
+    assert trim.bracket_code(slopes.__getitem__) == (13, [15, 7, 11, 13, 12])
+
+
+def test_whole_table_is_not_a_search():
+    text = case("search_tt.log") + "trim_chosen = 1.300000000000e+01\n"
+    with pytest.raises(trim.TrimError, match="measured codes"):
+        trim.chosen_in_run(text)
+
+
+# Output of the search in the standing bench's run at tt with the extracted blocks, which
+# measured codes 15, 23, 19, 17 and 16 and chose 15 (see the file's first line).
+
+def test_captured_bracket_search():
+    text = case("search_bracket_tt.log")
+    slopes = trim.measured_slopes(text)
+    assert list(slopes) == [15, 23, 19, 17, 16]
+    assert slopes[15] == pytest.approx(100.159, abs=1e-3) and slopes[16] == pytest.approx(99.581, abs=1e-3)
+    assert trim.chosen_in_run(text) == {"code": 15}
+
+
+@pytest.mark.parametrize("wrong", [16, 14, 31])
+def test_captured_bracket_search_checks_the_printed_choice(wrong):
+    text = case("search_bracket_tt.log")
+    with pytest.raises(trim.TrimError, match="chose code"):
+        trim.chosen_in_run(miscount(text, "trim_chosen", wrong))
+
+
+def test_captured_bracket_search_without_its_choice_fails():
+    text = re.sub(r"(?m)^trim_chosen = .*$\n", "", case("search_bracket_tt.log"))
     with pytest.raises(spice.SpiceError, match="trim_chosen"):
         trim.chosen_in_run(text)
+
+
+@pytest.mark.parametrize("code", [23, 17])
+def test_captured_bracket_search_with_a_code_dropped_fails(code):
+    text = drop_lines(case("search_bracket_tt.log"), code)
+    with pytest.raises(trim.TrimError):
+        trim.chosen_in_run(text)
+
+
+def test_captured_bracket_search_with_two_steps_swapped_fails():
+    text = case("search_bracket_tt.log")
+    swapped = text.replace("trim_code = 2.300000000000e+01", "trim_code = X").replace(
+        "trim_code = 1.900000000000e+01", "trim_code = 2.300000000000e+01").replace(
+        "trim_code = X", "trim_code = 1.900000000000e+01")
+    assert swapped != text
+    with pytest.raises(trim.TrimError, match="lead through"):
+        trim.chosen_in_run(swapped)
 
 
 def test_captured_measurement():
@@ -306,18 +419,22 @@ def slope_table(top, rise, bend):
     return {code: top + rise * code + bend * (code - 15.5) ** 2 for code in trim.CODES}
 
 
+FALLS = "the search takes the slope to fall as the code rises, and this table's does not"
+
 SINGLE_TABLES = [
     ((120, -1.5, 0), 13),
-    ((80, 1.2, 0), 17),
-    ((100.2, 0, -1), 15),
+    ((110, -0.6, 0), 17),
+    ((100.3, -0.4, 0), 1),
+    pytest.param((80, 1.2, 0), 17, marks=pytest.mark.xfail(strict=True, reason=FALLS)),
+    pytest.param((100.2, 0, -1), 15, marks=pytest.mark.xfail(strict=True, reason=FALLS)),
     ((95, -1, 0), 0),
     ((140, -1, 0), 31),
 ]
 
 
-def run_pick(folder, name, params, search, after):
+def run_search(folder, name, params, search, after):
     netlist = case_text(name, params)
-    control = trim.search_control(search=search, pick=True) + after
+    control = trim.search_control(search=search) + after
     _, log = run_text(spice.deck_text(netlist, control), folder, name)
     return log
 
@@ -330,12 +447,15 @@ def miscount(text, name, code):
 
 
 @pytest.mark.parametrize("table, code", SINGLE_TABLES)
-def test_pick_in_run(tmp_path, table, code):
+def test_search_in_run(tmp_path, table, code):
+    # code is the table's nearest code; the search must end on it
     top, rise, bend = table
-    after = spice.condition_control(1.8, 27, trim.chosen()) + ["op", "let after_code = v(code)", "print after_code"]
-    log = run_pick(tmp_path, "trim_standin.spice", {"top": top, "rise": rise, "bend": bend}, trim.SINGLE, after)
     assert trim.pick_code(slope_table(*table)) == code
-    assert trim.slopes_from_text(log) == pytest.approx(slope_table(*table), rel=1e-9)
+    after = spice.condition_control(1.8, 27, trim.chosen()) + ["op", "let after_code = v(code)", "print after_code"]
+    log = run_search(tmp_path, "trim_standin.spice", {"top": top, "rise": rise, "bend": bend}, trim.SINGLE, after)
+    measured = trim.measured_slopes(log)
+    assert measured == pytest.approx({code: slope_table(*table)[code] for code in measured}, rel=1e-9)
+    assert len(measured) <= trim.STEPS
     assert trim.chosen_in_run(log) == {"code": code}
     assert spice.read_figures(log, ["after_code"])["after_code"] == code
     wrong = code + 1 if code < 31 else 30
@@ -343,19 +463,26 @@ def test_pick_in_run(tmp_path, table, code):
         trim.chosen_in_run(miscount(log, "trim_chosen", wrong))
 
 
-@pytest.mark.parametrize("table_a, code_a, table_b, code_b", [
-    ((120, -1.5, 0), 13, (80, 1.2, 0), 17),
-    ((100.2, 0, -1), 15, (140, -1, 0), 31),
-])
-def test_pair_pick_in_run(tmp_path, table_a, code_a, table_b, code_b):
+PAIR_TABLES = [
+    ((120, -1.5, 0), 13, (110, -0.6, 0), 17),
+    # A ends after five steps and B after six
+    ((95, -1, 0), 0, (140, -1, 0), 31),
+    pytest.param((120, -1.5, 0), 13, (80, 1.2, 0), 17, marks=pytest.mark.xfail(strict=True, reason=FALLS)),
+    pytest.param((100.2, 0, -1), 15, (140, -1, 0), 31, marks=pytest.mark.xfail(strict=True, reason=FALLS)),
+]
+
+
+@pytest.mark.parametrize("table_a, code_a, table_b, code_b", PAIR_TABLES)
+def test_pair_search_in_run(tmp_path, table_a, code_a, table_b, code_b):
     params = {f"{part}_{side}": value for side, table in (("a", table_a), ("b", table_b))
               for part, value in zip(("top", "rise", "bend"), table)}
     after = spice.condition_control(1.8, 27, trim.chosen_codes(trim.PAIR))
     after += ["op", "let after_a = v(code_a)", "let after_b = v(code_b)", "print after_a after_b"]
-    log = run_pick(tmp_path, "pair_trim_standin.spice", params, trim.PAIR, after)
+    log = run_search(tmp_path, "pair_trim_standin.spice", params, trim.PAIR, after)
     channel_a, channel_b = trim.PAIR.channels
-    assert trim.slopes_from_text(log, channel=channel_a) == pytest.approx(slope_table(*table_a), rel=1e-9)
-    assert trim.slopes_from_text(log, channel=channel_b) == pytest.approx(slope_table(*table_b), rel=1e-9)
+    for channel, table in ((channel_a, table_a), (channel_b, table_b)):
+        measured = trim.measured_slopes(log, channel)
+        assert measured == pytest.approx({code: slope_table(*table)[code] for code in measured}, rel=1e-9)
     assert trim.chosen_in_run(log, trim.PAIR) == {"code_a": code_a, "code_b": code_b}
     assert spice.read_figures(log, ["after_a", "after_b"]) == {"after_a": code_a, "after_b": code_b}
     with pytest.raises(trim.TrimError, match="trim_b"):

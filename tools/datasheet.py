@@ -377,14 +377,14 @@ def model_tables(figures):
     return against, parameters
 
 
-def trim_table(search_text, chosen):
-    """Slope of every code from the trim search, in four columns of eight codes."""
+def trim_table(table_text, chosen):
+    """Slope of every code from the whole table, in four columns of eight codes."""
     try:
-        slopes = trim.slopes_from_text(search_text)
+        slopes = trim.slopes_from_text(table_text)
     except SpiceError as error:
-        raise DatasheetError(f"the trim search log cannot be read: {error}") from None
+        raise DatasheetError(f"the trim table log cannot be read: {error}") from None
     if chosen not in slopes:
-        raise DatasheetError(f"the chosen code {chosen} is not in the search")
+        raise DatasheetError(f"the chosen code {chosen} is not in the table")
     lines = ["| Code | Slope (A/A) " * 4 + "|", "|---|---" * 4 + "|"]
     for first in range(8):
         cells = []
@@ -393,6 +393,15 @@ def trim_table(search_text, chosen):
             cells.append(f"| {code}{mark} | {slopes[code]:.3f} ")
         lines.append("".join(cells) + "|")
     return lines
+
+
+def search_codes(search_text):
+    """The codes that the trim search measured, in order, once its replay agrees with the run."""
+    try:
+        trim.chosen_in_run(search_text)
+        return list(trim.measured_slopes(search_text))
+    except SpiceError as error:
+        raise DatasheetError(f"the trim search log cannot be read: {error}") from None
 
 
 def figure_table(values, rows):
@@ -617,7 +626,8 @@ def main():
         values = run_values(run, "extracted")
         trim_folder = run / "spec" / "trim" / "tt"
         chosen = printed_figures(read_text(trim_folder / "command.log"), ("code",))["code"]
-        trim_lines = trim_table(read_text(trim_folder / "trim.log"), int(chosen))
+        trim_lines = trim_table(read_text(run / "spec" / "model" / "tt" / "model_search.log"), int(chosen))
+        measured = search_codes(read_text(trim_folder / "trim.log"))
         range_lines = figure_table(values, RANGE_ROWS)
         model_against, model_parameters = model_tables(model_figures(run / "spec" / "model"))
         doppler_command, doppler = doppler_record(read_text(args.build / "records" / "doppler.txt"))
@@ -741,9 +751,13 @@ def main():
         "",
         "## Trim",
         "",
-        f"Output slope for every code between 40 and 60 nA at 1.8 V and 27 C, from the trim search of "
-        f"`signoff run signoff/photoamp.toml` at tt, commit {source}, with the extracted blocks. The search picks "
-        "the code whose slope is nearest 100 A/A, and the gain rows above are measured at that code.",
+        f"Output slope for every code between 40 and 60 nA at 1.8 V and 27 C, from the whole table that the model "
+        f"bench sweeps at tt in `signoff run signoff/photoamp.toml`, commit {source}, with the extracted blocks. "
+        "The trim search does not sweep the table: it halves a bracket of codes with each slope it measures, "
+        "since the slope falls as the code rises (the model bench checks that on the whole table at each corner), "
+        "and takes the nearer to 100 A/A of the two codes left. In the trim bench's run at tt it measured codes "
+        f"{', '.join(str(code) for code in measured)} and chose {int(chosen)}; the gain rows above are measured "
+        "at the code that it chose.",
         "",
         *trim_lines,
         "",

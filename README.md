@@ -305,7 +305,7 @@ operating point checks Iref and both M1 currents first (`benches/pair_opcheck.ct
 
 | bench | figures | how |
 |---|---|---|
-| pair_trim | code_a, code_b, gain_a, gain_b, match_pct | both channels searched in one DC sweep at 1.8 V and 27 C (B's forcing source copies A's, and B's code source sits on A's code node), each channel's code picked on its own, then both gains at 10 kHz at the row's condition |
+| pair_trim | code_a, code_b, gain_a, gain_b, match_pct | both channels searched together at 1.8 V and 27 C as the trim bench searches one: each step is one DC sweep of the shared forcing source, 40 and 60 nA, with each channel at the middle of its own bracket (B's forcing source copies A's, and B's code source sits on A's code node at the difference of the two codes); then both gains at 10 kHz at the row's condition |
 | pair_noise | in_a_fa, in_b_fa, switch_a_ohm, switch_b_ohm | `.noise` at 10 kHz and 100 nA through each channel's switch, and the switches' on-resistance from their drop at 100 nA |
 | pair_bandwidth | f3db_a_khz, f3db_b_khz | `.ac` at 50 nA, high range, 70 pF |
 | pair_loop | pm_a_deg, pm_b_deg | Tian's probe in each channel's loop, between pd and M1's gate |
@@ -450,7 +450,7 @@ design (`benches/opcheck.ctl`).
 
 | bench | figures | how |
 |---|---|---|
-| trim | code, gain_hi, gain_lo, gain_untrimmed, switch_ohm | forces 40 and 60 nA at 1.8 V and 27 C for all 32 codes in one DC sweep (the code is a node voltage that the trim pins decode), picks the slope nearest 100 A/A in the same ngspice run, then measures at 10 kHz at the row's supply and temperature |
+| trim | code, gain_hi, gain_lo, gain_untrimmed, switch_ohm | at 1.8 V and 27 C, a search that halves a bracket of codes (from -1 and 32) with each slope it measures: the middle code set on the code node (a node voltage that the trim pins decode), a DC sweep of the forcing source at 40 and 60 nA, and a slope above 100 A/A moves the bracket up; after at most six steps, the nearer to 100 A/A of the two codes left (the lower on a tie). Then, in the same ngspice run, the gains at 10 kHz at the row's supply and temperature. The Python side replays the search on the printed points and fails unless it measured the same codes and chose the same one |
 | noise | in_fa | `.noise` at 100 nA, high range, 70 pF, shot noise off; the output source's current is sensed by a 1 V/A CCVS |
 | bandwidth | f3db_khz | `.ac` at 50 nA, high range, 70 pF |
 | tia_loop, fvf_loop | pm_deg | Tian's double injection (`benches/tian.ctl`); fvf_loop runs at zero and full-scale light and prints the lower margin |
@@ -464,6 +464,17 @@ design (`benches/opcheck.ctl`).
 | linearity | slope_hi, nonlin_hi_pct, slope_lo, nonlin_lo_pct | DC sweep 0 to 100 nA (high range) and 0 to 300 nA (low range) at code 16; least-squares line and largest deviation in % of its span (`benches/linearity_fit.ctl`) |
 | noise_spectrum | in_10hz_fa .. in_1mhz_fa, in_band_pa | `.noise` at 100 nA from 10 Hz to 1 MHz, and the input noise integrated over 20 Hz to 40 kHz |
 | model | model_gain, chain_gain, gain_error_pct and the model's bandwidth, standing current and noise beside the transistors', with the fitted parameters | see the model section below |
+
+The trim search measures five or six codes, not all 32: the trim's Rg grows with the code, so
+the slope falls as the code rises and the two codes around 100 A/A are found by halving. On a
+falling table it ends on the code that is nearest 100 A/A, as a pick from all 32 would. The
+model bench sweeps the whole table at each of its corners (one DC sweep of 64 points) and
+fails unless every step of the code lowers the slope; the datasheet's trim table is that
+sweep at tt. The mismatch samples of the trim, standing and pair_trim benches are searched
+without the whole table beside them, so a sample whose trim is not monotonic would be trimmed
+to a code on one of its crossings of 100 A/A, not checked to be the nearest. In
+`tests/test_trim.py`, four stand-in tables whose slope rises with the code or peaks in the
+middle stay in as listed misses (`xfail`): the search does not find their nearest code.
 
 Six planted faults must each fail a check. Four are slips in the block scripts, which
 signoff applies to a copy and rebuilds: `tests/faults/no_startup.patch` leaves the start-up
