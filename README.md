@@ -39,7 +39,7 @@ register").
 ## Results
 
 <!-- results: written by tools/datasheet.py -->
-From `signoff run signoff/photoamp.toml` at commit ccbf8c0 on 2026-12-20, which ended `SIGNOFF PASS photoamp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The reference, the core and the mirror are simulated from their drawn layouts, extracted by Magic with wiring capacitance, so every row of the channel is judged on the extraction. Worst is the value with the least margin over the row's corners, conditions and samples.
+From `signoff run signoff/photoamp.toml` at commit 57d5814 on 2026-12-20, which ended `SIGNOFF PASS photoamp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The reference, the core and the mirror are simulated from their drawn layouts, extracted by Magic with wiring capacitance, so every row of the channel is judged on the extraction. Worst is the value with the least margin over the row's corners, conditions and samples.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -87,20 +87,20 @@ From `signoff run signoff/photoamp.toml` at commit ccbf8c0 on 2026-12-20, which 
 | input-referred noise density at 100 kHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 358.05 | fA/rtHz | tt | 343.54 | 384.07 | measured (stretch) |
 | input-referred noise density at 1 MHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 2885.5 | fA/rtHz | tt | 2871.2 | 3028.3 | measured (stretch) |
 
-From `signoff run signoff/bias.toml` at commit ccbf8c0 on 2026-12-20, which ended `SIGNOFF PASS bias: 5 passed; not applicable: lef, rebuilt, goals, faults`: DRC (KLayout and Magic), LVS and extraction of the drawn reference, and its start-up time with the reference alone and the channel's gate loads.
+From `signoff run signoff/bias.toml` at commit 57d5814 on 2026-12-20, which ended `SIGNOFF PASS bias: 5 passed; not applicable: lef, rebuilt, goals, faults`: DRC (KLayout and Magic), LVS and extraction of the drawn reference, and its start-up time with the reference alone and the channel's gate loads.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | time from the start of a 10 us supply ramp until Iref first exceeds half its value at the end of the run, the reference alone with the channel's gate loads | at most 20 | 10.029 | us | ss_cold | 6.8757 | 10.029 | met |
 
-From `signoff run signoff/core.toml` at commit ccbf8c0 on 2026-12-20, which ended `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn core, and the noise row on the whole channel with the extracted core.
+From `signoff run signoff/core.toml` at commit 57d5814 on 2026-12-20, which ended `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn core, and the noise row on the whole channel with the extracted core.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | input-referred noise at 10 kHz and 100 nA, high range, 70 pF, diode shot noise excluded, from .noise on the extracted core | at most 300 | 267.28 | fA/rtHz | ff_hot | 213.65 | 267.28 | met |
 | drawn area of the core, against its 250 x 250 um budget | at most 62500 | 47369 | um2 | the bounding box of core | 47369 | 47369 | met (stretch) |
 
-From `signoff run signoff/mirror.toml` at commit ccbf8c0 on 2026-12-20, which ended `SIGNOFF PASS mirror: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn mirror, and its output noise at 10 kHz referred to the channel's input.
+From `signoff run signoff/mirror.toml` at commit 57d5814 on 2026-12-20, which ended `SIGNOFF PASS mirror: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn mirror, and its output noise at 10 kHz referred to the channel's input.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -128,18 +128,16 @@ empty at this commit. `doc/design_review.rst` also records the crossed-corner ru
 | `make yield` | the standing current over 200 fixed-seed mismatch samples at ss_cold and ff_hot, each at its own trimmed code, into `records/standing_yield.toml`, which the datasheet reads (about 100 CPU-minutes; not in CI; `JOBS=N` sets the cores) |
 
 `.ci/run` runs `make` on the clean checkout before `make test`, so a step that the main job
-needs and does not build fails CI. On a clean clone of ccbf8c0 with 8 cores and an empty
-HOME, `.ci/run` took 29 min 41 s and 188 CPU-minutes, over the 20 minutes that CI is meant
-to stay under (it took 16 min 43 s and 106 CPU-minutes at 2cdebba, with the reference and the
-mirror still schematics). The sign-off run of the channel's configuration alone took 25 min
-(its spec check, 1516 s) and its four faults 75 s. Summed from the run folders of the same
-run, the standing bench's 162 runs took 83 CPU-minutes (31 s each), the pair's 33 trim runs
-53 (96 s each) and the trim bench's 48 runs 25. Each run now evaluates the reference and the
-mirror finger by finger from their extractions, and under the `ngbehavior=hsa` setting
-that signoff gives ngspice each step of the trim search's DC sweep takes about 330 Newton
-iterations (an operating point from scratch takes about 80), so the 64-point search that
-the trim, standing, model and pair benches each run dominates their time. The drawn
-blocks' three configurations took under a minute each.
+needs and does not build fails CI. On a clean clone of 57d5814 with 8 cores and an empty
+HOME, `.ci/run` took 16 min 09 s and 81 CPU-minutes. The sign-off run of the channel's
+configuration took 681 s in its spec check and 124 s in its four faults, and the drawn
+blocks' three configurations under a minute each. Summed from that run's folders, the
+standing bench's 162 runs took 19 CPU-minutes (7 s each), the pair's 33 trim runs 13 (24 s
+each) and the trim bench's 48 runs 6.5. At ccbf8c0, when the trim search still swept all 32
+codes, the same clone took 29 min 41 s and 188 CPU-minutes: there the 64-point sweep took
+about 20 s of a standing run's 23 s on one thread, because every point of a DC sweep of this
+circuit falls back to gmin stepping (about 340 Newton iterations a point), and the search
+now solves ten or twelve points instead.
 
 The project needs `signoff`, the sign-off command on this machine's PATH, ngspice 45,
 OpenVAF (for the model), Magic and netgen (which signoff runs for DRC, LVS and extraction),
@@ -271,7 +269,7 @@ through the stage's input, and the output leaves its new level by about 10 uA fo
 microsecond before it settles within 1 % in under 10 us.
 
 <!-- pair results: written by tools/datasheet.py -->
-From the pair's rows of `signoff run signoff/photoamp.toml` at commit ccbf8c0 on 2026-12-20 (the run above). The reference, both cores and both mirrors are extracted; the replica, the two filters, park and select are not drawn yet and are simulated as schematics, which is why signoff marks these rows "on the schematic".
+From the pair's rows of `signoff run signoff/photoamp.toml` at commit 57d5814 on 2026-12-20 (the run above). The reference, both cores and both mirrors are extracted; the replica, the two filters, park and select are not drawn yet and are simulated as schematics, which is why signoff marks these rows "on the schematic".
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -412,7 +410,7 @@ without the compiled register cannot pass with zeros, because its outputs stay l
 reset word's gates then read wrong (`tests/test_register.py` runs that case on a stand-in).
 
 <!-- register results: written by tools/datasheet.py -->
-From the register's rows of `signoff run signoff/photoamp.toml` at commit ccbf8c0 on 2026-12-20 (the run above). The flow's rows are judged once, at its own slow and fast Liberty corners, and the pair that the register routes runs at every analog corner with the reference, both cores and both mirrors extracted and the pair's own blocks schematics.
+From the register's rows of `signoff run signoff/photoamp.toml` at commit 57d5814 on 2026-12-20 (the run above). The flow's rows are judged once, at its own slow and fast Liberty corners, and the pair that the register routes runs at every analog corner with the reference, both cores and both mirrors extracted and the pair's own blocks schematics.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -593,9 +591,6 @@ the planted mirror fault is caught by the model's own gain, not by the agreement
   but well above the 120 uA stretch goal. Most of it is the two M1 branches (44 uA each).
 - The pair's select, park, replica and filters are schematics; its reference, cores and
   mirrors are the drawn blocks of the single channel.
-- CI takes about 30 minutes, not the 20 it is meant to stay under (see "Commands"). Most of
-  it is the trim search inside the trimmed benches, whose DC sweep steps cost about 330
-  Newton iterations each under signoff's ngspice settings.
 - The register's hold slack at the fast corner is small (see its results), with the clock's
   0.25 ns of uncertainty already taken from it. The flow's hold repair did not lengthen the
   chain's flop-to-flop paths: with a margin of 0.3 ns it found no violation, and with 0.5 ns
@@ -609,10 +604,12 @@ the planted mirror fault is caught by the model's own gain, not by the agreement
 - The register's slack is taken on the flow's own parasitics (the SPEF that OpenROAD writes),
   and its layout is checked by the flow's routing DRC and antenna counts only. The flow's
   `make lvs` fails as installed, and neither signoff nor Magic checks the register's GDS.
-- With the extracted core and signoff's compatibility mode (`ngbehavior=hsa`), ngspice falls
-  back to gmin stepping at almost every point of a DC sweep, where the schematic core or the
-  default mode continue from the last point. So a trim search costs about as much as one
-  operating point per point, about 10 s for the channel and 30 s for the pair on one thread
-  (seen with `dc` sweeps of the forcing source and the code at tt).
+- Every point of a DC sweep of the channel falls back to gmin stepping, from the last point as
+  from scratch, with the schematic blocks as with the extracted ones and with or without
+  signoff's compatibility mode (`ngbehavior=hsa`): about 340 Newton iterations a point on the
+  extracted channel at tt. An operating point from scratch takes 217 Newton iterations when
+  allowed more than the default 100, and falls back to gmin stepping too when not. Raising
+  the iteration limits of the sweep only made it slower. The trim search therefore
+  costs about 0.9 s a step on one thread, and benches that sweep are kept short.
 - Magic's extraction counts the MIM top-plate straps over the bottom plates, a few tens of fF
   that the capm plate shields in silicon, so the extracted bandwidth is slightly pessimistic.

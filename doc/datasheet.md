@@ -28,7 +28,7 @@ hoop-photoamp turns a photodiode's current into an output current with a trimmed
 
 ## Figures against the specification
 
-From `signoff run signoff/photoamp.toml` at commit ccbf8c0 on 2026-12-20, which ended `SIGNOFF PASS photoamp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The reference, the core and the mirror are simulated from their drawn layouts, extracted by Magic with wiring capacitance, so every row of the channel is judged on the extraction. Worst is the value with the least margin over the row's corners, conditions and samples.
+From `signoff run signoff/photoamp.toml` at commit 57d5814 on 2026-12-20, which ended `SIGNOFF PASS photoamp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The reference, the core and the mirror are simulated from their drawn layouts, extracted by Magic with wiring capacitance, so every row of the channel is judged on the extraction. Worst is the value with the least margin over the row's corners, conditions and samples.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -76,20 +76,20 @@ From `signoff run signoff/photoamp.toml` at commit ccbf8c0 on 2026-12-20, which 
 | input-referred noise density at 100 kHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 358.05 | fA/rtHz | tt | 343.54 | 384.07 | measured (stretch) |
 | input-referred noise density at 1 MHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 2885.5 | fA/rtHz | tt | 2871.2 | 3028.3 | measured (stretch) |
 
-From `signoff run signoff/bias.toml` at commit ccbf8c0 on 2026-12-20, which ended `SIGNOFF PASS bias: 5 passed; not applicable: lef, rebuilt, goals, faults`: DRC (KLayout and Magic), LVS and extraction of the drawn reference, and its start-up time with the reference alone and the channel's gate loads.
+From `signoff run signoff/bias.toml` at commit 57d5814 on 2026-12-20, which ended `SIGNOFF PASS bias: 5 passed; not applicable: lef, rebuilt, goals, faults`: DRC (KLayout and Magic), LVS and extraction of the drawn reference, and its start-up time with the reference alone and the channel's gate loads.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | time from the start of a 10 us supply ramp until Iref first exceeds half its value at the end of the run, the reference alone with the channel's gate loads | at most 20 | 10.029 | us | ss_cold | 6.8757 | 10.029 | met |
 
-From `signoff run signoff/core.toml` at commit ccbf8c0 on 2026-12-20, which ended `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn core, and the noise row on the whole channel with the extracted core.
+From `signoff run signoff/core.toml` at commit 57d5814 on 2026-12-20, which ended `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn core, and the noise row on the whole channel with the extracted core.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | input-referred noise at 10 kHz and 100 nA, high range, 70 pF, diode shot noise excluded, from .noise on the extracted core | at most 300 | 267.28 | fA/rtHz | ff_hot | 213.65 | 267.28 | met |
 | drawn area of the core, against its 250 x 250 um budget | at most 62500 | 47369 | um2 | the bounding box of core | 47369 | 47369 | met (stretch) |
 
-From `signoff run signoff/mirror.toml` at commit ccbf8c0 on 2026-12-20, which ended `SIGNOFF PASS mirror: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn mirror, and its output noise at 10 kHz referred to the channel's input.
+From `signoff run signoff/mirror.toml` at commit 57d5814 on 2026-12-20, which ended `SIGNOFF PASS mirror: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn mirror, and its output noise at 10 kHz referred to the channel's input.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -106,11 +106,11 @@ The standing current at each mismatch sample's own trimmed code, at the two corn
 
 ## Frequency response and noise
 
-Gain from `signoff sim signoff/photoamp.toml curves --corner tt` at commit ccbf8c0 on 2026-12-20, with the extracted blocks, code 16, 50 nA.
+Gain from `signoff sim signoff/photoamp.toml curves --corner tt` at commit 57d5814 on 2026-12-20, with the extracted blocks, code 16, 50 nA.
 
 ![gain](plots/gain.png)
 
-Input noise from the noise_spectrum bench of `signoff run signoff/photoamp.toml` at commit ccbf8c0, with the extracted blocks, code 16, 100 nA, high range, diode shot noise excluded: `.noise` from 10 Hz to 1 MHz at 20 points a decade. The band figure is the input noise integrated over the Doppler band, 20 Hz to 40 kHz, from a second sweep in 10 Hz steps; its row holds it to 300 fA/rtHz over the band (59.98 pA).
+Input noise from the noise_spectrum bench of `signoff run signoff/photoamp.toml` at commit 57d5814, with the extracted blocks, code 16, 100 nA, high range, diode shot noise excluded: `.noise` from 10 Hz to 1 MHz at 20 points a decade. The band figure is the input noise integrated over the Doppler band, 20 Hz to 40 kHz, from a second sweep in 10 Hz steps; its row holds it to 300 fA/rtHz over the band (59.98 pA).
 
 ![noise](plots/noise.png)
 
@@ -126,7 +126,7 @@ Input noise from the noise_spectrum bench of `signoff run signoff/photoamp.toml`
 
 ## DC linearity
 
-From the linearity bench of `signoff run signoff/photoamp.toml` at commit ccbf8c0, with the extracted core: the whole channel at DC with the 70 pF photodiode, output at 0.3 V, code 16, swept from 0 to 100 nA in 1 nA steps in the high range and 0 to 300 nA in 3 nA steps in the low range. The deviation is the largest distance of the output from its least-squares line, in % of the fitted span (the slope times 100 nA or 300 nA).
+From the linearity bench of `signoff run signoff/photoamp.toml` at commit 57d5814, with the extracted core: the whole channel at DC with the 70 pF photodiode, output at 0.3 V, code 16, swept from 0 to 100 nA in 1 nA steps in the high range and 0 to 300 nA in 3 nA steps in the low range. The deviation is the largest distance of the output from its least-squares line, in % of the fitted span (the slope times 100 nA or 300 nA).
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -137,7 +137,7 @@ From the linearity bench of `signoff run signoff/photoamp.toml` at commit ccbf8c
 
 ## Noise at 10 kHz by block
 
-Input-referred, at tt, 100 nA, high range, 70 pF, from `signoff sim signoff/photoamp.toml curves --corner tt --schematic` at commit ccbf8c0, on the schematic netlists, because the extracted blocks' devices are renumbered and cannot be grouped by name. The total is 235.3 fA/rtHz at a gain of 99.4 A/A from the diode current to the output current. The groups add in power.
+Input-referred, at tt, 100 nA, high range, 70 pF, from `signoff sim signoff/photoamp.toml curves --corner tt --schematic` at commit 57d5814, on the schematic netlists, because the extracted blocks' devices are renumbered and cannot be grouped by name. The total is 235.3 fA/rtHz at a gain of 99.4 A/A from the diode current to the output current. The groups add in power.
 
 | Group | fA/rtHz |
 |---|---|
@@ -156,7 +156,7 @@ Input-referred, at tt, 100 nA, high range, 70 pF, from `signoff sim signoff/phot
 
 ## Trim
 
-Output slope for every code between 40 and 60 nA at 1.8 V and 27 C, from the trim search of `signoff run signoff/photoamp.toml` at tt, commit ccbf8c0, with the extracted blocks. The search picks the code whose slope is nearest 100 A/A, and the gain rows above are measured at that code.
+Output slope for every code between 40 and 60 nA at 1.8 V and 27 C, from the whole table that the model bench sweeps at tt in `signoff run signoff/photoamp.toml`, commit 57d5814, with the extracted blocks. The trim search does not sweep the table: it halves a bracket of codes with each slope it measures, since the slope falls as the code rises (the model bench checks that on the whole table at each corner), and takes the nearer to 100 A/A of the two codes left. In the trim bench's run at tt it measured codes 15, 23, 19, 17, 16 and chose 15; the gain rows above are measured at the code that it chose.
 
 | Code | Slope (A/A) | Code | Slope (A/A) | Code | Slope (A/A) | Code | Slope (A/A) |
 |---|---|---|---|---|---|---|---|
@@ -171,7 +171,7 @@ Output slope for every code between 40 and 60 nA at 1.8 V and 27 C, from the tri
 
 ## Extraction against schematic
 
-Schematic figures from `signoff sim signoff/photoamp.toml trim bandwidth noise standing startup --schematic --samples 0`, with every block a schematic, extracted figures from the sign-off run above, both at commit ccbf8c0. The budget is a move of the untrimmed gain under one trim step (0.55 %), at most 3 kHz of bandwidth lost and at most 5 fA/rtHz of noise added. The trimmed gain is not compared, because the trim search reruns on the extraction.
+Schematic figures from `signoff sim signoff/photoamp.toml trim bandwidth noise standing startup --schematic --samples 0`, with every block a schematic, extracted figures from the sign-off run above, both at commit 57d5814. The budget is a move of the untrimmed gain under one trim step (0.55 %), at most 3 kHz of bandwidth lost and at most 5 fA/rtHz of noise added. The trimmed gain is not compared, because the trim search reruns on the extraction.
 
 | Figure | Corner | Schematic | Extracted | Change | Budget | Status |
 |---|---|---|---|---|---|---|
@@ -193,7 +193,7 @@ Schematic figures from `signoff sim signoff/photoamp.toml trim bandwidth noise s
 
 ## Power-up
 
-From `signoff sim signoff/photoamp.toml powerup` at commit ccbf8c0, with the extracted blocks: the whole channel from a 10 us supply ramp at 50 nA and code 16. The settling time runs from the start of the ramp to the last moment the output is more than 1 % away from its final level (the average over the last 50 us of a 4 ms run). Most of it is the nbias filter, whose time constant is 235 us.
+From `signoff sim signoff/photoamp.toml powerup` at commit 57d5814, with the extracted blocks: the whole channel from a 10 us supply ramp at 50 nA and code 16. The settling time runs from the start of the ramp to the last moment the output is more than 1 % away from its final level (the average over the last 50 us of a 4 ms run). Most of it is the nbias filter, whose time constant is 235 us.
 
 | Corner | Final output (uA) | Settled within 1 % after (us) |
 |---|---|---|
@@ -203,7 +203,7 @@ From `signoff sim signoff/photoamp.toml powerup` at commit ccbf8c0, with the ext
 
 ## Range change
 
-From the range_change bench of `signoff run signoff/photoamp.toml` at commit ccbf8c0, with the extracted blocks: the whole channel at 50 nA and code 16, 70 pF, lo stepped up and back down through 10 kOhm with 5 ns edges. The switch gates ramp over 15 to 40 us, so the switch's channel charge reaches pd as a few nA. The spike is the excursion beyond the band between the settled levels.
+From the range_change bench of `signoff run signoff/photoamp.toml` at commit 57d5814, with the extracted blocks: the whole channel at 50 nA and code 16, 70 pF, lo stepped up and back down through 10 kOhm with 5 ns edges. The switch gates ramp over 15 to 40 us, so the switch's channel charge reaches pd as a few nA. The spike is the excursion beyond the band between the settled levels.
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -226,7 +226,7 @@ The pair is the second product built from the same blocks: one reference, two ch
 | trim_a4..trim_a0, trim_b4..trim_b0 | digital in | each channel's static gain code, as the single channel's |
 | a0_n..a3_n, b0_n..b3_n, p0_n..p3_n | digital in | switch gates, active low: ak_n joins dk to channel A, bk_n to channel B, pk_n to the park node |
 
-Figures from the pair's benches in `signoff run signoff/photoamp.toml` at commit ccbf8c0, with the reference, both cores and both mirrors extracted and the pair's own blocks schematics. A takes d0 and B takes d1, 70 pF each, unless a row says otherwise. A cell with two figures spans the row's conditions at that corner.
+Figures from the pair's benches in `signoff run signoff/photoamp.toml` at commit 57d5814, with the reference, both cores and both mirrors extracted and the pair's own blocks schematics. A takes d0 and B takes d1, 70 pF each, unless a row says otherwise. A cell with two figures spans the row's conditions at that corner.
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -269,7 +269,7 @@ Each move of the select bench changes the switch gates with 2 ns edges from 1 kO
 
 `rtl/select_reg.sv` holds the pair's 18-bit word, shifted in on sclk while cs_n is low and applied on the rising edge of cs_n, with the switch gates held in flip-flops that load the decoded word on that edge. The word, its reset value and the interface timing are in the README.
 
-Testbench and synthesis, from the logic bench of `signoff run signoff/photoamp.toml` at commit ccbf8c0 (Icarus on the RTL, then Yosys with `read_slang` mapping to sky130_fd_sc_hd):
+Testbench and synthesis, from the logic bench of `signoff run signoff/photoamp.toml` at commit 57d5814 (Icarus on the RTL, then Yosys with `read_slang` mapping to sky130_fd_sc_hd):
 
 | Figure | Value | Unit |
 |---|---|---|
@@ -323,7 +323,7 @@ The mirror, 2924 um2:
 
 `model/photoamp.va` is one Verilog-A module compiled by OpenVAF (`make model`). Its input node sits vsg below vdd through an input resistance rin that steps down to rin_hf above fin. The output current is `i0 + gain * H(s) * iin`, where H is the core's second-order section times the mirror's, and an input-referred noise current with a white part and a 1/f corner sits in parallel with the photodiode.
 
-The model bench (`benches/model.py`, in `signoff run signoff/photoamp.toml` at commit ccbf8c0) fits every parameter at each corner from two block runs at the code that the trim search picks there. The core run has the reference and the core, all extracted, with the core's copy output icopy held by a bench copy of the mirror's diode side and its current read at that port, and gives the input impedance, the core's gain and section, and its noise; the bench copy's own noise is taken out, since it stands for the mirror. The mirror run has the reference and the extracted mirror, fed at pgm by a current source at the core's dark and lit copy currents, and gives the mirror's ratio, its section, its noise and i0. The fitted card is then simulated and compared with the whole channel on transistors at the same corner and code, at 50 nA and 70 pF.
+The model bench (`benches/model.py`, in `signoff run signoff/photoamp.toml` at commit 57d5814) fits every parameter at each corner from two block runs at the code that the trim search picks there. The core run has the reference and the core, all extracted, with the core's copy output icopy held by a bench copy of the mirror's diode side and its current read at that port, and gives the input impedance, the core's gain and section, and its noise; the bench copy's own noise is taken out, since it stands for the mirror. The mirror run has the reference and the extracted mirror, fed at pgm by a current source at the core's dark and lit copy currents, and gives the mirror's ratio, its section, its noise and i0. The fitted card is then simulated and compared with the whole channel on transistors at the same corner and code, at 50 nA and 70 pF.
 
 | Parameter | Unit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
