@@ -13,9 +13,9 @@ channel: layout model
 	signoff sim $(CONFIG) chain standing supply --corner tt --samples 0
 
 # channel pair at tt: both trimmed gains and their match, every select change, supply current,
-# and the pair routed by its select register under d_cosim
+# a channel's wake, and the pair routed by its select register under d_cosim
 pair: layout model rtl
-	signoff sim $(CONFIG) pair_trim pair_settle pair_supply pair_register --corner tt --samples 0
+	signoff sim $(CONFIG) pair_trim pair_settle pair_supply pair_wake pair_register --corner tt --samples 0
 
 test: layout model rtl pytest signoff pending
 
@@ -71,12 +71,27 @@ build/photoamp.osdi: model/photoamp.va
 	@mkdir -p build
 	openvaf model/photoamp.va -o $@
 
-# select register compiled for d_cosim, which the pair_register bench loads
-rtl: build/rtl/select_reg_cosim.vvp
+# select register compiled for d_cosim, from the RTL for the pair_register bench and from the
+# flow's synthesis for the pair_register_gates bench
+rtl: build/rtl/select_reg_cosim.vvp build/rtl/select_reg_gates.vvp
 
 build/rtl/select_reg_cosim.vvp: rtl/select_reg.sv benches/select_reg_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s select_reg_cosim benches/select_reg_cosim.sv rtl/select_reg.sv
+
+# the flow's synthesis step alone, which rebuilds its netlist when the RTL or the SDC changes
+REGISTER_NETLIST := build/flow/results/sky130hd/select_reg/base/1_2_yosys.v
+CELL_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+$(REGISTER_NETLIST): rtl/select_reg.sv flow/config.mk flow/constraint.sdc
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath build/flow) synth
+
+# Without UNIT_DELAY the cells' outputs stay at 0 under d_cosim, although a plain Icarus
+# testbench passes either way.
+build/rtl/select_reg_gates.vvp: $(REGISTER_NETLIST) benches/select_reg_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s select_reg_cosim -o $@ benches/select_reg_cosim.sv \
+	  $(REGISTER_NETLIST) $(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v
 
 # crossed corners of records/crossed.toml, outside CI, on the drawn blocks already built by
 # make layout. Every corner is run to its end even after a miss, and the misses are listed last.

@@ -58,3 +58,9 @@ rp2 p2_drive p2_n 1k
 ra3 a3_drive a3_n 1k
 rb3 b3_drive b3_n 1k
 rp3 p3_drive p3_n 1k
+
+* sleep pins, high for a channel asleep, through 1 kOhm like the gates
+vsleep_a sleep_a_drive 0 {sleep_a * vdd}
+vsleep_b sleep_b_drive 0 {sleep_b * vdd}
+rsleep_a sleep_a_drive sleep_a 1k
+rsleep_b sleep_b_drive sleep_b 1k

@@ -14,26 +14,27 @@ rrst_n rst_n_drive rst_n 1k
 crst_n rst_n 0 20f
 
 * register
-* ngspice opens sim_args from its working folder and lowercases it, so the bench runs in
-* the folder that holds the compiled register under this lowercase name.
+* ngspice opens sim_args from its working folder and lowercases it, so the bench copies
+* the compiled register, RTL or gate level, into its run folder under this lowercase name.
 aserial [sclk cs_n sdi rst_n] [d_sclk d_cs_n d_sdi d_rst_n] serial_in
 .model serial_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
 aregister [d_sclk d_cs_n d_sdi d_rst_n]
 + [d_a0_n d_a1_n d_a2_n d_a3_n d_b0_n d_b1_n d_b2_n d_b3_n d_p0_n d_p1_n d_p2_n d_p3_n
 + d_lo_a d_lo_b d_trim_a4 d_trim_a3 d_trim_a2 d_trim_a1 d_trim_a0
-+ d_trim_b4 d_trim_b3 d_trim_b2 d_trim_b1 d_trim_b0 d_sdo] select_reg
-.model select_reg d_cosim simulation="ivlng" sim_args=["select_reg_cosim.vvp"]
++ d_trim_b4 d_trim_b3 d_trim_b2 d_trim_b1 d_trim_b0 d_sleep_a d_sleep_b d_sdo] select_reg
+.model select_reg d_cosim simulation="ivlng" sim_args=["select_reg.vvp"]
 
 * The bridge stands for the flip-flops' output stage, and 1 kOhm for its drive. It swings
 * the full supply from the start, so during the 10 us ramp a high output sits above vdd,
 * which only gates see.
 adrive [d_a0_n d_a1_n d_a2_n d_a3_n d_b0_n d_b1_n d_b2_n d_b3_n d_p0_n d_p1_n d_p2_n d_p3_n
 + d_lo_a d_lo_b d_trim_a4 d_trim_a3 d_trim_a2 d_trim_a1 d_trim_a0
-+ d_trim_b4 d_trim_b3 d_trim_b2 d_trim_b1 d_trim_b0 d_sdo]
++ d_trim_b4 d_trim_b3 d_trim_b2 d_trim_b1 d_trim_b0 d_sleep_a d_sleep_b d_sdo]
 + [a0_n_drive a1_n_drive a2_n_drive a3_n_drive b0_n_drive b1_n_drive b2_n_drive b3_n_drive
 + p0_n_drive p1_n_drive p2_n_drive p3_n_drive lo_a_drive lo_b_drive
 + trim_a4_drive trim_a3_drive trim_a2_drive trim_a1_drive trim_a0_drive
-+ trim_b4_drive trim_b3_drive trim_b2_drive trim_b1_drive trim_b0_drive sdo_drive] output_stage
++ trim_b4_drive trim_b3_drive trim_b2_drive trim_b1_drive trim_b0_drive
++ sleep_a_drive sleep_b_drive sdo_drive] output_stage
 .model output_stage dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 ra0_n a0_n_drive a0_n 1k
 ra1_n a1_n_drive a1_n 1k
@@ -59,5 +60,7 @@ rtrim_b3 trim_b3_drive trim_b3 1k
 rtrim_b2 trim_b2_drive trim_b2 1k
 rtrim_b1 trim_b1_drive trim_b1 1k
 rtrim_b0 trim_b0_drive trim_b0 1k
+rsleep_a sleep_a_drive sleep_a 1k
+rsleep_b sleep_b_drive sleep_b 1k
 rsdo sdo_drive sdo 1k
 csdo sdo 0 20f

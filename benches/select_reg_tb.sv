@@ -12,21 +12,23 @@ module select_reg_tb;
   logic [3:0] a_n, b_n, p_n;
   logic lo_a, lo_b;
   logic [4:0] trim_a, trim_b;
+  logic sleep_a, sleep_b;
 
   // a second register behind the first, as in a daisy chain
   logic [3:0] far_a_n, far_b_n, far_p_n;
   logic far_lo_a, far_lo_b;
   logic [4:0] far_trim_a, far_trim_b;
+  logic far_sleep_a, far_sleep_b;
 
   select_reg dut (
     .sclk, .cs_n, .sdi, .rst_n, .sdo,
-    .a_n, .b_n, .p_n, .lo_a, .lo_b, .trim_a, .trim_b
+    .a_n, .b_n, .p_n, .lo_a, .lo_b, .trim_a, .trim_b, .sleep_a, .sleep_b
   );
 
   select_reg far (
     .sclk, .cs_n, .sdi(sdo), .rst_n, .sdo(sdo_far),
     .a_n(far_a_n), .b_n(far_b_n), .p_n(far_p_n), .lo_a(far_lo_a), .lo_b(far_lo_b),
-    .trim_a(far_trim_a), .trim_b(far_trim_b)
+    .trim_a(far_trim_a), .trim_b(far_trim_b), .sleep_a(far_sleep_a), .sleep_b(far_sleep_b)
   );
 
   int checks = 0;
@@ -74,7 +76,7 @@ module select_reg_tb;
     logic [11:0] gates;
     gates = expected_gates(word);
     // Icarus's $isunknown misreads a concatenation, so the reduction carries the x
-    check((^{a_n, b_n, p_n, lo_a, lo_b, trim_a, trim_b, sdo}) !== 1'bx,
+    check((^{a_n, b_n, p_n, lo_a, lo_b, trim_a, trim_b, sleep_a, sleep_b, sdo}) !== 1'bx,
           $sformatf("%s: unknown output", label));
     check({a_n, b_n, p_n} == gates,
           $sformatf("%s: gates a_n=%b b_n=%b p_n=%b, expected %b %b %b", label, a_n, b_n, p_n,
@@ -85,6 +87,9 @@ module select_reg_tb;
     check(lo_b == word[5] && trim_b == word[4:0],
           $sformatf("%s: B's range %b and trim %0d, expected %b and %0d", label, lo_b, trim_b,
                     word[5], word[4:0]));
+    check(sleep_a === !word[17] && sleep_b === !word[8],
+          $sformatf("%s: sleep_a=%b sleep_b=%b, expected %b %b", label, sleep_a, sleep_b, !word[17],
+                    !word[8]));
 
     // every diode on exactly one of its three switches, no channel holding two diodes
     for (int k = 0; k < 4; k++)
@@ -138,7 +143,7 @@ module select_reg_tb;
     applied = word;
   endtask
 
-  // gates move only on the rising edge of cs_n, or with rst_n low
+  // gates and sleep move only on the rising edge of cs_n, or with rst_n low
   realtime last_rise = -1.0;
   always @(posedge cs_n) last_rise = $realtime;
 
@@ -146,6 +151,13 @@ module select_reg_tb;
     if (rst_n && $realtime > 0.0)
       check($realtime - last_rise <= 5.0 && last_rise >= 0.0,
             $sformatf("a switch gate moved %0.1f ns after the last rising edge of cs_n",
+                      $realtime - last_rise));
+  end
+
+  always @(sleep_a, sleep_b, far_sleep_a, far_sleep_b) begin
+    if (rst_n && $realtime > 0.0)
+      check($realtime - last_rise <= 5.0 && last_rise >= 0.0,
+            $sformatf("a sleep output moved %0.1f ns after the last rising edge of cs_n",
                       $realtime - last_rise));
   end
 
@@ -238,13 +250,16 @@ module select_reg_tb;
       check_applied(near_word, "daisy chain, near register");
       check({far_a_n, far_b_n, far_p_n} == expected_gates(far_word)
             && {far_lo_a, far_trim_a, far_lo_b, far_trim_b}
-               == {far_word[14], far_word[13:9], far_word[5], far_word[4:0]},
+               == {far_word[14], far_word[13:9], far_word[5], far_word[4:0]}
+            && {far_sleep_a, far_sleep_b} === {!far_word[17], !far_word[8]},
             "daisy chain, far register");
       applied = near_word;
       far_applied = far_word;
     end
 
-    // reset while a word is half shifted
+    // reset while a word is half shifted, both channels asleep before it
+    word = 18'b0_10_0_10000_0_11_0_10000;
+    write_next(word, "both asleep");
     cs_n = 0;
     for (int i = 0; i < 9; i++) begin
       sdi = 1;

@@ -1,7 +1,7 @@
 * hoop-photoamp channel pair: four photodiode inputs, two channels on one reference
 .subckt pair vdd vss d0 d1 d2 d3 iout_a iout_b lo_a lo_b
 + trim_a4 trim_a3 trim_a2 trim_a1 trim_a0 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0
-+ a0_n a1_n a2_n a3_n b0_n b1_n b2_n b3_n p0_n p1_n p2_n p3_n
++ a0_n a1_n a2_n a3_n b0_n b1_n b2_n b3_n p0_n p1_n p2_n p3_n sleep_a sleep_b
 
 * one reference; its own filtered nbias serves park only
 xbias vdd vss nbias pcasc pfc pg bias
@@ -11,17 +11,19 @@ xpark vdd vss park nbias park
 * The filters hang from a copy of the reference's K branch and not from its ng: there,
 * their charging current after a supply ramp held the reference near 40 % of its current.
 xreplica vdd vss pg ng_copy replica
-xfilter_a vss ng_copy nbias_a filter
-xfilter_b vss ng_copy nbias_b filter
+xfilter_a vss ng_copy filt_a filter
+xfilter_b vss ng_copy filt_b filter
 
 xselect vdd vss d0 d1 d2 d3 pd_a pd_b park a0_n a1_n a2_n a3_n b0_n b1_n b2_n b3_n
 + p0_n p1_n p2_n p3_n select
 
 * channel A
-xcore_a vdd vss pd_a pd_a lo_a trim_a4 trim_a3 trim_a2 trim_a1 trim_a0 nbias_a pfc x_a x_a icopy_a core
+xsleep_a vdd vss sleep_a pg ng_copy filt_a nbias_a pd_a g1_a park xf_a x_a sleep
+xcore_a vdd vss pd_a g1_a lo_a trim_a4 trim_a3 trim_a2 trim_a1 trim_a0 nbias_a pfc xf_a x_a icopy_a core
 xmirror_a vdd vss icopy_a pcasc iout_a mirror
 
 * channel B
-xcore_b vdd vss pd_b pd_b lo_b trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 nbias_b pfc x_b x_b icopy_b core
+xsleep_b vdd vss sleep_b pg ng_copy filt_b nbias_b pd_b g1_b park xf_b x_b sleep
+xcore_b vdd vss pd_b g1_b lo_b trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 nbias_b pfc xf_b x_b icopy_b core
 xmirror_b vdd vss icopy_b pcasc iout_b mirror
 .ends pair

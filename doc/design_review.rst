@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had only the
 requirements and the plan, and a second review of the plan added R12 and R13. A third
 round read the first cut and the plan of the drawn core and the model, and added R14 to
-R20, and a fourth read the plan of the channel pair and added R21 to R25. Each finding
+R20, a fourth read the plan of the channel pair and added R21 to R25, and a fifth read
+the plan of the sleep mode and added R26 to R30. Each finding
 was worked by hand as a concrete case, so the figures in the failing cases are hand
 calculations on the plan, not simulations. The table keeps the case, how bad it was, what
 we changed, and the run that now covers it. Bench and row names are those of
@@ -246,6 +247,56 @@ we changed, and the run that now covers it. Bench and row names are those of
      - Own rows ``pair_switch_a`` and ``pair_switch_b`` (at most 340 Ohm, from the switch's
        drop at 100 nA) and ``pair_noise_a``, ``pair_noise_b`` at every corner, from the
        ``pair_noise`` bench
+   * - R26
+     - At wake the load and sink gates take 3.6 to 4.2 pC from the 59 pF filter and
+       ng_copy (about 60 mV). A bypass that a starved inverter merely ramps off lets go 4 to
+       18 us after the edge, before the replica's diode (about 222 kOhm) has refilled the
+       node in 14 to 28 us, and at ss_cold in the low range the output is still 4.4 % off at
+       200 us.
+     - high
+     - ``cells/sleep.spice`` holds an lvt PMOS bypass across the filter resistor fully on
+       while a timer (1/152 of the reference unit's current into 5 pF) ramps, and opens it when an
+       inverter trips; the series switch to the core's nbias is an lvt PMOS too, each in
+       its own well. The wake bench prints the hold and the filter's distance from ng_copy's awake level
+       as the bypass starts to open.
+     - Own rows ``pair_wake`` (at most 200 us) and ``pair_wake_hold`` (at least 80 us) at
+       every corner, both ranges, one channel or both waking on one write (the
+       ``pair_wake`` bench); the planted ``tests/faults/sleep_short_hold.patch`` (hold cut
+       to about 10 us) must fail ``pair_wake``
+   * - R27
+     - Asleep, M1 pulls pd to within about 0.1 V of VDD, so the sleeping channel's off lvt
+       select switches have almost no gate drive and pass 68 to 96 nA into the other
+       channel's diode at ff_hot.
+     - high
+     - A sleeping channel's input is held at the park level: its gate switch (lvt, 10/0.5)
+       between pd and M1's gate opens, a standard PMOS pulls the gate to vdd, and a one-finger
+       lvt switch ties pd to park. With pd parked, tia_out sits at the park level too and
+       M2 would conduct into the pulled-down x, so the cell also lets the follower's output
+       xf go while x is held low.
+     - The other channel's excursion and the pair's standing rows with the neighbour asleep,
+       at every corner in each range
+   * - R28
+     - A wake measured like the select moves (final level as the mean of the last 20 us
+       before the next edge) cannot fail on the filter's 235 us tail.
+     - medium
+     - The final value is the awake word's own operating point in the same run, and the
+       measurement gives no figure while the output spreads by more than a fifth of the
+       band over the record's last 100 us (``photoamp/wake.py``, with its tests).
+     - ``pair_wake``; the planted short hold leaves the output still moving at 600 us and
+       must fail it
+   * - R29
+     - The pair asleep was budgeted at about 11 uA, leaving out the reference's pcasc and
+       pfc branches and its start-up pull-up.
+     - low
+     - Held to 22 uA at every corner, about 14.5 uA at tt.
+     - The pair's sleep supply row at every corner
+   * - R30
+     - The pair had no standing-current row, though the replica adds a second K device and
+       Rref to the mismatch.
+     - low
+     - Own rows at every corner (dark diode selected and none, 0.1 and 0.5 V, both ranges,
+       the neighbour awake and asleep) and over the 30-sample run at ss_cold.
+     - Those rows
 
 The register's timing is judged by the ``flow`` bench's own rows (``register_setup_slow``,
 ``register_hold_slow``, ``register_setup_fast``, ``register_hold_fast``, ``register_route_drc``

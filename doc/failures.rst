@@ -269,3 +269,43 @@ Mirror fed from an ideal source found a false operating point
    there. The real pgm sat 0.73 to 0.79 V below vdd. The model's mirror run now starts pgm
    and pdc where the core run's bench copy of the diode side sat with the lit copy current,
    and the fault then read a model gain of 90.4 to 91.3 A/A at the three corners.
+
+The sleep cell's first netlist asked for lvt PMOS of 0.15 um
+   The gate switch and the park switch of the first ``cells/sleep.spice`` were written as
+   lvt PMOS with L = 0.15 um, and every pair bench stopped at once with "could not find a
+   valid modelname", since the kit's lvt PMOS bins start at 0.35 um. The gate switch became
+   two 10/0.35 fingers, which keep its pole with M1's gate near 100 MHz, and the park switch
+   one 1/0.35 finger. The pair's loop margin at tt then read 88.5 to 95.7 degrees
+   (``signoff sim signoff/photoamp.toml pair_loop --corner tt``).
+
+The bypass hold of the first timer was too close to its 80 us floor
+   The first timer charged 3.5 pF from a source sized for about 17 nA and held the bypass
+   for 100 us at tt, not the 185 us that 17 nA and a trip at mid-supply would give, and a
+   fast corner would have come close to 80 us. The source became 0.42/8 and the capacitor
+   50 um a side (5 pF), and the hold then read 108 us at ff_hot, 165 us at tt and 241 us
+   at ss_cold (``pair_wake`` bench).
+
+The filter's distance at the bypass's opening read the wrong thing
+   The wake bench first read the filter's distance from ng_copy where the bypass gate
+   crossed half the supply, and got -3.2 to -6.7 mV at tt, while the record showed the
+   filter within 2 uV of ng_copy just before: the reading held the gate's own charge
+   coupled through the switch as it turned off. Read as the gate passes a tenth of the
+   supply instead, it said 0.1 mV or less, but only because ng_copy, tied to both filters
+   through their bypasses, had not settled either. What the filter's 235 us must still
+   make up is its distance from ng_copy's awake operating point, and that is what the bench
+   now prints: -0.13 mV at ff_hot with one channel waking and -0.93 mV with both. The same
+   record showed the 4/0.5 bypass kicking the output another 0.6 % as it opened when both
+   channels woke at ff_hot, so the bypass became one 1/0.35 finger, and that wake fell
+   from 109 to 90 us.
+
+A sleeping channel's gate switch leaked into park at ff_hot
+   With the gate switch between pd and M1's gate drawn as two 10/0.35 lvt fingers, a
+   sleeping channel drew 743 nA of its own at ff_hot (41 nA at tt), 594 nA of it through
+   the gate pull-up: the switch's gate and g1 both sit at vdd, so it leaks with VGS = 0 into
+   the parked pd. The pair's supply did not show it, since the park sink takes a fixed
+   current and the leak only replaces part of the park diode's. The switch became one 10/0.5
+   lvt device (a standard PMOS does not conduct with pd at 0.9 V at ss_cold), and the
+   sleeping channel's own current at ff_hot fell to 174 nA (`pair_sleep` bench). The
+   switch's pole with M1's 3.6 pF costs loop margin where the loop crosses over at 6 MHz:
+   with 4.7 pF in the low range at ss_cold the pair's margin read 81.1 degrees, against 90.1
+   before the sleep cell (the sign-off run of 57d5814).

@@ -12,7 +12,7 @@ EDGE = 2e-9
 # register outputs in the order of the cosim wrapper's output vector
 GATES = tuple(f"{side}{k}_n" for side in "abp" for k in range(4))
 CONTROLS = GATES + ("lo_a", "lo_b") + tuple(f"trim_a{bit}" for bit in range(4, -1, -1)) \
-    + tuple(f"trim_b{bit}" for bit in range(4, -1, -1))
+    + tuple(f"trim_b{bit}" for bit in range(4, -1, -1)) + ("sleep_a", "sleep_b")
 OUTPUTS = CONTROLS + ("sdo",)
 
 
@@ -80,6 +80,7 @@ def outputs(value):
     for bit in range(5):
         levels[f"trim_a{bit}"] = (a.trim >> bit) & 1
         levels[f"trim_b{bit}"] = (b.trim >> bit) & 1
+    levels["sleep_a"], levels["sleep_b"] = 1 - a.en, 1 - b.en
     return levels
 
 
@@ -169,11 +170,28 @@ LIT = 2
 DARK = 3
 
 
+def roles(value):
+    """What each channel reads under a word of the run, ("lit", "dark" or "asleep") for A and
+    B: either the lit and the dark diode on the two channels, or one channel asleep and the
+    other on the lit diode."""
+    a, b = fields(value)
+    routing = route(value)
+    if a.en and b.en:
+        if sorted(d for d in routing if d is not None) == [LIT, DARK]:
+            return tuple("lit" if diode == LIT else "dark" for diode in routing)
+        raise SpiceError(f"word {value:05x} must put the lit and the dark diode on the channels")
+    if a.en + b.en == 1 and LIT in routing:
+        return tuple("lit" if diode == LIT else "asleep" for diode in routing)
+    raise SpiceError(f"word {value:05x} must put one channel to sleep and the lit diode on the other")
+
+
 @dataclass(frozen=True)
 class Plan:
     """A run from a supply ramp: rst_n rises at reset_end, each write is (start, word), and
     after write n the outputs are measured over windows[n], with names prefixed by names[n].
-    The lit diode carries a signal of amplitude isig."""
+    A channel that write n puts to sleep is measured over asleep[n] instead, which is None
+    after a write that puts no channel to sleep; an empty asleep means none does. The lit
+    diode carries a signal of amplitude isig."""
     reset_end: float
     writes: tuple
     windows: tuple
@@ -181,19 +199,26 @@ class Plan:
     end: float
     step: float
     isig: float = 10e-9
+    asleep: tuple = ()
+
+    def sleep_windows(self):
+        return self.asleep or (None,) * len(self.writes)
 
     def checked(self):
-        if not (len(self.writes) == len(self.windows) == len(self.names)):
+        if not (len(self.writes) == len(self.windows) == len(self.names) == len(self.sleep_windows())):
             raise SpiceError("a plan needs one window and one name for each write")
         starts = [start for start, _ in self.writes] + [self.end]
-        for index, ((start, value), (first, last)) in enumerate(zip(self.writes, self.windows)):
+        for index, ((start, value), window, sleep) in enumerate(zip(self.writes, self.windows,
+                                                                    self.sleep_windows())):
             _, cs_rise = write_times(start)
-            if not cs_rise < first < last <= starts[index + 1]:
-                raise SpiceError(f"window {first:g} to {last:g} s does not follow write {index + 1} "
-                                 "and end before the next")
-            diode_a, diode_b = route(value)
-            if sorted(d for d in (diode_a, diode_b) if d is not None) != [LIT, DARK]:
-                raise SpiceError(f"word {value:05x} must put the lit and the dark diode on the channels")
+            sleeping = "asleep" in roles(value)
+            if sleeping != (sleep is not None):
+                raise SpiceError(f"write {index + 1} needs a window for a sleeping channel if, and only "
+                                 "if, it puts one to sleep")
+            for first, last in [window] + ([sleep] if sleeping else []):
+                if not cs_rise < first < last <= starts[index + 1]:
+                    raise SpiceError(f"window {first:g} to {last:g} s does not follow write {index + 1} "
+                                     "and end before the next")
         return self
 
 
@@ -210,13 +235,13 @@ def output_times(plan):
 
 
 def measures(plan):
-    """(name, meas line) of every figure a run prints: each window's output currents, the
-    register's outputs after reset and in each window, and sdo before each rising edge of
-    sclk of each write."""
+    """(name, meas line) of every figure a run prints: each window's output currents (the
+    largest for a sleeping channel), the register's outputs after reset and in each window,
+    and sdo before each rising edge of sclk of each write."""
     found = []
-    for (first, last), prefix, (_, value) in zip(plan.windows, plan.names, plan.writes):
-        for channel, diode in zip("ab", route(value)):
-            kind = "pp" if diode == LIT else "avg"
+    for window, sleep, prefix, (_, value) in zip(plan.windows, plan.sleep_windows(), plan.names, plan.writes):
+        for channel, role in zip("ab", roles(value)):
+            kind, (first, last) = {"lit": ("pp", window), "dark": ("avg", window), "asleep": ("max", sleep)}[role]
             found.append((f"{prefix}{kind}_{channel}", f"{kind} i(vhold_{channel}) from={first:g} to={last:g}"))
     for index, time in enumerate(output_times(plan)):
         found += [(f"reg{index}_{node}", f"find v({node}) at={time:.12g}") for node in CONTROLS]
@@ -240,9 +265,10 @@ def run_control(plan, vdd, temp):
 
 
 def read_run(text, plan, vdd):
-    """Figures of a run: the lit diode's gain and the dark diode's standing current after
-    each write. Raises unless the register's outputs showed every word applied and sdo read
-    each one back, so that a run without a working register gives no figure."""
+    """Figures of a run: the lit diode's gain, the dark diode's standing current and a
+    sleeping channel's largest output current after each write. Raises unless the register's
+    outputs showed every word applied and sdo read each one back, so that a run without a
+    working register gives no figure."""
     plan.checked()
     words = applied_words(plan)
     times = output_times(plan)
@@ -258,9 +284,11 @@ def read_run(text, plan, vdd):
 
     figures = {}
     for prefix, (_, value) in zip(plan.names, plan.writes):
-        for channel, diode in zip("ab", route(value)):
-            if diode == LIT:
+        for channel, role in zip("ab", roles(value)):
+            if role == "lit":
                 figures[f"{prefix}gain_{channel}"] = values[f"{prefix}pp_{channel}"] / (2 * plan.isig)
-            else:
+            elif role == "dark":
                 figures[f"{prefix}standing_{channel}_ua"] = values[f"{prefix}avg_{channel}"] * 1e6
+            else:
+                figures[f"{prefix}iout_{channel}_na"] = values[f"{prefix}max_{channel}"] * 1e9
     return figures

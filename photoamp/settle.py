@@ -14,6 +14,20 @@ class SettleError(SpiceError):
     """A record or an event list that the settling measurement cannot use."""
 
 
+def checked_record(time, series, error=SettleError):
+    """Time and traces of a record as arrays, once time runs forwards and every trace is as
+    long as it and finite."""
+    time = np.asarray(time, dtype=float)
+    series = [np.asarray(values, dtype=float) for values in series]
+    if time.ndim != 1 or len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise error("the record's time does not run forwards")
+    if any(values.shape != time.shape for values in series):
+        raise error("a trace of the record is not as long as its time")
+    if not all(np.all(np.isfinite(values)) for values in [time, *series]):
+        raise error("the record holds a value that is not finite")
+    return time, series
+
+
 def window_mean(time, values, start, stop):
     """Time average of values over [start, stop], with the ends interpolated."""
     if not (time[0] <= start < stop <= time[-1]):
@@ -32,14 +46,7 @@ def measure(time, outputs, events, window=WINDOW, band=BAND):
     the event to its last sample outside the band around the level after; its peak is its
     largest distance from that level. A held output's excursion is its largest distance from
     the level before."""
-    time = np.asarray(time, dtype=float)
-    outputs = [np.asarray(values, dtype=float) for values in outputs]
-    if time.ndim != 1 or len(time) < 2 or np.any(np.diff(time) <= 0):
-        raise SettleError("the record's time does not run forwards")
-    if any(values.shape != time.shape for values in outputs):
-        raise SettleError("an output's record is not as long as its time")
-    if not all(np.all(np.isfinite(values)) for values in [time, *outputs]):
-        raise SettleError("the record holds a value that is not finite")
+    time, outputs = checked_record(time, outputs)
     edges = [edge for edge, _ in events]
     if not edges or any(later - earlier <= 2 * window for earlier, later in zip(edges, edges[1:])):
         raise SettleError("events must be apart by more than two windows")

@@ -1,9 +1,10 @@
 // Diode-select register of the channel pair.
 // We shift an 18-bit word in on the rising edge of sclk while cs_n is low, MSB first, and
-// apply it on the rising edge of cs_n. The word's fields and the decoded switch gates load
-// on that edge together, into flip-flops, so no gate moves at any other time. The chain only
-// moves while cs_n is low, so between writes it holds the word applied, and sdo shifts that
-// word out ahead of the new one (read-back, and the next register of a daisy chain).
+// apply it on the rising edge of cs_n. The word's fields, the decoded switch gates and the
+// sleep outputs (high while a channel's en is clear) load on that edge together, into
+// flip-flops, so no gate moves at any other time. The chain only moves while cs_n is low,
+// so between writes it holds the word applied, and sdo shifts that word out ahead of the
+// new one (read-back, and the next register of a daisy chain).
 module select_reg (
   input  logic       sclk,
   input  logic       cs_n,
@@ -16,7 +17,9 @@ module select_reg (
   output logic       lo_a,
   output logic       lo_b,
   output logic [4:0] trim_a,
-  output logic [4:0] trim_b
+  output logic [4:0] trim_b,
+  output logic       sleep_a,
+  output logic       sleep_b
 );
 
   typedef struct packed {
@@ -54,9 +57,15 @@ module select_reg (
     return {~to_a, ~to_b, to_a | to_b};
   endfunction
 
-  word_t  chain;
-  word_t  applied;
-  gates_t gates;
+  // a channel whose en is clear sleeps
+  function automatic logic [1:0] asleep(word_t word);
+    return {!word.a.en, !word.b.en};
+  endfunction
+
+  word_t      chain;
+  word_t      applied;
+  gates_t     gates;
+  logic [1:0] sleep;
 
   // shift chain
   always_ff @(posedge sclk or negedge rst_n) begin
@@ -66,24 +75,28 @@ module select_reg (
       chain <= {chain[$bits(word_t)-2:0], sdi};
   end
 
-  // applied word and switch gates
+  // applied word, switch gates and sleep
   always_ff @(posedge cs_n or negedge rst_n) begin
     if (!rst_n) begin
       applied <= RESET_WORD;
       gates   <= decode(RESET_WORD);
+      sleep   <= asleep(RESET_WORD);
     end else begin
       applied <= chain;
       gates   <= decode(chain);
+      sleep   <= asleep(chain);
     end
   end
 
-  assign sdo    = chain[$bits(word_t)-1];
-  assign a_n    = gates.a_n;
-  assign b_n    = gates.b_n;
-  assign p_n    = gates.p_n;
-  assign lo_a   = applied.a.lo;
-  assign lo_b   = applied.b.lo;
-  assign trim_a = applied.a.trim;
-  assign trim_b = applied.b.trim;
+  assign sdo     = chain[$bits(word_t)-1];
+  assign a_n     = gates.a_n;
+  assign b_n     = gates.b_n;
+  assign p_n     = gates.p_n;
+  assign lo_a    = applied.a.lo;
+  assign lo_b    = applied.b.lo;
+  assign trim_a  = applied.a.trim;
+  assign trim_b  = applied.b.trim;
+  assign sleep_a = sleep[1];
+  assign sleep_b = sleep[0];
 
 endmodule

@@ -26,7 +26,7 @@ def wired(ports, instances, joined):
 @pytest.mark.parametrize("top, bench, name, joined", [
     ("photoamp", "tia_loop.spice", "photoamp_tia_probe", {"g1": "pd"}),
     ("photoamp", "fvf_loop.spice", "photoamp_fvf_probe", {"xf": "x"}),
-    ("pair", "pair_loop.spice", "pair_tia_probe", {"g1_a": "pd_a", "g1_b": "pd_b"}),
+    ("pair", "pair_loop.spice", "pair_tia_probe", {"gs_a": "g1_a", "gs_b": "g1_b"}),
 ])
 def test_probe_matches_top_level_but_for_the_opened_net(top, bench, name, joined):
     top_ports, top_instances = subcircuit(ROOT / "cells" / f"{top}.spice", top)

@@ -388,3 +388,45 @@ def test_search_codes_in_the_order_measured():
         datasheet.search_codes(text.replace("trim_chosen = 1.5", "trim_chosen = 1.6"))
     with pytest.raises(datasheet.DatasheetError):
         datasheet.search_codes(search_text(lambda code: 110 - 0.6 * code) + "trim_chosen = 17\n")
+
+
+# sleep section
+
+def sleep_folder(root, filters):
+    """A spec folder with the wake and sleep benches' logs; filters gives, for each corner, the
+    filter distances printed by the four wake cases in turn."""
+    for number, corner in enumerate(datasheet.CORNERS):
+        for index, (_, both, lowrange) in enumerate(datasheet.WAKE_CASES):
+            folder = root / "pair_wake" / f"{corner}_both_{both}_lowrange_{lowrange}"
+            folder.mkdir(parents=True)
+            lines = [f"wake_us = {40 + 10 * index + number}", f"hold_us = {100 + 50 * number + index}",
+                     f"filter_a_mv = {filters[corner][index]}"]
+            if both:
+                lines.append(f"filter_b_mv = {filters[corner][index] / 2}")
+            (folder / "command.log").write_text("\n".join(lines) + "\n")
+        folder = root / "pair_sleep" / f"{corner}_vout_0.1"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"own_a_na = {40 + number}\nown_b_na = {60 + number}\n")
+    return root
+
+
+def test_sleep_table(tmp_path):
+    filters = {"tt": [-0.1, 0.5, -0.9, 0.2], "ss_cold": [0.3, -0.2, 0.1, 0.0], "ff_hot": [0.0, 0.0, 0.0, -0.05]}
+    lines = datasheet.sleep_table(sleep_folder(tmp_path, filters))
+    body = "\n".join(lines)
+    assert "| wake, one channel, high range | us | 40 | 41 | 42 |" in body
+    assert "| wake, both channels, low range | us | 70 | 71 | 72 |" in body
+    assert "| shortest bypass hold | us | 100 | 150 | 200 |" in body
+    assert "| mV | -0.9 | 0.3 | -0.05 |" in body
+    assert "| A's own supply current asleep | nA | 40 | 41 | 42 |" in body
+    assert "| B's own supply current asleep | nA | 60 | 61 | 62 |" in body
+
+
+def test_sleep_table_without_a_log_fails(tmp_path):
+    root = sleep_folder(tmp_path, {corner: [0.1] * 4 for corner in datasheet.CORNERS})
+    (root / "pair_sleep" / "ff_hot_vout_0.1" / "run.log").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.sleep_table(root)
+    (root / "pair_sleep" / "ff_hot_vout_0.1" / "run.log").write_text("own_a_na = 41\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.sleep_table(root)

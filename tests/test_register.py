@@ -1,6 +1,7 @@
 """Known-answer tests of the register's word, its decode, the write stimulus and the checks of
 the mixed-signal run, photoamp/register.py, with a stand-in for the pair under d_cosim."""
 
+import importlib.util
 import itertools
 import subprocess
 import sys
@@ -62,6 +63,24 @@ def test_every_diode_on_exactly_one_switch(fields):
         assert [levels[f"{side}{k}_n"] for side in "abp"].count(0) == 1
     assert [levels[f"a{k}_n"] for k in range(4)].count(0) <= 1
     assert [levels[f"b{k}_n"] for k in range(4)].count(0) <= 1
+
+
+@pytest.mark.parametrize("en_a, en_b", [(0, 1), (1, 0), (0, 0), (1, 1)])
+def test_a_channel_with_en_clear_sleeps(en_a, en_b):
+    levels = register.outputs(register.word(Channel(en=en_a, diode=2), Channel(en=en_b, diode=3)))
+    assert (levels["sleep_a"], levels["sleep_b"]) == (1 - en_a, 1 - en_b)
+
+
+def test_reset_word_is_awake():
+    levels = register.outputs(register.RESET_WORD)
+    assert (levels["sleep_a"], levels["sleep_b"]) == (0, 0)
+
+
+def test_sleep_outputs_sit_after_the_trims_and_before_sdo():
+    assert register.CONTROLS[-2:] == ("sleep_a", "sleep_b")
+    assert register.CONTROLS[-3] == "trim_b0"
+    assert register.OUTPUTS[-3:] == ("sleep_a", "sleep_b", "sdo")
+    assert len(register.OUTPUTS) == 27
 
 
 def test_trim_bits_in_outputs():
@@ -141,6 +160,15 @@ def test_outputs_all_zero_fail():
         register.check_outputs({name: 0.0 for name in register.CONTROLS}, register.RESET_WORD, VDD, "case")
 
 
+def test_a_wrong_sleep_output_fails():
+    value = register.word(Channel(diode=2), Channel(en=0, diode=3))
+    register.check_outputs(voltages(value), value, VDD, "case")
+    awake = voltages(value)
+    awake["sleep_b"] = 0.0
+    with pytest.raises(spice.SpiceError, match="sleep_b = 0"):
+        register.check_outputs(awake, value, VDD, "case")
+
+
 def test_missing_output_fails():
     readings = voltages(register.RESET_WORD)
     del readings["trim_b0"]
@@ -166,30 +194,95 @@ def test_read_back_short_fails():
         register.check_read_back(samples(0x321d0)[:17], 0x321d0, VDD, "case")
 
 
+# roles of the run's words
+
+@pytest.mark.parametrize("a, b, expected", [
+    (Channel(diode=2), Channel(diode=3), ("lit", "dark")),
+    (Channel(diode=3), Channel(diode=2), ("dark", "lit")),
+    (Channel(diode=2), Channel(en=0, diode=3), ("lit", "asleep")),
+    (Channel(en=0, diode=2), Channel(diode=2), ("asleep", "lit")),
+])
+def test_roles_of_the_run_words(a, b, expected):
+    assert register.roles(register.word(a, b)) == expected
+
+
+@pytest.mark.parametrize("a, b", [
+    (Channel(diode=2), Channel(diode=1)),
+    (Channel(diode=2), Channel(diode=2)),
+    (Channel(en=0, diode=2), Channel(en=0, diode=3)),
+    (Channel(diode=3), Channel(en=0, diode=2)),
+    (Channel(en=0, diode=2), Channel(diode=0)),
+])
+def test_a_word_that_measures_nothing_known_fails(a, b):
+    with pytest.raises(spice.SpiceError):
+        register.roles(register.word(a, b))
+
+
 # mixed-signal run on a stand-in
+
+LIT_ON_A = register.word(Channel(diode=2), Channel(diode=3))
+SWAPPED = register.word(Channel(diode=3), Channel(diode=2))
+B_ASLEEP = register.word(Channel(diode=2), Channel(en=0, diode=3))
 
 STANDIN = register.Plan(
     reset_end=2e-6,
-    writes=((5e-6, register.word(Channel(diode=2), Channel(diode=3))),
-            (200e-6, register.word(Channel(diode=3), Channel(diode=2)))),
-    windows=((20e-6, 120e-6), (220e-6, 320e-6)),
-    names=("", "swap_"),
-    end=320e-6,
+    writes=((5e-6, LIT_ON_A), (200e-6, SWAPPED), (340e-6, B_ASLEEP)),
+    windows=((20e-6, 120e-6), (220e-6, 320e-6), (360e-6, 460e-6)),
+    names=("", "swap_", "sleep_"),
+    end=500e-6,
     step=0.1e-6,
+    asleep=(None, None, (400e-6, 500e-6)),
 )
 
 
 def test_a_window_before_its_write_fails():
-    plan = register.Plan(reset_end=2e-6, writes=STANDIN.writes, windows=((4e-6, 120e-6), (220e-6, 320e-6)),
-                         names=STANDIN.names, end=320e-6, step=0.1e-6)
+    plan = register.Plan(reset_end=2e-6, writes=STANDIN.writes[:2], windows=((4e-6, 120e-6), (220e-6, 320e-6)),
+                         names=STANDIN.names[:2], end=320e-6, step=0.1e-6)
     with pytest.raises(spice.SpiceError):
         plan.checked()
+
+
+def test_plan_without_a_sleeping_channel_needs_no_sleep_window():
+    plan = register.Plan(reset_end=2e-6, writes=STANDIN.writes[:2], windows=STANDIN.windows[:2],
+                         names=STANDIN.names[:2], end=320e-6, step=0.1e-6)
+    assert plan.checked() is plan
+
+
+@pytest.mark.parametrize("asleep", [
+    (),
+    (None, None, None),
+    (None, None, (330e-6, 400e-6)),
+    (None, None, (400e-6, 510e-6)),
+    ((20e-6, 120e-6), None, (400e-6, 500e-6)),
+    (None, (400e-6, 500e-6)),
+])
+def test_a_sleep_window_missing_misplaced_or_spare_fails(asleep):
+    plan = register.Plan(reset_end=2e-6, writes=STANDIN.writes, windows=STANDIN.windows, names=STANDIN.names,
+                         end=500e-6, step=0.1e-6, asleep=asleep)
+    with pytest.raises(spice.SpiceError):
+        plan.checked()
+
+
+def test_a_sleeping_channel_is_read_at_its_largest_over_its_own_window():
+    found = dict(register.measures(STANDIN))
+    assert found["sleep_pp_a"] == "pp i(vhold_a) from=0.00036 to=0.00046"
+    assert found["sleep_max_b"] == "max i(vhold_b) from=0.0004 to=0.0005"
+    assert "sleep_avg_b" not in found
+
+
+def test_sleep_word_on_the_other_channel_names_its_figures():
+    plan = register.Plan(reset_end=2e-6, writes=((5e-6, register.word(Channel(en=0, diode=3), Channel(diode=2))),),
+                         windows=((20e-6, 120e-6),), names=("sleep_",), end=200e-6, step=0.1e-6,
+                         asleep=((100e-6, 200e-6),))
+    found = dict(register.measures(plan))
+    assert found["sleep_pp_b"] == "pp i(vhold_b) from=2e-05 to=0.00012"
+    assert found["sleep_max_a"] == "max i(vhold_a) from=0.0001 to=0.0002"
 
 
 def run_standin(folder, compiled):
     folder = Path(folder)
     if compiled:
-        subprocess.run(["iverilog", "-g2012", "-o", str(folder / "select_reg_cosim.vvp"), "-s", "select_reg_cosim",
+        subprocess.run(["iverilog", "-g2012", "-o", str(folder / "select_reg.vvp"), "-s", "select_reg_cosim",
                         str(ROOT / "benches" / "select_reg_cosim.sv"), str(ROOT / "rtl" / "select_reg.sv")],
                        check=True)
     text = case_text("register_standin.spice").replace("../../benches/", f"{ROOT}/benches/")
@@ -198,12 +291,35 @@ def run_standin(folder, compiled):
     return spice.run_ngspice(deck, folder, timeout=60)
 
 
-def test_standin_run_gives_the_known_figures(tmp_path):
-    figures = register.read_run(run_standin(tmp_path, True), STANDIN, VDD)
+@pytest.fixture(scope="module")
+def standin_text(tmp_path_factory):
+    return run_standin(tmp_path_factory.mktemp("standin"), True)
+
+
+def test_standin_run_gives_the_known_figures(standin_text):
+    figures = register.read_run(standin_text, STANDIN, VDD)
     assert figures["gain_a"] == pytest.approx(100, rel=2e-3)
     assert figures["standing_b_ua"] == pytest.approx(3.0, rel=1e-3)
     assert figures["swap_gain_b"] == pytest.approx(150, rel=2e-3)
     assert figures["swap_standing_a_ua"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["sleep_gain_a"] == pytest.approx(120, rel=2e-3)
+    assert figures["sleep_iout_b_na"] == pytest.approx(30, rel=2e-3)
+    assert len(figures) == 6
+
+
+def test_standin_run_without_the_sleep_reading_fails(standin_text):
+    text = "\n".join(line for line in standin_text.splitlines() if not line.startswith("sleep_max_b"))
+    with pytest.raises(spice.SpiceError, match="sleep_max_b"):
+        register.read_run(text, STANDIN, VDD)
+
+
+def test_standin_run_with_b_awake_after_the_sleep_word_fails(standin_text):
+    # sleep_b read mid-window after the third write, as a register that ignored en would show
+    index = len(STANDIN.writes)
+    lines = [f"reg{index}_sleep_b = 0" if line.startswith(f"reg{index}_sleep_b ") else line
+             for line in standin_text.splitlines()]
+    with pytest.raises(spice.SpiceError, match="sleep_b = 0"):
+        register.read_run("\n".join(lines), STANDIN, VDD)
 
 
 def test_standin_run_without_the_compiled_register_fails(tmp_path):
@@ -211,3 +327,35 @@ def test_standin_run_without_the_compiled_register_fails(tmp_path):
     # About one run in 40 hangs instead, which the time limit turns into a failure too.
     with pytest.raises(spice.SpiceError, match="do not show word 22150|ran past 60 s"):
         register.read_run(run_standin(tmp_path, False), STANDIN, VDD)
+
+
+# the bench
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("pair_register_bench", ROOT / "benches" / "pair_register.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def test_bench_plan_names_six_figures():
+    bench = load_bench()
+    names = [name for name, _ in register.measures(bench.PLAN.checked())][:6]
+    assert names == ["pp_a", "avg_b", "swap_avg_a", "swap_pp_b", "sleep_pp_a", "sleep_max_b"]
+    assert register.outputs(bench.B_ASLEEP)["sleep_b"] == 1
+
+
+@pytest.mark.parametrize("argv, name, attribute", [([], "pair_register", "RTL"),
+                                                   (["--gates"], "pair_register_gates", "GATES")])
+def test_bench_without_its_compiled_register_fails(argv, name, attribute, tmp_path, monkeypatch, capsys):
+    bench = load_bench()
+    missing = tmp_path / f"{attribute.lower()}_missing.vvp"
+    monkeypatch.setattr(bench, attribute, missing)
+    for key, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "header.spice"),
+                       ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(key, value)
+    assert bench.main(argv) == 1
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert err.startswith(f"{name}: ") and missing.name in err
+    assert not (tmp_path / "pair_register.spice").exists()

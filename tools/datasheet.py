@@ -130,6 +130,8 @@ PAIR_PINS = (
     ("trim_a4..trim_a0, trim_b4..trim_b0", "digital in", "each channel's static gain code, as the single channel's"),
     ("a0_n..a3_n, b0_n..b3_n, p0_n..p3_n", "digital in", "switch gates, active low: ak_n joins dk to channel A, bk_n "
                                                          "to channel B, pk_n to the park node"),
+    ("sleep_a, sleep_b", "digital in", "1 puts a channel to sleep and 0 wakes it; the register sets each from the "
+                                       "channel's en bit"),
 )
 PAIR_ROWS = (
     ("pair_gain_a", "A's trimmed gain at 10 kHz, 50 nA, 27 C", "A/A"),
@@ -151,6 +153,22 @@ PAIR_ROWS = (
     ("pair_other_channel", "the other channel's excursion, both ranges", "uA"),
     ("pair_select_peak", "peak distance of a moved output from its new level", "uA"),
     ("pair_startup", "reference start-up with three filters charging", "us"),
+    ("pair_wake", "wake to 1 % with a 50 nA diode, both ranges, one or both channels", "us"),
+    ("pair_wake_hold", "filter bypass held on after a wake", "us"),
+    ("pair_sleep_supply", "supply with both channels asleep", "uA"),
+    ("pair_sleep_output_a", "A's output asleep, into 0.1 and 0.5 V", "nA"),
+    ("pair_sleep_output_b", "B's output asleep, into 0.1 and 0.5 V", "nA"),
+    ("pair_neighbour_a", "A's excursion while B sleeps and wakes, both ranges", "uA"),
+    ("pair_neighbour_b", "B's excursion while A sleeps and wakes, both ranges", "uA"),
+    ("pair_standing_a", "A's standing current, d3 or none, B awake or asleep", "uA"),
+    ("pair_standing_b", "B's standing current, d3 or none, A awake or asleep", "uA"),
+)
+# the wake bench's cases: (words, both channels waking, low range)
+WAKE_CASES = (
+    ("wake, one channel, high range", 0, 0),
+    ("wake, one channel, low range", 0, 1),
+    ("wake, both channels, high range", 1, 0),
+    ("wake, both channels, low range", 1, 1),
 )
 # the pair routed by its register under d_cosim, at every corner
 REGISTER_ROWS = (
@@ -158,6 +176,14 @@ REGISTER_ROWS = (
     ("register_standing_b", "B's standing current from the dark diode d3", "uA"),
     ("register_gain_b_swapped", "B's gain from d2 after the swap", "A/A"),
     ("register_standing_a_swapped", "A's standing current from d3 after the swap", "uA"),
+    ("register_sleep_gain_a", "A's gain from d2 with B asleep", "A/A"),
+    ("register_sleep_iout_b", "B's output asleep", "nA"),
+    ("register_gates_gain_a", "gate level: A's gain from d2", "A/A"),
+    ("register_gates_standing_b", "gate level: B's standing current from d3", "uA"),
+    ("register_gates_gain_b_swapped", "gate level: B's gain from d2 after the swap", "A/A"),
+    ("register_gates_standing_a_swapped", "gate level: A's standing current after the swap", "uA"),
+    ("register_gates_sleep_gain_a", "gate level: A's gain with B asleep", "A/A"),
+    ("register_gates_sleep_iout_b", "gate level: B's output asleep", "nA"),
 )
 # the flow's figures, judged once at its own Liberty corners
 FLOW_ROWS = (
@@ -433,6 +459,37 @@ def pair_table(values, rows):
     return lines
 
 
+def sleep_table(spec):
+    """Each wake case, the shortest hold, the filter's largest distance from ng_copy's awake
+    level as the bypass opens, and each sleeping channel's own current, a column a corner."""
+    wakes = {corner: {} for corner in CORNERS}
+    for _, both, lowrange in WAKE_CASES:
+        for corner in CORNERS:
+            text = read_text(spec / "pair_wake" / f"{corner}_both_{both}_lowrange_{lowrange}" / "command.log")
+            channels = "ab" if both else "a"
+            names = ["wake_us", "hold_us"] + [f"filter_{channel}_mv" for channel in channels]
+            wakes[corner][both, lowrange] = printed_figures(text, names)
+    lines = ["| Figure | Unit | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 2) + "|"]
+    for words, both, lowrange in WAKE_CASES:
+        cells = [f"{wakes[corner][both, lowrange]['wake_us']:.4g}" for corner in CORNERS]
+        lines.append(f"| {words} | us | " + " | ".join(cells) + " |")
+    holds = [min(case["hold_us"] for case in wakes[corner].values()) for corner in CORNERS]
+    lines.append("| shortest bypass hold | us | " + " | ".join(f"{hold:.4g}" for hold in holds) + " |")
+    distances = []
+    for corner in CORNERS:
+        found = [value for case in wakes[corner].values() for name, value in case.items() if name.startswith("filter_")]
+        distances.append(max(found, key=abs))
+    lines.append("| filter less ng_copy's awake level as the bypass opens, largest | mV | " +
+                 " | ".join(f"{distance:.3g}" for distance in distances) + " |")
+    for channel in "ab":
+        cells = []
+        for corner in CORNERS:
+            text = read_text(spec / "pair_sleep" / f"{corner}_vout_0.1" / "run.log")
+            cells.append(f"{printed_figures(text, (f'own_{channel}_na',))[f'own_{channel}_na']:.3g}")
+        lines.append(f"| {channel.upper()}'s own supply current asleep | nA | " + " | ".join(cells) + " |")
+    return lines
+
+
 def sample_span(values, row):
     """Least and greatest value of a row over its mismatch samples."""
     found = [value for (name, where), value in values.items() if name == row and "sample" in where]
@@ -633,6 +690,9 @@ def main():
         doppler_command, doppler = doppler_record(read_text(args.build / "records" / "doppler.txt"))
         pair_lines = pair_table(values, PAIR_ROWS)
         match_low, match_high, match_count = sample_span(values, "pair_match_mismatch")
+        sleep_lines = sleep_table(run / "spec")
+        standing_a = sample_span(values, "pair_standing_mismatch_a")
+        standing_b = sample_span(values, "pair_standing_mismatch_b")
         supply = [values[key] for key in values if key[0] == "pair_supply"]
         if not supply:
             raise DatasheetError("the sign-off run has no pair_supply")
@@ -660,7 +720,8 @@ def main():
     block = run_line + "\n" + "\n".join(rows) + "\n\n" + "\n".join(drawn_lines)
     pair_block = (f"From the pair's rows of `signoff run signoff/photoamp.toml` at commit {source} on {today} "
                   "(the run above). The reference, both cores and both mirrors are extracted; the replica, the "
-                  "two filters, park and select are not drawn yet and are simulated as schematics, which is why "
+                  "two filters, park, select and the two sleep cells are not drawn yet and are simulated as "
+                  "schematics, which is why "
                   "signoff marks these rows \"on the schematic\".\n\n"
                   + "\n".join(pair_rows) + "\n")
     register_block = (f"From the register's rows of `signoff run signoff/photoamp.toml` at commit {source} on "
@@ -796,7 +857,7 @@ def main():
         "The pair is the second product built from the same blocks: one reference, two channels (each a core "
         "and a mirror with an nbias filter of its own), a park node and a select block that puts each of four "
         "photodiodes on channel A, on channel B or on the park node through lvt PMOS switches. Its block diagram "
-        "is in the README. The switch gates, ranges and trim codes are pins of the pair, set by the diode-select "
+        "is in the README. The switch gates, ranges, trim codes and sleep pins are pins of the pair, set by the diode-select "
         "register below; the pair's own benches drive them from sources.",
         "",
         "| Pin | Kind | Function |",
@@ -823,6 +884,27 @@ def main():
         "",
         *moves_lines,
         "",
+        "## Sleep",
+        "",
+        "A channel sleeps while its sleep pin is high, which the register sets from the channel's en bit. Its "
+        "sleep cell then cuts the core's nbias from the filter and pulls it low, holds x low and lets the "
+        "follower's output go, and holds the input at the park level with M1's gate at vdd. The reference, the "
+        "replica, both filters and park stay on. At wake a bypass across the filter's 4 MOhm is held on by a "
+        "timer while the replica refills the filter, which the load and sink gates have pulled down.",
+        "",
+        f"Figures from the pair_wake and pair_sleep benches in `signoff run signoff/photoamp.toml` at commit "
+        f"{source}, on the schematic sleep cells with the reference, both cores and both mirrors extracted. A "
+        "wake is timed from the edge that wakes the channel and selects a 50 nA diode until the output stays "
+        "within 1 % of the awake operating point; the worst of the two channels is given where both wake. A "
+        "sleeping channel's own current is taken on a supply branch of its own, with both channels asleep and "
+        "the outputs at 0.1 V.",
+        "",
+        *sleep_lines,
+        "",
+        f"Over the {standing_a[2]} fixed-seed mismatch samples at ss_cold (low range, output at 0.5 V, the "
+        f"neighbour asleep, code 16), A's standing current reads {standing_a[0]:.3g} to {standing_a[1]:.3g} uA "
+        f"and B's {standing_b[0]:.3g} to {standing_b[1]:.3g} uA, against 2.5 to 10 uA.",
+        "",
         "## Diode-select register",
         "",
         "`rtl/select_reg.sv` holds the pair's 18-bit word, shifted in on sclk while cs_n is low and applied on "
@@ -845,10 +927,13 @@ def main():
         "The pair with its register, from the pair_register bench of the same run: the register runs under "
         "d_cosim (Icarus) and drives the pair's pins through 1 kOhm, with the reference, both cores and "
         "both mirrors extracted and the pair's own blocks schematics. After a supply ramp and reset, a word written at 40 us puts the lit diode d2 (50 nA "
-        "with a 10 nA, 10 kHz signal) on A and the dark d3 on B, and a second word at 2.21 ms swaps them. Each "
-        "figure is read over the two signal periods before the next write or the end. d0 and d1 carry "
-        "100 nA each, so a wrong route would show at an output. The run fails unless every gate, range and "
-        "trim output showed each word applied and sdo read each word back.",
+        "with a 10 nA, 10 kHz signal) on A and the dark d3 on B, a second word at 2.21 ms swaps them, and a "
+        "third at 2.51 ms puts d2 back on A and B to sleep. Each gain and standing current is read over the "
+        "signal periods before the next write or the end, and the sleeping output as its largest value over "
+        "the last 20 us. d0 and d1 carry 100 nA each, so a wrong route would show at an output. The run fails "
+        "unless every gate, range, trim and sleep output showed each word applied and sdo read each word back. "
+        "The rows marked gate level come from the pair_register_gates bench, the same run with the flow's "
+        "gate-level netlist (Icarus, unit delays) in place of the RTL.",
         "",
         *register_lines,
         "",

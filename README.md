@@ -117,11 +117,11 @@ empty at this commit. `doc/design_review.rst` also records the crossed-corner ru
 
 | command | what it does |
 |---|---|
-| `make` | the main job: draws the three blocks, compiles the model and the register, then runs the whole channel at tt from power-up (chain, standing and supply benches) and the channel pair at tt (both trimmed gains and their match, every select change, supply current, and the pair routed by its register under d_cosim) |
+| `make` | the main job: draws the three blocks, compiles the model and the register, then runs the whole channel at tt from power-up (chain, standing and supply benches) and the channel pair at tt (both trimmed gains and their match, every select change, supply current, a channel's wake, and the pair routed by its register under d_cosim) |
 | `make test` | draws the blocks, runs the pytest tests, then `signoff run` whole on every configuration in `signoff/` (`bias.toml`, `core.toml`, `mirror.toml`, then `photoamp.toml`), then prints the open items; `.ci/run` calls it after installing what it needs |
 | `make layout` | draws the reference, the core and the mirror into `build/gds/` (never committed) |
 | `make model` | compiles `model/photoamp.va` with OpenVAF into `build/photoamp.osdi`, which every sign-off run loads |
-| `make rtl` | compiles the register and its d_cosim wrapper with Icarus into `build/rtl/select_reg_cosim.vvp`, which the pair_register bench loads |
+| `make rtl` | compiles the register and its d_cosim wrapper with Icarus into `build/rtl/select_reg_cosim.vvp`, which the pair_register bench loads, and runs the flow's synthesis step alone into `build/flow/` and compiles its gate-level netlist with the same wrapper into `build/rtl/select_reg_gates.vvp`, which the pair_register_gates bench loads |
 | `make datasheet` | after `make test`: the datasheet curves, the schematic runs for the extraction table, the power-up runs and the Doppler record, then `doc/datasheet.md`, its plots, the blocks' and the register's layout plots and the results above |
 | `make doppler` | the Doppler-like record and the noise first moment through the model fitted by the last `make test` (about a minute; not in CI) |
 | `make crossed` | each block's shortest benches at the crossed corners of `records/crossed.toml` (not in CI) |
@@ -212,7 +212,8 @@ A few choices that a reader may not expect:
 The pair measures at two source-detector distances at once. Four photodiodes share two
 channels: each anode goes through its own lvt PMOS switch to channel A, to channel B or to a
 park node, so a diode that no channel reads is held at the input level instead of floating
-above vdd. Both channels are the single channel's core and mirror, on one reference.
+above vdd. Both channels are the single channel's core and mirror, on one reference, and a
+channel that no diode needs can be put to sleep.
 
 ```
       d0      d1      d2      d3        photodiode anodes, cathodes at vdd, 4.7..70 pF each
@@ -228,7 +229,8 @@ above vdd. Both channels are the single channel's core and mirror, on one refere
    +---+-------+---+ +---+-------+---+       +-----------------+------------------+
        |       ^ nbias_a |       ^ nbias_b                     | pg
        v       |         v       |                             |
-    iout_a  filter A  iout_b  filter B        +----------------+-------------------+
+    iout_a   sleep A  iout_b   sleep B        +----------------+-------------------+
+             filter A         filter B        |                                    |
                ^                 ^            | replica: a copy of the K branch,   |
                +-----------------+------------| ng_copy                            |
                                               +------------------------------------+
@@ -242,6 +244,7 @@ above vdd. Both channels are the single channel's core and mirror, on one refere
 | lo_a, lo_b | digital in | 1 selects a channel's low range |
 | trim_a4..trim_a0, trim_b4..trim_b0 | digital in | each channel's static gain code, as the single channel's |
 | a0_n..a3_n, b0_n..b3_n, p0_n..p3_n | digital in | switch gates, active low: ak_n joins dk to A, bk_n to B, pk_n to park |
+| sleep_a, sleep_b | digital in | 1 puts a channel to sleep; 0 wakes it |
 
 Exactly one gate of each diode is low at a time, and no channel takes two diodes. The
 diode-select register below sets the gates so. The pair's own benches drive the gates from
@@ -254,7 +257,8 @@ register itself against the pair.
 | park | `cells/park.spice` | a diode-connected lvt PMOS at M1's current density (four 8/2 fingers at 4.4 uA) over two degenerated NMOS units on the reference's filtered nbias |
 | replica | `cells/replica.spice` | a copy of the reference's K branch (the K device with its own Rref, and the NMOS diode), whose ng feeds the two channel filters |
 | filter | `cells/filter.spice` | one channel's nbias filter, 4 MOhm into 59 pF like the reference's own |
-| pair | `cells/pair.spice` | the reference, park, replica, two filters, select, two cores and two mirrors |
+| sleep | `cells/sleep.spice` | one channel's sleep cell between its filter and its core: the series switch to the core's nbias with a pull-down behind it, the pass device from the follower's output xf to x with a pull-down on x, the input hold (gate switch, gate pull-up, park switch), and the filter bypass with its hold timer |
+| pair | `cells/pair.spice` | the reference, park, replica, two filters, select, two sleep cells, two cores and two mirrors |
 
 Each channel has an nbias filter of its own, so that one channel's load, whose gate sees its
 stage output through Cgd, cannot move the other channel's bias. The filters hang from a copy
@@ -267,6 +271,30 @@ The park node sits one M1 VSG below vdd, as the channel inputs do, so a parked d
 into a channel with a step of a few tens of millivolts at most. That step charges 70 pF
 through the stage's input, and the output leaves its new level by about 10 uA for about a
 microsecond before it settles within 1 % in under 10 us.
+
+### Sleep
+
+A channel sleeps while its sleep pin is high, which the register sets from the `en` bit of
+the channel's field: `en = 0` parks the channel's diodes and puts it to sleep on the same
+rising edge of cs_n. The sleep cell then opens the series switch between the channel's
+filter and its core's nbias and pulls the core side low, so the TIA load and the follower's
+sink have no gate voltage. It holds x low and lets the follower's output xf go, so M2, MNfb
+and MNcopy, and with them the mirror, carry no current. It also holds the input at the park
+level: the switch between pd and M1's gate opens, a standard-threshold PMOS pulls the gate
+to vdd, and a small lvt switch ties pd to park, so the sleeping channel's off select
+switches keep their gate drive and do not leak into the other channel's diode. The
+reference, the replica, both filters and park stay on, and the channel draws leakage only.
+
+When the channel wakes, its load and sink gates take about 4 pC from the 59 pF filter,
+some 60 mV, which the filter's own 4 MOhm would take 235 us to make up. A bypass across the
+filter resistor is therefore held fully on after the wake, so that the replica's diode
+refills the filter in a few tens of microseconds, and then opened. A timer sets the hold: a current of
+1/152 of the reference unit's charges 5 pF until an inverter trips. The hold must stay over
+80 us at every corner (the `pair_wake_hold` row below). While the channel sleeps the timer
+is held at zero, so the bypass is on then too. The devices between the filter and the core
+are lvt PMOS in wells of their own, since an NMOS at the nbias level does not conduct at
+ss_cold. The wake, the sleep current and the other rows of the sleep mode are in the pair's
+results below, and the datasheet has a section on them.
 
 <!-- pair results: written by tools/datasheet.py -->
 From the pair's rows of `signoff run signoff/photoamp.toml` at commit 57d5814 on 2026-12-20 (the run above). The reference, both cores and both mirrors are extracted; the replica, the two filters, park and select are not drawn yet and are simulated as schematics, which is why signoff marks these rows "on the schematic".
@@ -306,19 +334,24 @@ operating point checks Iref and both M1 currents first (`benches/pair_opcheck.ct
 | pair_trim | code_a, code_b, gain_a, gain_b, match_pct | both channels searched together at 1.8 V and 27 C as the trim bench searches one: each step is one DC sweep of the shared forcing source, 40 and 60 nA, with each channel at the middle of its own bracket (B's forcing source copies A's, and B's code source sits on A's code node at the difference of the two codes); then both gains at 10 kHz at the row's condition |
 | pair_noise | in_a_fa, in_b_fa, switch_a_ohm, switch_b_ohm | `.noise` at 10 kHz and 100 nA through each channel's switch, and the switches' on-resistance from their drop at 100 nA |
 | pair_bandwidth | f3db_a_khz, f3db_b_khz | `.ac` at 50 nA, high range, 70 pF |
-| pair_loop | pm_a_deg, pm_b_deg | Tian's probe in each channel's loop, between pd and M1's gate |
+| pair_loop | pm_a_deg, pm_b_deg | Tian's probe in each channel's loop, between its sleep cell's gate switch and M1's gate |
 | pair_crosstalk | xt_ab_db, xt_ba_db | `.ac` on one channel's diode with vdd and vss each shared through 2 Ohm; the largest ratio of the other output to the driven one over 20 Hz to 40 kHz |
 | pair_park | park_a_mv, park_b_mv | operating point with every diode parked, 0 or 1.2 uA in all |
 | pair_settle | settle_us, other_ua, peak_ua and each move's figures | transient from the operating point through eight moves of the switch gates, 2 ns edges through 1 kOhm, diodes lit at 100, 90, 80 and 70 nA (three times as much in the low range) |
 | pair_supply | idd_ua | transient from a supply ramp with both channels at full scale |
 | pair_startup | time_us | as startup, with the pair's three filters charging |
+| pair_wake | wake_us, hold_us, and each waking channel's wake, hold and filter distance | the awake word's operating point gives each output's final value and ng_copy's level; then a transient from the operating point of the word with A (or both channels) asleep and its diode parked, the write's edges at 20 us as the register's flip-flops give them (2 ns through 1 kOhm), A taking the lit d2 (and B d3), 600 us on. The wake is the time to the output's last sample outside 1 % of its final value, and no figure is printed while the output spreads by more than a fifth of that band over the last 100 us (`photoamp/wake.py`). The hold runs to the bypass gate's crossing of half the supply, and the filter's distance from ng_copy's awake level is read as that gate passes a tenth of it |
+| pair_sleep | idd_ua, iout_a_na, iout_b_na, own_a_na, own_b_na | operating point with both channels asleep and every diode dark and parked; the pair is composed from its cells in the deck with each channel's sleep cell, core and mirror on a supply branch of its own, which gives each sleeping channel's own current (`benches/pair_sleepcheck.ctl` checks Iref and the M1 of each awake channel only) |
+| pair_standing | standing_a_ua, standing_b_ua and each case's figure | operating points at zero light and code 16: A on the dark d3 with B on none, then the roles swapped, and with the neighbour asleep one operating point a case |
+| pair_neighbour | other_a_ua, other_b_ua | transient from the operating point with A on d0 and B on d1, each lit at 50 nA (three times that in the low range): A sleeps at 10 us and wakes at 310 us, then B at 610 and 910 us, each edge moving the sleep pin and the channel's diode at once; the awake channel's largest distance from its level, with the step capped at 1 us |
 
 ## Diode-select register
 
-`rtl/select_reg.sv` sets the pair's twelve switch gates, both ranges and both trim codes
-from one 18-bit word. The word is shifted in on the rising edge of sclk while cs_n is low,
+`rtl/select_reg.sv` sets the pair's twelve switch gates, both ranges, both trim codes and
+both sleep pins from one 18-bit word. The word is shifted in on the rising edge of sclk while cs_n is low,
 bit 17 first, and applied on the rising edge of cs_n. On that edge the fields load into
-flip-flops, and so do the twelve gates, which take the decode of the word in the chain.
+flip-flops, and so do the twelve gates and the two sleep outputs, which take the decode of
+the word in the chain.
 No gate can move at any other time, and no decode glitch reaches a switch while the bits
 settle. Nothing toggles while the channels measure, so the register adds no noise in
 operation. The chain moves only while cs_n is low and resets with the applied word, so
@@ -326,11 +359,11 @@ between writes it holds the word applied, and sdo shifts that word out ahead of 
 
 | bit | field | reset value |
 |---|---|---|
-| 17 | en_a: channel A takes a diode | 1 |
+| 17 | en_a: channel A takes a diode; clear, A sleeps | 1 |
 | 16:15 | diode_a: the diode that A takes | 00 (d0) |
 | 14 | lo_a: A's low range | 0 |
 | 13:9 | trim_a: A's gain code | 10000 (16) |
-| 8 | en_b: channel B takes a diode | 1 |
+| 8 | en_b: channel B takes a diode; clear, B sleeps | 1 |
 | 7:6 | diode_b: the diode that B takes | 01 (d1) |
 | 5 | lo_b: B's low range | 0 |
 | 4:0 | trim_b: B's gain code | 10000 (16) |
@@ -339,8 +372,10 @@ The reset word is 0x22150: A on d0, B on d1, both in the high range at code 16, 
 pair works without any write. Diode k goes to A when `en_a` is set and `diode_a` is k, to B
 when `en_b` is set, `diode_b` is k and A does not take it, and to the park node otherwise.
 So every diode is on exactly one of its three switches, a channel never holds two diodes,
-and a channel whose `en` is clear, or whose diode A has taken, reads only its standing
-current. For example, the word 0x321d0 puts d2 on A and d3 on B and parks d0 and d1.
+and a channel whose diode A has taken reads only its standing current. A channel whose `en`
+is clear takes no diode and sleeps: its sleep output is exactly `!en` of the word applied,
+and it is reset to awake. For example, the word 0x321d0 puts d2 on A and d3 on B and parks
+d0 and d1, and 0x320d0 puts d2 on A and B to sleep.
 
 | pin | direction | function |
 |---|---|---|
@@ -351,6 +386,7 @@ current. For example, the word 0x321d0 puts d2 on A and d3 on B and parks d0 and
 | sdo | out | the chain's last bit: the word applied, then the bits shifted in |
 | a_n[3:0], b_n[3:0], p_n[3:0] | out | switch gates of the pair, active low (a_n[k] is the pair's ak_n) |
 | lo_a, lo_b, trim_a[4:0], trim_b[4:0] | out | ranges and trim codes of the pair |
+| sleep_a, sleep_b | out | the pair's sleep pins, high while a channel's `en` is clear |
 
 Timing, in SPI mode 0 (sclk idles low):
 
@@ -372,8 +408,8 @@ the word that was applied before, so the system can check each write on the next
 Registers of several pairs can share sclk and cs_n with each sdo wired to the next sdi.
 A write is then 18 bits a register, the last register's word first.
 
-Yosys finds 42 flip-flops (18 in the chain, 12 for the fields and 12 for the gates) and no
-latch in the register (the logic bench of the sign-off run in the results below). Its
+Yosys finds 44 flip-flops (18 in the chain, 12 for the fields, 12 for the gates and 2 for
+sleep) and no latch in the register (the logic bench of the sign-off run in the results below). Its
 testbench (`benches/select_reg_tb.sv`, run by the logic bench under Icarus) counts failed
 checks as explicit compares, since Icarus drops concurrent assertions without a word. It
 holds the reset word with no unknown output, directed words (the source chip's lone
@@ -381,8 +417,10 @@ selected diode, 0100, on A with both neighbours parked, A disabled while B names
 both channels naming one diode, alternating bits, all ones, all zeros, a single one in each
 bit), every combination of the enables and diode fields, 400 seeded random words each read
 back through sdo by the next write, sclk toggling with cs_n high, a 36-bit write through two
-registers in a daisy chain, and a reset in the middle of a write. Every change of a gate is
-checked to come with a rising edge of cs_n or a reset.
+registers in a daisy chain, both channels put to sleep, and a reset in the middle of a
+write. The sleep outputs are checked against the word on every check of the outputs, and
+every change of a gate or a sleep output is checked to come with a rising edge of cs_n or a
+reset.
 
 The flow (`flow/config.mk`, `flow/constraint.sdc`, `flow/post_cts.tcl`) takes the RTL
 through the OpenROAD flow scripts for sky130hd on a 70 x 70 um die, repairing at the slow
@@ -403,11 +441,19 @@ transistors at every corner. The register's outputs drive the pair's pins throug
 from a bridge that swings 0 to vdd. After a supply ramp and a reset, a word puts the lit
 diode d2 (50 nA with a 10 nA, 10 kHz signal) on A and the dark d3 on B. A's gain and B's
 standing current are read after the benches' 2 ms wait, and a second word then swaps the
-two diodes. d0 and d1 carry 100 nA each, so that a wrong route shows at an output. The
-bench gives no figure unless every gate, range and trim output showed the word applied
-after the reset and after each write, and sdo read back each word on the next write. A run
-without the compiled register cannot pass with zeros, because its outputs stay low and the
-reset word's gates then read wrong (`tests/test_register.py` runs that case on a stand-in).
+two diodes. A third word puts d2 back on A and B to sleep, and A's gain is read again while
+B's output falls to leakage; its largest value over the last 20 us of A's window must stay
+under 50 nA. d0 and d1 carry 100 nA each, so that a wrong route shows at an output. The
+bench gives no figure unless every gate, range, trim and sleep output showed the word
+applied after the reset and after each write, and sdo read back each word on the next
+write. A run without the compiled register cannot pass with zeros, because its outputs stay
+low and the reset word's gates then read wrong (`tests/test_register.py` runs that case on a
+stand-in), and the bench refuses to start when its compiled register is missing.
+
+The pair_register_gates bench runs the same deck with the flow's own gate-level netlist in
+place of the RTL: `make rtl` runs the flow's synthesis of `flow/config.mk` into
+`build/flow/` and compiles its `1_2_yosys.v` with the cell library's Verilog models under
+Icarus with unit delays (`build/rtl/select_reg_gates.vvp`). Its rows repeat the RTL's.
 
 <!-- register results: written by tools/datasheet.py -->
 From the register's rows of `signoff run signoff/photoamp.toml` at commit 57d5814 on 2026-12-20 (the run above). The flow's rows are judged once, at its own slow and fast Liberty corners, and the pair that the register routes runs at every analog corner with the reference, both cores and both mirrors extracted and the pair's own blocks schematics.
@@ -433,7 +479,8 @@ From the register's rows of `signoff run signoff/photoamp.toml` at commit 57d581
 |---|---|---|
 | logic | checks, failures, flops, latches, cell_area_um2 | Icarus compiles and runs the testbench with seed 7; Yosys reads the RTL with `read_slang`, synthesises it, counts flip-flops and latches in the generic netlist, and maps it to the sky130_fd_sc_hd tt library for its area |
 | flow | setup_slow_ns, hold_slow_ns, setup_fast_ns, hold_fast_ns, drc_errors, antenna_nets, area_um2 | the OpenROAD flow scripts from the RTL into the run's folder on two threads, DRC and antenna counts from detailed routing, then OpenSTA at each Liberty corner |
-| pair_register | gain_a, standing_b_ua, swap_gain_b, swap_standing_a_ua | transient from a supply ramp with the register under d_cosim; gains from the output's peak-to-peak over two signal periods, standing currents as the mean over the same windows |
+| pair_register | gain_a, standing_b_ua, swap_gain_b, swap_standing_a_ua, sleep_gain_a, sleep_iout_b_na | transient from a supply ramp with the RTL register under d_cosim; gains from the output's peak-to-peak over two signal periods (one after the third word), standing currents as the mean over the same windows, the sleeping output as its largest value over 20 us |
+| pair_register_gates | as pair_register | the same run with the flow's gate-level netlist under d_cosim |
 
 ## Benches
 
@@ -589,8 +636,20 @@ the planted mirror fault is caught by the model's own gain, not by the agreement
   adds two more such filters.
 - The pair draws about 147 uA at tt with both channels at full scale, inside its 150 uA row
   but well above the 120 uA stretch goal. Most of it is the two M1 branches (44 uA each).
-- The pair's select, park, replica and filters are schematics; its reference, cores and
-  mirrors are the drawn blocks of the single channel.
+- The pair's select, park, replica, filters and sleep cells are schematics; its reference,
+  cores and mirrors are the drawn blocks of the single channel.
+- The sleep cell's pass device from the follower's output xf to x sits inside the follower's
+  loop in the pair. No row measures that loop's margin in the pair (the single channel's
+  fvf_loop bench has no sleep cell); the pair's gain, bandwidth, noise and settling rows run
+  with it in place.
+- The pair's standing rows are taken at code 16, the code that the pair runs at until its
+  first write, not at each mismatch sample's trimmed code. A higher code lowers the standing
+  current by about 0.08 uA a code at ss_cold.
+- A sleeping channel's gate switch leaks from M1's gate, pulled to vdd, into the parked input,
+  and the park branch takes that leak in place of part of its own current. With it, a
+  sleeping channel draws 0.17 uA of its own at ff_hot (`signoff sim signoff/photoamp.toml
+  pair_sleep --corner ff_hot` on the schematic cells; the datasheet gives the sign-off run's
+  figures at every corner).
 - The register's hold slack at the fast corner is small (see its results), with the clock's
   0.25 ns of uncertainty already taken from it. The flow's hold repair did not lengthen the
   chain's flop-to-flop paths: with a margin of 0.3 ns it found no violation, and with 0.5 ns
