@@ -121,7 +121,10 @@ def run(environ):
         print(f"filter_{channel}_mv = {distance * 1e3:.6g}")
     times = {}
     for channel in waking(both):
-        times[channel] = wake.wake_time(time, traces[channel][0], EDGE, figures[f"final_{channel}"])
+        times[channel], reason = wake.wake_figure(time, traces[channel][0], EDGE, figures[f"final_{channel}"])
+        if reason:
+            print(f"pair_wake: channel {channel.upper()}: {reason}; its wake is given as the record's length",
+                  file=sys.stderr)
         print(f"wake_{channel}_us = {times[channel] * 1e6:.6g}")
 
     # the slowest wake and the shortest hold of the run

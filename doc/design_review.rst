@@ -279,9 +279,10 @@ we changed, and the run that now covers it. Bench and row names are those of
      - A wake measured like the select moves (final level as the mean of the last 20 us
        before the next edge) cannot fail on the filter's 235 us tail.
      - medium
-     - The final value is the awake word's own operating point in the same run, and the
-       measurement gives no figure while the output spreads by more than a fifth of the
-       band over the record's last 100 us (``photoamp/wake.py``, with its tests).
+     - The final value is the awake word's own operating point in the same run, and an
+       output that still spreads by more than a fifth of the band over the record's last
+       100 us, or is still outside it there, reads as the record's 600 us, which fails the
+       row (``photoamp/wake.py``, with its tests).
      - ``pair_wake``; the planted short hold leaves the output still moving at 600 us and
        must fail it
    * - R29

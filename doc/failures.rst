@@ -309,3 +309,13 @@ A sleeping channel's gate switch leaked into park at ff_hot
    switch's pole with M1's 3.6 pF costs loop margin where the loop crosses over at 6 MHz:
    with 4.7 pF in the low range at ss_cold the pair's margin read 81.1 degrees, against 90.1
    before the sleep cell (the sign-off run of 57d5814).
+
+The planted short hold was not caught while the wake bench gave no figure
+   The first wake bench raised an error, and printed no figure, when the output still moved
+   over the record's last 100 us. The planted fault that cuts the bypass hold to about 10 us
+   did leave the output moving at 600 us, but the sign-off run of 8408c34 on a clean clone
+   counts a fault as caught only when one of the row's items goes from pass to fail, and 12
+   runs without a value are neither, so that run ended SIGNOFF FAIL on its faults (the spec
+   check itself passed 83 of 83 rows). An output that has not settled by the record's end
+   now reads as the record's 600 us, which the row's 200 us fails. The same fault then read
+   600 us in every case at tt and a hold of 9.9 to 10.2 us.

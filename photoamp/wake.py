@@ -16,6 +16,10 @@ class WakeError(SpiceError):
     """A record that the wake measurement cannot use."""
 
 
+class Unsettled(WakeError):
+    """A record whose output has not settled by its end."""
+
+
 def checked_record(time, series):
     return settle.checked_record(time, series, WakeError)
 
@@ -35,7 +39,7 @@ def wake_time(time, output, edge, final, band=BAND, window=WINDOW, drift=DRIFT):
     last = time >= time[-1] - window
     spread = float(output[last].max() - output[last].min())
     if spread > drift * width:
-        raise WakeError(f"the output still moves by {spread:.3g} A over the last {window * 1e6:g} us, "
+        raise Unsettled(f"the output still moves by {spread:.3g} A over the last {window * 1e6:g} us, "
                         f"more than {drift:g} of the {width:.3g} A band")
     after = time > edge
     outside = after & (np.abs(output - final) > width)
@@ -43,8 +47,18 @@ def wake_time(time, output, edge, final, band=BAND, window=WINDOW, drift=DRIFT):
         raise WakeError("the output never leaves the band after the edge, so the record did not start asleep")
     late = time[outside][-1]
     if late >= time[-1] - window:
-        raise WakeError(f"the output is outside the band at {late:g} s, in the record's last window")
+        raise Unsettled(f"the output is outside the band at {late:g} s, in the record's last window")
     return float(late - edge)
+
+
+def wake_figure(time, output, edge, final):
+    """The wake time, or the record's length after the edge with the reason when the output has
+    not settled by then: a wake that the record cannot time is at least that long."""
+    try:
+        return wake_time(time, output, edge, final), ""
+    except Unsettled as reason:
+        time, _ = checked_record(time, [output])
+        return float(time[-1] - edge), str(reason)
 
 
 def crossing(time, trace, edge, level):

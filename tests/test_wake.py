@@ -160,3 +160,24 @@ def test_control_sets_the_asleep_word_before_the_transient():
     assert "alterparam sleep_a=1" in lines[awake_op:tran] and "alterparam sleep_b=0" in lines[awake_op:tran]
     assert "alterparam diode_a=-1" in lines[awake_op:tran] and "alterparam diode_b=1" in lines[awake_op:tran]
     assert "alterparam iph2=1.5e-07" in lines
+
+
+def test_an_unsettled_wake_reads_the_record_length():
+    # a tail that still moves and a wrong final value both read as the whole record after the edge
+    for output, final in ((waking(400e-6), FINAL), (waking(20e-6), 1.02 * FINAL)):
+        value, reason = wake.wake_figure(TIME, output, EDGE, final)
+        assert value == pytest.approx(TIME[-1] - EDGE)
+        assert reason
+
+
+def test_a_settled_wake_reads_its_time():
+    value, reason = wake.wake_figure(TIME, waking(20e-6), EDGE, FINAL)
+    assert value == pytest.approx(20e-6 * math.log(100), abs=0.2e-6)
+    assert reason == ""
+
+
+def test_a_record_that_cannot_be_timed_still_fails():
+    with pytest.raises(wake.WakeError, match="never leaves"):
+        wake.wake_figure(TIME, np.full_like(TIME, FINAL), EDGE, FINAL)
+    with pytest.raises(wake.WakeError, match="forwards"):
+        wake.wake_figure(TIME[::-1], waking(20e-6), EDGE, FINAL)

@@ -340,7 +340,7 @@ operating point checks Iref and both M1 currents first (`benches/pair_opcheck.ct
 | pair_settle | settle_us, other_ua, peak_ua and each move's figures | transient from the operating point through eight moves of the switch gates, 2 ns edges through 1 kOhm, diodes lit at 100, 90, 80 and 70 nA (three times as much in the low range) |
 | pair_supply | idd_ua | transient from a supply ramp with both channels at full scale |
 | pair_startup | time_us | as startup, with the pair's three filters charging |
-| pair_wake | wake_us, hold_us, and each waking channel's wake, hold and filter distance | the awake word's operating point gives each output's final value and ng_copy's level; then a transient from the operating point of the word with A (or both channels) asleep and its diode parked, the write's edges at 20 us as the register's flip-flops give them (2 ns through 1 kOhm), A taking the lit d2 (and B d3), 600 us on. The wake is the time to the output's last sample outside 1 % of its final value, and no figure is printed while the output spreads by more than a fifth of that band over the last 100 us (`photoamp/wake.py`). The hold runs to the bypass gate's crossing of half the supply, and the filter's distance from ng_copy's awake level is read as that gate passes a tenth of it |
+| pair_wake | wake_us, hold_us, and each waking channel's wake, hold and filter distance | the awake word's operating point gives each output's final value and ng_copy's level; then a transient from the operating point of the word with A (or both channels) asleep and its diode parked, the write's edges at 20 us as the register's flip-flops give them (2 ns through 1 kOhm), A taking the lit d2 (and B d3), 600 us on. The wake is the time to the output's last sample outside 1 % of its final value. An output that still spreads by more than a fifth of that band over the last 100 us, or is still outside it there, has not settled, and its wake reads as the record's 600 us, which fails the row (`photoamp/wake.py`). The hold runs to the bypass gate's crossing of half the supply, and the filter's distance from ng_copy's awake level is read as that gate passes a tenth of it |
 | pair_sleep | idd_ua, iout_a_na, iout_b_na, own_a_na, own_b_na | operating point with both channels asleep and every diode dark and parked; the pair is composed from its cells in the deck with each channel's sleep cell, core and mirror on a supply branch of its own, which gives each sleeping channel's own current (`benches/pair_sleepcheck.ctl` checks Iref and the M1 of each awake channel only) |
 | pair_standing | standing_a_ua, standing_b_ua and each case's figure | operating points at zero light and code 16: A on the dark d3 with B on none, then the roles swapped, and with the neighbour asleep one operating point a case |
 | pair_neighbour | other_a_ua, other_b_ua | transient from the operating point with A on d0 and B on d1, each lit at 50 nA (three times that in the low range): A sleeps at 10 us and wakes at 310 us, then B at 610 and 910 us, each edge moving the sleep pin and the channel's diode at once; the awake channel's largest distance from its level, with the step capped at 1 us |
