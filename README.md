@@ -39,7 +39,7 @@ register").
 ## Results
 
 <!-- results: written by tools/datasheet.py -->
-From `signoff run signoff/photoamp.toml` at commit 57d5814 on 2026-12-20, which ended `SIGNOFF PASS photoamp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The reference, the core and the mirror are simulated from their drawn layouts, extracted by Magic with wiring capacitance, so every row of the channel is judged on the extraction. Worst is the value with the least margin over the row's corners, conditions and samples.
+From `signoff run signoff/photoamp.toml` at commit 0f0bbc7 on 2026-12-20, which ended `SIGNOFF PASS photoamp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The reference, the core and the mirror are simulated from their drawn layouts, extracted by Magic with wiring capacitance, so every row of the channel is judged on the extraction. Worst is the value with the least margin over the row's corners, conditions and samples.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -87,20 +87,20 @@ From `signoff run signoff/photoamp.toml` at commit 57d5814 on 2026-12-20, which 
 | input-referred noise density at 100 kHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 358.05 | fA/rtHz | tt | 343.54 | 384.07 | measured (stretch) |
 | input-referred noise density at 1 MHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 2885.5 | fA/rtHz | tt | 2871.2 | 3028.3 | measured (stretch) |
 
-From `signoff run signoff/bias.toml` at commit 57d5814 on 2026-12-20, which ended `SIGNOFF PASS bias: 5 passed; not applicable: lef, rebuilt, goals, faults`: DRC (KLayout and Magic), LVS and extraction of the drawn reference, and its start-up time with the reference alone and the channel's gate loads.
+From `signoff run signoff/bias.toml` at commit 0f0bbc7 on 2026-12-20, which ended `SIGNOFF PASS bias: 5 passed; not applicable: lef, rebuilt, goals, faults`: DRC (KLayout and Magic), LVS and extraction of the drawn reference, and its start-up time with the reference alone and the channel's gate loads.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | time from the start of a 10 us supply ramp until Iref first exceeds half its value at the end of the run, the reference alone with the channel's gate loads | at most 20 | 10.029 | us | ss_cold | 6.8757 | 10.029 | met |
 
-From `signoff run signoff/core.toml` at commit 57d5814 on 2026-12-20, which ended `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn core, and the noise row on the whole channel with the extracted core.
+From `signoff run signoff/core.toml` at commit 0f0bbc7 on 2026-12-20, which ended `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn core, and the noise row on the whole channel with the extracted core.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | input-referred noise at 10 kHz and 100 nA, high range, 70 pF, diode shot noise excluded, from .noise on the extracted core | at most 300 | 267.28 | fA/rtHz | ff_hot | 213.65 | 267.28 | met |
 | drawn area of the core, against its 250 x 250 um budget | at most 62500 | 47369 | um2 | the bounding box of core | 47369 | 47369 | met (stretch) |
 
-From `signoff run signoff/mirror.toml` at commit 57d5814 on 2026-12-20, which ended `SIGNOFF PASS mirror: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn mirror, and its output noise at 10 kHz referred to the channel's input.
+From `signoff run signoff/mirror.toml` at commit 0f0bbc7 on 2026-12-20, which ended `SIGNOFF PASS mirror: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn mirror, and its output noise at 10 kHz referred to the channel's input.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -128,16 +128,15 @@ empty at this commit. `doc/design_review.rst` also records the crossed-corner ru
 | `make yield` | the standing current over 200 fixed-seed mismatch samples at ss_cold and ff_hot, each at its own trimmed code, into `records/standing_yield.toml`, which the datasheet reads (about 100 CPU-minutes; not in CI; `JOBS=N` sets the cores) |
 
 `.ci/run` runs `make` on the clean checkout before `make test`, so a step that the main job
-needs and does not build fails CI. On a clean clone of 57d5814 with 8 cores and an empty
-HOME, `.ci/run` took 16 min 09 s and 81 CPU-minutes. The sign-off run of the channel's
-configuration took 681 s in its spec check and 124 s in its four faults, and the drawn
-blocks' three configurations under a minute each. Summed from that run's folders, the
-standing bench's 162 runs took 19 CPU-minutes (7 s each), the pair's 33 trim runs 13 (24 s
-each) and the trim bench's 48 runs 6.5. At ccbf8c0, when the trim search still swept all 32
-codes, the same clone took 29 min 41 s and 188 CPU-minutes: there the 64-point sweep took
-about 20 s of a standing run's 23 s on one thread, because every point of a DC sweep of this
-circuit falls back to gmin stepping (about 340 Newton iterations a point), and the search
-now solves ten or twelve points instead.
+needs and does not build fails CI. On a clean clone of 0f0bbc7 with 8 cores and an empty
+HOME, `.ci/run` took 20 min 42 s and 110 CPU-minutes, with the sleep mode's benches and the
+gate-level register in it. The sign-off run of the channel's configuration took 855 s in its
+spec check and 168 s in its five faults, and the drawn blocks' three configurations under a
+minute each. At 57d5814, before the sleep mode, it took 16 min 09 s and 81 CPU-minutes. At
+ccbf8c0, when the trim search still swept all 32 codes, it took 29 min 41 s and 188
+CPU-minutes: there the 64-point sweep took about 20 s of a standing run's 23 s on one
+thread, because every point of a DC sweep of this circuit falls back to gmin stepping (about
+340 Newton iterations a point), and the search now solves ten or twelve points instead.
 
 The project needs `signoff`, the sign-off command on this machine's PATH, ngspice 45,
 OpenVAF (for the model), Magic and netgen (which signoff runs for DRC, LVS and extraction),
@@ -297,32 +296,43 @@ ss_cold. The wake, the sleep current and the other rows of the sleep mode are in
 results below, and the datasheet has a section on them.
 
 <!-- pair results: written by tools/datasheet.py -->
-From the pair's rows of `signoff run signoff/photoamp.toml` at commit 57d5814 on 2026-12-20 (the run above). The reference, both cores and both mirrors are extracted; the replica, the two filters, park and select are not drawn yet and are simulated as schematics, which is why signoff marks these rows "on the schematic".
+From the pair's rows of `signoff run signoff/photoamp.toml` at commit 0f0bbc7 on 2026-12-20 (the run above). The reference, both cores and both mirrors are extracted; the replica, the two filters, park, select and the two sleep cells are not drawn yet and are simulated as schematics, which is why signoff marks these rows "on the schematic".
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| pair: channel A's trimmed gain through its select switch, 10 kHz, 50 nA, 70 pF, 27 C | at least 98, at most 102 | 99.516 | A/A | ss_cold temp=27 | 99.516 | 100.13 | met on the schematic |
-| pair: channel B's trimmed gain through its select switch, 10 kHz, 50 nA, 70 pF, 27 C | at least 98, at most 102 | 99.516 | A/A | ss_cold temp=27 | 99.516 | 100.13 | met on the schematic |
-| pair: difference of the two trimmed gains in % of their mean | at most 1 | 2.2971e-09 | % | ff_hot temp=27 | 1.9008e-10 | 2.2971e-09 | met on the schematic |
-| pair: gain match after each channel is trimmed, over the fixed-seed mismatch run | at most 1 | 0.45177 | % | tt temp=27 sample 12 | 0.020459 | 0.45177 | met on the schematic |
-| pair: channel A's input-referred noise through its switch, 10 kHz, 100 nA, 70 pF, diode shot noise excluded | at most 300 | 267.01 | fA/rtHz | ff_hot | 213.5 | 267.01 | met on the schematic |
-| pair: channel B's input-referred noise through its switch, 10 kHz, 100 nA, 70 pF, diode shot noise excluded | at most 300 | 267.01 | fA/rtHz | ff_hot | 213.5 | 267.01 | met on the schematic |
+| pair: channel A's trimmed gain through its select switch, 10 kHz, 50 nA, 70 pF, 27 C | at least 98, at most 102 | 99.52 | A/A | ss_cold temp=27 | 99.52 | 100.13 | met on the schematic |
+| pair: channel B's trimmed gain through its select switch, 10 kHz, 50 nA, 70 pF, 27 C | at least 98, at most 102 | 99.52 | A/A | ss_cold temp=27 | 99.52 | 100.13 | met on the schematic |
+| pair: difference of the two trimmed gains in % of their mean | at most 1 | 8.0208e-07 | % | ff_hot temp=27 | 2.8011e-10 | 8.0208e-07 | met on the schematic |
+| pair: gain match after each channel is trimmed, over the fixed-seed mismatch run | at most 1 | 0.50735 | % | tt temp=27 sample 22 | 0.0041626 | 0.50735 | met on the schematic |
+| pair: channel A's input-referred noise through its switch, 10 kHz, 100 nA, 70 pF, diode shot noise excluded | at most 300 | 267.83 | fA/rtHz | ff_hot | 215.64 | 267.83 | met on the schematic |
+| pair: channel B's input-referred noise through its switch, 10 kHz, 100 nA, 70 pF, diode shot noise excluded | at most 300 | 267.83 | fA/rtHz | ff_hot | 215.64 | 267.83 | met on the schematic |
 | pair: on-resistance of the switch from d0 to channel A at 100 nA; the budget is set at ss_cold and 0 C | at most 340 | 196.3 | Ohm | ss_cold | 57.616 | 196.3 | met on the schematic |
 | pair: on-resistance of the switch from d1 to channel B at 100 nA | at most 340 | 196.3 | Ohm | ss_cold | 57.616 | 196.3 | met on the schematic |
-| pair: channel A's -3 dB frequency through its switch, 50 nA, high range, 70 pF | at least 80 | 122.44 | kHz | ss_cold | 122.44 | 166.69 | met on the schematic |
-| pair: channel B's -3 dB frequency through its switch, 50 nA, high range, 70 pF | at least 80 | 122.44 | kHz | ss_cold | 122.44 | 166.69 | met on the schematic |
-| pair: phase margin of channel A's transimpedance loop with its switch, 4.7 and 70 pF, both ranges | at least 50 | 89.264 | deg | ff_hot cpd=4.7p lowrange=1 | 89.264 | 99.389 | met on the schematic |
-| pair: phase margin of channel B's transimpedance loop with its switch, 4.7 and 70 pF, both ranges | at least 50 | 89.264 | deg | ff_hot cpd=4.7p lowrange=1 | 89.264 | 99.389 | met on the schematic |
-| pair: largest ratio of B's output to A's over 20 Hz to 40 kHz with A's diode driven, vdd and vss each shared through 2 Ohm | at most -60 | -92.498 | dB | ff_hot | -93.97 | -92.498 | met on the schematic |
-| pair: largest ratio of A's output to B's over 20 Hz to 40 kHz with B's diode driven, vdd and vss each shared through 2 Ohm | at most -60 | -92.498 | dB | ff_hot | -93.97 | -92.498 | met on the schematic |
-| pair: park node less channel A's input, every diode parked, 0 and 1.2 uA in all | at least -50, at most 50 | 27.966 | mV | ss_cold parked=1.2e-06 | -0.84197 | 27.966 | met on the schematic |
-| pair: park node less channel B's input, every diode parked, 0 and 1.2 uA in all | at least -50, at most 50 | 27.966 | mV | ss_cold parked=1.2e-06 | -0.84197 | 27.966 | met on the schematic |
-| pair: longest time to settle within 1 % of the new level after the switch gates change, over eight moves (park to channel, channel to channel, both ways, and past three lit parked diodes) | at most 100 | 6.6425 | us | ss_cold lowrange=0 | 3.9018 | 6.6425 | met on the schematic |
-| pair: largest excursion of the channel whose diode stays while the other channel's diode moves | at most 1 | 0.0044298 | uA | ss_cold lowrange=1 | 0.00209 | 0.0044298 | met on the schematic |
-| pair: largest distance of a moved channel's output from its new level after a move, printed for the datasheet | no limit | 10.884 | uA | tt lowrange=0 | 9.7304 | 14.197 | measured on the schematic (stretch) |
-| pair: supply current with both channels at full scale, outputs included | at most 150 | 146.69 | uA | tt lowrange=0 | 146.64 | 146.69 | met on the schematic |
-| pair: supply current against its stretch goal | at most 120 | 146.69 | uA | tt lowrange=0 | 146.64 | 146.69 | missed on the schematic (stretch) |
-| pair: time from the start of a 10 us supply ramp until the reference current first exceeds half its settled value, with the pair's three nbias filters charging | at most 20 | 9.8367 | us | ss_cold | 7.6488 | 9.8367 | met on the schematic |
+| pair: channel A's -3 dB frequency through its switch, 50 nA, high range, 70 pF | at least 80 | 123.4 | kHz | ss_cold | 123.4 | 166.93 | met on the schematic |
+| pair: channel B's -3 dB frequency through its switch, 50 nA, high range, 70 pF | at least 80 | 123.4 | kHz | ss_cold | 123.4 | 166.93 | met on the schematic |
+| pair: phase margin of channel A's transimpedance loop with its switch, 4.7 and 70 pF, both ranges | at least 50 | 81.058 | deg | ss_cold cpd=4.7p lowrange=1 | 81.058 | 98.73 | met on the schematic |
+| pair: phase margin of channel B's transimpedance loop with its switch, 4.7 and 70 pF, both ranges | at least 50 | 81.058 | deg | ss_cold cpd=4.7p lowrange=1 | 81.058 | 98.73 | met on the schematic |
+| pair: largest ratio of B's output to A's over 20 Hz to 40 kHz with A's diode driven, vdd and vss each shared through 2 Ohm | at most -60 | -91.344 | dB | ff_hot | -92.873 | -91.344 | met on the schematic |
+| pair: largest ratio of A's output to B's over 20 Hz to 40 kHz with B's diode driven, vdd and vss each shared through 2 Ohm | at most -60 | -91.344 | dB | ff_hot | -92.873 | -91.344 | met on the schematic |
+| pair: park node less channel A's input, every diode parked, 0 and 1.2 uA in all | at least -50, at most 50 | 27.966 | mV | ss_cold parked=1.2e-06 | -0.84527 | 27.966 | met on the schematic |
+| pair: park node less channel B's input, every diode parked, 0 and 1.2 uA in all | at least -50, at most 50 | 27.966 | mV | ss_cold parked=1.2e-06 | -0.84527 | 27.966 | met on the schematic |
+| pair: longest time to settle within 1 % of the new level after the switch gates change, over eight moves (park to channel, channel to channel, both ways, and past three lit parked diodes) | at most 100 | 7.3148 | us | ss_cold lowrange=0 | 3.8491 | 7.3148 | met on the schematic |
+| pair: largest excursion of the channel whose diode stays while the other channel's diode moves | at most 1 | 0.021668 | uA | ss_cold lowrange=1 | 0.0019598 | 0.021668 | met on the schematic |
+| pair: largest distance of a moved channel's output from its new level after a move, printed for the datasheet | no limit | 10.246 | uA | tt lowrange=0 | 8.9172 | 11.737 | measured on the schematic (stretch) |
+| pair: supply current with both channels at full scale, outputs included | at most 150 | 146.75 | uA | tt lowrange=0 | 146.71 | 146.75 | met on the schematic |
+| pair: supply current against its stretch goal | at most 120 | 146.75 | uA | tt lowrange=0 | 146.71 | 146.75 | missed on the schematic (stretch) |
+| pair: time from the start of a 10 us supply ramp until the reference current first exceeds half its settled value, with the pair's three nbias filters charging | at most 20 | 8.5182 | us | ss_cold | 6.8926 | 8.5182 | met on the schematic |
+| pair: time from the edge that wakes a sleeping channel and selects a 50 nA diode (70 pF) until its output stays within 1 % of the awake operating point, both ranges, the other channel awake or waking on the same write; an output that still moves by a fifth of the band over the record's last 100 us, or is still outside it there, reads the record's 600 us | at most 200 | 114.73 | us | ss_cold both=1 lowrange=0 | 41.554 | 114.73 | met on the schematic |
+| pair: time for which the filter bypass stays fully on after a wake, so that the replica refills the filter | at least 80 | 108.33 | us | ff_hot both=0 lowrange=1 | 108.33 | 241.22 | met on the schematic |
+| pair: supply current with both channels asleep, every diode dark and parked, outputs at 0.1 and 0.5 V | at most 22 | 19.756 | uA | ff_hot vout=0.1 | 11.052 | 19.756 | met on the schematic |
+| pair: magnitude of channel A's output current while it sleeps, into 0.1 and 0.5 V | at most 50 | 2.5495 | nA | ff_hot vout=0.1 | 0.054027 | 2.5495 | met on the schematic |
+| pair: magnitude of channel B's output current while it sleeps, into 0.1 and 0.5 V | at most 50 | 2.5495 | nA | ff_hot vout=0.1 | 0.054027 | 2.5495 | met on the schematic |
+| pair: largest distance of B's output from its level while A sleeps and, 300 us later, wakes, each edge parking or returning A's diode, B's own diode lit at 50 nA, both ranges, up to 300 us after the wake | at most 1 | 0.23287 | uA | ff_hot lowrange=0 | 0.051786 | 0.23287 | met on the schematic |
+| pair: largest distance of A's output from its level while B sleeps and, 300 us later, wakes, each edge parking or returning B's diode, A's own diode lit at 50 nA, both ranges, up to 300 us after the wake | at most 1 | 0.23368 | uA | ff_hot lowrange=0 | 0.051862 | 0.23368 | met on the schematic |
+| pair: channel A's output current at zero light and code 16, with the dark diode d3 selected and with none, both ranges, output at 0.1 and 0.5 V, B awake and asleep | at least 2.5, at most 10 | 4.123 | uA | ss_cold lowrange=1 neighbour_asleep=1 vout=0.5 | 4.123 | 7.6295 | met on the schematic |
+| pair: channel B's output current at zero light and code 16, with the dark diode d3 selected and with none, both ranges, output at 0.1 and 0.5 V, A awake and asleep | at least 2.5, at most 10 | 4.123 | uA | ss_cold lowrange=1 neighbour_asleep=1 vout=0.5 | 4.123 | 7.6295 | met on the schematic |
+| pair: channel A's output current at zero light and code 16 over the fixed-seed mismatch run at ss_cold, low range, output at 0.5 V, B asleep, with the dark diode d3 selected and with none | at least 2.5, at most 10 | 3.2566 | uA | ss_cold lowrange=1 neighbour_asleep=1 vout=0.5 sample 28 | 3.2566 | 4.6495 | met on the schematic |
+| pair: channel B's output current at zero light and code 16 over the fixed-seed mismatch run at ss_cold, low range, output at 0.5 V, A asleep, with the dark diode d3 selected and with none | at least 2.5, at most 10 | 3.2788 | uA | ss_cold lowrange=1 neighbour_asleep=1 vout=0.5 sample 2 | 3.2788 | 4.7684 | met on the schematic |
 <!-- end of pair results -->
 
 The pair's benches are in `benches/` beside the channel's and share its fixture style
@@ -456,23 +466,31 @@ place of the RTL: `make rtl` runs the flow's synthesis of `flow/config.mk` into
 Icarus with unit delays (`build/rtl/select_reg_gates.vvp`). Its rows repeat the RTL's.
 
 <!-- register results: written by tools/datasheet.py -->
-From the register's rows of `signoff run signoff/photoamp.toml` at commit 57d5814 on 2026-12-20 (the run above). The flow's rows are judged once, at its own slow and fast Liberty corners, and the pair that the register routes runs at every analog corner with the reference, both cores and both mirrors extracted and the pair's own blocks schematics.
+From the register's rows of `signoff run signoff/photoamp.toml` at commit 0f0bbc7 on 2026-12-20 (the run above). The flow's rows are judged once, at its own slow and fast Liberty corners, and the pair that the register routes runs at every analog corner with the reference, both cores and both mirrors extracted and the pair's own blocks schematics.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | register: failed checks of its testbench (directed words with the 0100 pattern, A off while B names A's diode, every enable and diode field, seeded random words read back through sdo, a daisy chain, the reset word with no unknown output, gates moving only on the rising edge of cs_n) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | register: latches in its synthesis by Yosys to sky130_fd_sc_hd | at most 0 | 0 |  | tt | 0 | 0 | met |
-| register: worst setup slack of the routed block at the slow Liberty corner, sclk at 10 MHz, 5 % derate | at least 0 | 37.431 | ns | tt | 37.431 | 37.431 | met |
-| register: worst hold slack of the routed block at the slow Liberty corner | at least 0 | 0.7351 | ns | tt | 0.7351 | 0.7351 | met |
-| register: worst setup slack of the routed block at the fast Liberty corner | at least 0 | 39.149 | ns | tt | 39.149 | 39.149 | met |
-| register: worst hold slack of the routed block at the fast Liberty corner, where a hold miss would corrupt the shifted word | at least 0 | 0.0644 | ns | tt | 0.0644 | 0.0644 | met |
+| register: worst setup slack of the routed block at the slow Liberty corner, sclk at 10 MHz, 5 % derate | at least 0 | 37.1 | ns | tt | 37.1 | 37.1 | met |
+| register: worst hold slack of the routed block at the slow Liberty corner | at least 0 | 0.7602 | ns | tt | 0.7602 | 0.7602 | met |
+| register: worst setup slack of the routed block at the fast Liberty corner | at least 0 | 39.18 | ns | tt | 39.18 | 39.18 | met |
+| register: worst hold slack of the routed block at the fast Liberty corner, where a hold miss would corrupt the shifted word | at least 0 | 0.0705 | ns | tt | 0.0705 | 0.0705 | met |
 | register: DRC errors left by detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | register: nets with antenna violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
-| register: standard-cell area of the routed block, printed for the datasheet | no limit | 2297 | um2 | tt | 2297 | 2297 | measured (stretch) |
-| register: the pair under d_cosim, A's gain at 10 kHz from the lit diode (d2, 50 nA), code 16, after a word puts d2 on A and the dark d3 on B | at least 97, at most 103 | 99.324 | A/A | ss_cold | 99.324 | 99.735 | met on the schematic |
-| register: the pair under d_cosim, B's standing current from the dark diode d3 that the same word routes to it | at least 2.5, at most 10 | 4.1521 | uA | ss_cold | 4.1521 | 7.5999 | met on the schematic |
-| register: the pair under d_cosim, B's gain at 10 kHz from the lit diode after a second word swaps the two diodes | at least 97, at most 103 | 99.016 | A/A | ss_cold | 99.016 | 99.512 | met on the schematic |
-| register: the pair under d_cosim, A's standing current from the dark diode after the swap | at least 2.5, at most 10 | 4.1386 | uA | ss_cold | 4.1386 | 7.5946 | met on the schematic |
+| register: standard-cell area of the routed block, printed for the datasheet | no limit | 2341 | um2 | tt | 2341 | 2341 | measured (stretch) |
+| register: the pair under d_cosim, A's gain at 10 kHz from the lit diode (d2, 50 nA), code 16, after a word puts d2 on A and the dark d3 on B | at least 97, at most 103 | 98.926 | A/A | ss_cold | 98.926 | 99.486 | met on the schematic |
+| register: the pair under d_cosim, B's standing current from the dark diode d3 that the same word routes to it | at least 2.5, at most 10 | 4.136 | uA | ss_cold | 4.136 | 7.6315 | met on the schematic |
+| register: the pair under d_cosim, B's gain at 10 kHz from the lit diode after a second word swaps the two diodes | at least 97, at most 103 | 98.871 | A/A | ss_cold | 98.871 | 99.444 | met on the schematic |
+| register: the pair under d_cosim, A's standing current from the dark diode after the swap | at least 2.5, at most 10 | 4.1327 | uA | ss_cold | 4.1327 | 7.6299 | met on the schematic |
+| register: the pair under d_cosim, A's gain at 10 kHz from the lit diode after a third word moves it back to A and puts B to sleep | at least 97, at most 103 | 98.824 | A/A | ss_cold | 98.824 | 99.418 | met on the schematic |
+| register: the pair under d_cosim, B's largest output current asleep, read once it has fallen | at most 50 | 7.9245 | nA | ff_hot | 5.8881 | 7.9245 | met on the schematic |
+| register: the flow's gate-level netlist under d_cosim, A's gain at 10 kHz from the lit diode (d2, 50 nA), code 16, after a word puts d2 on A and the dark d3 on B | at least 97, at most 103 | 98.923 | A/A | ss_cold | 98.923 | 99.495 | met on the schematic |
+| register: the flow's gate-level netlist under d_cosim, B's standing current from the dark diode d3 that the same word routes to it | at least 2.5, at most 10 | 4.136 | uA | ss_cold | 4.136 | 7.6315 | met on the schematic |
+| register: the flow's gate-level netlist under d_cosim, B's gain at 10 kHz from the lit diode after a second word swaps the two diodes | at least 97, at most 103 | 98.871 | A/A | ss_cold | 98.871 | 99.444 | met on the schematic |
+| register: the flow's gate-level netlist under d_cosim, A's standing current from the dark diode after the swap | at least 2.5, at most 10 | 4.1327 | uA | ss_cold | 4.1327 | 7.6299 | met on the schematic |
+| register: the flow's gate-level netlist under d_cosim, A's gain at 10 kHz from the lit diode after a third word moves it back to A and puts B to sleep | at least 97, at most 103 | 98.824 | A/A | ss_cold | 98.824 | 99.42 | met on the schematic |
+| register: the flow's gate-level netlist under d_cosim, B's largest output current asleep, read once it has fallen | at most 50 | 7.9265 | nA | ff_hot | 5.8883 | 7.9265 | met on the schematic |
 <!-- end of register results -->
 
 | bench | figures | how |

@@ -28,7 +28,7 @@ hoop-photoamp turns a photodiode's current into an output current with a trimmed
 
 ## Figures against the specification
 
-From `signoff run signoff/photoamp.toml` at commit 57d5814 on 2026-12-20, which ended `SIGNOFF PASS photoamp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The reference, the core and the mirror are simulated from their drawn layouts, extracted by Magic with wiring capacitance, so every row of the channel is judged on the extraction. Worst is the value with the least margin over the row's corners, conditions and samples.
+From `signoff run signoff/photoamp.toml` at commit 0f0bbc7 on 2026-12-20, which ended `SIGNOFF PASS photoamp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The reference, the core and the mirror are simulated from their drawn layouts, extracted by Magic with wiring capacitance, so every row of the channel is judged on the extraction. Worst is the value with the least margin over the row's corners, conditions and samples.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -76,20 +76,20 @@ From `signoff run signoff/photoamp.toml` at commit 57d5814 on 2026-12-20, which 
 | input-referred noise density at 100 kHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 358.05 | fA/rtHz | tt | 343.54 | 384.07 | measured (stretch) |
 | input-referred noise density at 1 MHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 2885.5 | fA/rtHz | tt | 2871.2 | 3028.3 | measured (stretch) |
 
-From `signoff run signoff/bias.toml` at commit 57d5814 on 2026-12-20, which ended `SIGNOFF PASS bias: 5 passed; not applicable: lef, rebuilt, goals, faults`: DRC (KLayout and Magic), LVS and extraction of the drawn reference, and its start-up time with the reference alone and the channel's gate loads.
+From `signoff run signoff/bias.toml` at commit 0f0bbc7 on 2026-12-20, which ended `SIGNOFF PASS bias: 5 passed; not applicable: lef, rebuilt, goals, faults`: DRC (KLayout and Magic), LVS and extraction of the drawn reference, and its start-up time with the reference alone and the channel's gate loads.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | time from the start of a 10 us supply ramp until Iref first exceeds half its value at the end of the run, the reference alone with the channel's gate loads | at most 20 | 10.029 | us | ss_cold | 6.8757 | 10.029 | met |
 
-From `signoff run signoff/core.toml` at commit 57d5814 on 2026-12-20, which ended `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn core, and the noise row on the whole channel with the extracted core.
+From `signoff run signoff/core.toml` at commit 0f0bbc7 on 2026-12-20, which ended `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn core, and the noise row on the whole channel with the extracted core.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | input-referred noise at 10 kHz and 100 nA, high range, 70 pF, diode shot noise excluded, from .noise on the extracted core | at most 300 | 267.28 | fA/rtHz | ff_hot | 213.65 | 267.28 | met |
 | drawn area of the core, against its 250 x 250 um budget | at most 62500 | 47369 | um2 | the bounding box of core | 47369 | 47369 | met (stretch) |
 
-From `signoff run signoff/mirror.toml` at commit 57d5814 on 2026-12-20, which ended `SIGNOFF PASS mirror: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn mirror, and its output noise at 10 kHz referred to the channel's input.
+From `signoff run signoff/mirror.toml` at commit 0f0bbc7 on 2026-12-20, which ended `SIGNOFF PASS mirror: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn mirror, and its output noise at 10 kHz referred to the channel's input.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -106,11 +106,11 @@ The standing current at each mismatch sample's own trimmed code, at the two corn
 
 ## Frequency response and noise
 
-Gain from `signoff sim signoff/photoamp.toml curves --corner tt` at commit 57d5814 on 2026-12-20, with the extracted blocks, code 16, 50 nA.
+Gain from `signoff sim signoff/photoamp.toml curves --corner tt` at commit 0f0bbc7 on 2026-12-20, with the extracted blocks, code 16, 50 nA.
 
 ![gain](plots/gain.png)
 
-Input noise from the noise_spectrum bench of `signoff run signoff/photoamp.toml` at commit 57d5814, with the extracted blocks, code 16, 100 nA, high range, diode shot noise excluded: `.noise` from 10 Hz to 1 MHz at 20 points a decade. The band figure is the input noise integrated over the Doppler band, 20 Hz to 40 kHz, from a second sweep in 10 Hz steps; its row holds it to 300 fA/rtHz over the band (59.98 pA).
+Input noise from the noise_spectrum bench of `signoff run signoff/photoamp.toml` at commit 0f0bbc7, with the extracted blocks, code 16, 100 nA, high range, diode shot noise excluded: `.noise` from 10 Hz to 1 MHz at 20 points a decade. The band figure is the input noise integrated over the Doppler band, 20 Hz to 40 kHz, from a second sweep in 10 Hz steps; its row holds it to 300 fA/rtHz over the band (59.98 pA).
 
 ![noise](plots/noise.png)
 
@@ -126,7 +126,7 @@ Input noise from the noise_spectrum bench of `signoff run signoff/photoamp.toml`
 
 ## DC linearity
 
-From the linearity bench of `signoff run signoff/photoamp.toml` at commit 57d5814, with the extracted core: the whole channel at DC with the 70 pF photodiode, output at 0.3 V, code 16, swept from 0 to 100 nA in 1 nA steps in the high range and 0 to 300 nA in 3 nA steps in the low range. The deviation is the largest distance of the output from its least-squares line, in % of the fitted span (the slope times 100 nA or 300 nA).
+From the linearity bench of `signoff run signoff/photoamp.toml` at commit 0f0bbc7, with the extracted core: the whole channel at DC with the 70 pF photodiode, output at 0.3 V, code 16, swept from 0 to 100 nA in 1 nA steps in the high range and 0 to 300 nA in 3 nA steps in the low range. The deviation is the largest distance of the output from its least-squares line, in % of the fitted span (the slope times 100 nA or 300 nA).
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -137,7 +137,7 @@ From the linearity bench of `signoff run signoff/photoamp.toml` at commit 57d581
 
 ## Noise at 10 kHz by block
 
-Input-referred, at tt, 100 nA, high range, 70 pF, from `signoff sim signoff/photoamp.toml curves --corner tt --schematic` at commit 57d5814, on the schematic netlists, because the extracted blocks' devices are renumbered and cannot be grouped by name. The total is 235.3 fA/rtHz at a gain of 99.4 A/A from the diode current to the output current. The groups add in power.
+Input-referred, at tt, 100 nA, high range, 70 pF, from `signoff sim signoff/photoamp.toml curves --corner tt --schematic` at commit 0f0bbc7, on the schematic netlists, because the extracted blocks' devices are renumbered and cannot be grouped by name. The total is 235.3 fA/rtHz at a gain of 99.4 A/A from the diode current to the output current. The groups add in power.
 
 | Group | fA/rtHz |
 |---|---|
@@ -156,7 +156,7 @@ Input-referred, at tt, 100 nA, high range, 70 pF, from `signoff sim signoff/phot
 
 ## Trim
 
-Output slope for every code between 40 and 60 nA at 1.8 V and 27 C, from the whole table that the model bench sweeps at tt in `signoff run signoff/photoamp.toml`, commit 57d5814, with the extracted blocks. The trim search does not sweep the table: it halves a bracket of codes with each slope it measures, since the slope falls as the code rises (the model bench checks that on the whole table at each corner), and takes the nearer to 100 A/A of the two codes left. In the trim bench's run at tt it measured codes 15, 23, 19, 17, 16 and chose 15; the gain rows above are measured at the code that it chose.
+Output slope for every code between 40 and 60 nA at 1.8 V and 27 C, from the whole table that the model bench sweeps at tt in `signoff run signoff/photoamp.toml`, commit 0f0bbc7, with the extracted blocks. The trim search does not sweep the table: it halves a bracket of codes with each slope it measures, since the slope falls as the code rises (the model bench checks that on the whole table at each corner), and takes the nearer to 100 A/A of the two codes left. In the trim bench's run at tt it measured codes 15, 23, 19, 17, 16 and chose 15; the gain rows above are measured at the code that it chose.
 
 | Code | Slope (A/A) | Code | Slope (A/A) | Code | Slope (A/A) | Code | Slope (A/A) |
 |---|---|---|---|---|---|---|---|
@@ -171,7 +171,7 @@ Output slope for every code between 40 and 60 nA at 1.8 V and 27 C, from the who
 
 ## Extraction against schematic
 
-Schematic figures from `signoff sim signoff/photoamp.toml trim bandwidth noise standing startup --schematic --samples 0`, with every block a schematic, extracted figures from the sign-off run above, both at commit 57d5814. The budget is a move of the untrimmed gain under one trim step (0.55 %), at most 3 kHz of bandwidth lost and at most 5 fA/rtHz of noise added. The trimmed gain is not compared, because the trim search reruns on the extraction.
+Schematic figures from `signoff sim signoff/photoamp.toml trim bandwidth noise standing startup --schematic --samples 0`, with every block a schematic, extracted figures from the sign-off run above, both at commit 0f0bbc7. The budget is a move of the untrimmed gain under one trim step (0.55 %), at most 3 kHz of bandwidth lost and at most 5 fA/rtHz of noise added. The trimmed gain is not compared, because the trim search reruns on the extraction.
 
 | Figure | Corner | Schematic | Extracted | Change | Budget | Status |
 |---|---|---|---|---|---|---|
@@ -193,7 +193,7 @@ Schematic figures from `signoff sim signoff/photoamp.toml trim bandwidth noise s
 
 ## Power-up
 
-From `signoff sim signoff/photoamp.toml powerup` at commit 57d5814, with the extracted blocks: the whole channel from a 10 us supply ramp at 50 nA and code 16. The settling time runs from the start of the ramp to the last moment the output is more than 1 % away from its final level (the average over the last 50 us of a 4 ms run). Most of it is the nbias filter, whose time constant is 235 us.
+From `signoff sim signoff/photoamp.toml powerup` at commit 0f0bbc7, with the extracted blocks: the whole channel from a 10 us supply ramp at 50 nA and code 16. The settling time runs from the start of the ramp to the last moment the output is more than 1 % away from its final level (the average over the last 50 us of a 4 ms run). Most of it is the nbias filter, whose time constant is 235 us.
 
 | Corner | Final output (uA) | Settled within 1 % after (us) |
 |---|---|---|
@@ -203,7 +203,7 @@ From `signoff sim signoff/photoamp.toml powerup` at commit 57d5814, with the ext
 
 ## Range change
 
-From the range_change bench of `signoff run signoff/photoamp.toml` at commit 57d5814, with the extracted blocks: the whole channel at 50 nA and code 16, 70 pF, lo stepped up and back down through 10 kOhm with 5 ns edges. The switch gates ramp over 15 to 40 us, so the switch's channel charge reaches pd as a few nA. The spike is the excursion beyond the band between the settled levels.
+From the range_change bench of `signoff run signoff/photoamp.toml` at commit 0f0bbc7, with the extracted blocks: the whole channel at 50 nA and code 16, 70 pF, lo stepped up and back down through 10 kOhm with 5 ns edges. The switch gates ramp over 15 to 40 us, so the switch's channel charge reaches pd as a few nA. The spike is the excursion beyond the band between the settled levels.
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -215,7 +215,7 @@ From the range_change bench of `signoff run signoff/photoamp.toml` at commit 57d
 
 ## Channel pair
 
-The pair is the second product built from the same blocks: one reference, two channels (each a core and a mirror with an nbias filter of its own), a park node and a select block that puts each of four photodiodes on channel A, on channel B or on the park node through lvt PMOS switches. Its block diagram is in the README. The switch gates, ranges and trim codes are pins of the pair, set by the diode-select register below; the pair's own benches drive them from sources.
+The pair is the second product built from the same blocks: one reference, two channels (each a core and a mirror with an nbias filter of its own), a park node and a select block that puts each of four photodiodes on channel A, on channel B or on the park node through lvt PMOS switches. Its block diagram is in the README. The switch gates, ranges, trim codes and sleep pins are pins of the pair, set by the diode-select register below; the pair's own benches drive them from sources.
 
 | Pin | Kind | Function |
 |---|---|---|
@@ -225,82 +225,119 @@ The pair is the second product built from the same blocks: one reference, two ch
 | lo_a, lo_b | digital in | 1 selects a channel's low range |
 | trim_a4..trim_a0, trim_b4..trim_b0 | digital in | each channel's static gain code, as the single channel's |
 | a0_n..a3_n, b0_n..b3_n, p0_n..p3_n | digital in | switch gates, active low: ak_n joins dk to channel A, bk_n to channel B, pk_n to the park node |
+| sleep_a, sleep_b | digital in | 1 puts a channel to sleep and 0 wakes it; the register sets each from the channel's en bit |
 
-Figures from the pair's benches in `signoff run signoff/photoamp.toml` at commit 57d5814, with the reference, both cores and both mirrors extracted and the pair's own blocks schematics. A takes d0 and B takes d1, 70 pF each, unless a row says otherwise. A cell with two figures spans the row's conditions at that corner.
+Figures from the pair's benches in `signoff run signoff/photoamp.toml` at commit 0f0bbc7, with the reference, both cores and both mirrors extracted and the pair's own blocks schematics. A takes d0 and B takes d1, 70 pF each, unless a row says otherwise. A cell with two figures spans the row's conditions at that corner.
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | A's trimmed gain at 10 kHz, 50 nA, 27 C | A/A | 99.96 | 99.52 | 100.1 |
 | B's trimmed gain at 10 kHz, 50 nA, 27 C | A/A | 99.96 | 99.52 | 100.1 |
-| gain match after trim | % | 1.901e-10 | 6.934e-10 | 2.297e-09 |
-| A's input noise at 10 kHz, 100 nA | fA/rtHz | 235 | 213.5 | 267 |
-| B's input noise at 10 kHz, 100 nA | fA/rtHz | 235 | 213.5 | 267 |
+| gain match after trim | % | 2.801e-10 | 1.009e-08 | 8.021e-07 |
+| A's input noise at 10 kHz, 100 nA | fA/rtHz | 235.9 | 215.6 | 267.8 |
+| B's input noise at 10 kHz, 100 nA | fA/rtHz | 235.9 | 215.6 | 267.8 |
 | on-resistance of d0's switch to A | Ohm | 82.42 | 196.3 | 57.62 |
 | on-resistance of d1's switch to B | Ohm | 82.42 | 196.3 | 57.62 |
-| A's -3 dB frequency | kHz | 146 | 122.4 | 166.7 |
-| B's -3 dB frequency | kHz | 146 | 122.4 | 166.7 |
-| A's loop phase margin, 4.7 and 70 pF, both ranges | deg | 89.53 to 96.05 | 90.1 to 96.86 | 89.26 to 99.39 |
-| B's loop phase margin, 4.7 and 70 pF, both ranges | deg | 89.53 to 96.05 | 90.1 to 96.86 | 89.26 to 99.39 |
-| crosstalk from A's input to B's output, 20 Hz to 40 kHz | dB | -92.65 | -93.97 | -92.5 |
-| crosstalk from B's input to A's output, 20 Hz to 40 kHz | dB | -92.65 | -93.97 | -92.5 |
-| park less A's input, 0 and 1.2 uA parked | mV | 0.00881 to 22.85 | 0.8603 to 27.97 | -0.842 to 18.51 |
-| park less B's input, 0 and 1.2 uA parked | mV | 0.00881 to 22.85 | 0.8603 to 27.97 | -0.842 to 18.51 |
-| settling to 1 % after a select change, both ranges | us | 4.941 to 5.273 | 6.299 to 6.643 | 3.902 to 4.241 |
-| the other channel's excursion, both ranges | uA | 0.00209 to 0.004186 | 0.003373 to 0.00443 | 0.002844 to 0.00355 |
-| peak distance of a moved output from its new level | uA | 10.88 to 11.22 | 12.15 to 14.2 | 9.73 to 13.21 |
-| reference start-up with three filters charging | us | 8.322 | 9.837 | 7.649 |
+| A's -3 dB frequency | kHz | 146.3 | 123.4 | 166.9 |
+| B's -3 dB frequency | kHz | 146.3 | 123.4 | 166.9 |
+| A's loop phase margin, 4.7 and 70 pF, both ranges | deg | 85.91 to 95.37 | 81.06 to 95.54 | 86.36 to 98.73 |
+| B's loop phase margin, 4.7 and 70 pF, both ranges | deg | 85.91 to 95.37 | 81.06 to 95.54 | 86.36 to 98.73 |
+| crosstalk from A's input to B's output, 20 Hz to 40 kHz | dB | -91.5 | -92.87 | -91.34 |
+| crosstalk from B's input to A's output, 20 Hz to 40 kHz | dB | -91.5 | -92.87 | -91.34 |
+| park less A's input, 0 and 1.2 uA parked | mV | 0.00804 to 22.85 | 0.8596 to 27.97 | -0.8453 to 18.51 |
+| park less B's input, 0 and 1.2 uA parked | mV | 0.00804 to 22.85 | 0.8596 to 27.97 | -0.8453 to 18.51 |
+| settling to 1 % after a select change, both ranges | us | 4.937 to 5.171 | 7.172 to 7.315 | 3.849 to 4.157 |
+| the other channel's excursion, both ranges | uA | 0.00196 to 0.004411 | 0.02 to 0.02167 | 0.002095 to 0.003423 |
+| peak distance of a moved output from its new level | uA | 10.25 to 11.74 | 8.917 to 9.026 | 9.451 to 11.72 |
+| reference start-up with three filters charging | us | 7.588 | 8.518 | 6.893 |
+| wake to 1 % with a 50 nA diode, both ranges, one or both channels | us | 47.09 to 102.7 | 53.07 to 114.7 | 41.55 to 89.75 |
+| filter bypass held on after a wake | us | 165.2 to 165.4 | 241.2 to 241.2 | 108.3 to 108.5 |
+| supply with both channels asleep | uA | 14.47 to 14.47 | 11.05 to 11.05 | 19.76 to 19.76 |
+| A's output asleep, into 0.1 and 0.5 V | nA | 0.07719 to 0.08215 | 0.05403 to 0.05902 | 2.544 to 2.549 |
+| B's output asleep, into 0.1 and 0.5 V | nA | 0.07719 to 0.08215 | 0.05403 to 0.05902 | 2.544 to 2.549 |
+| A's excursion while B sleeps and wakes, both ranges | uA | 0.1126 to 0.1929 | 0.05186 to 0.1623 | 0.171 to 0.2337 |
+| B's excursion while A sleeps and wakes, both ranges | uA | 0.1125 to 0.1924 | 0.05179 to 0.162 | 0.1708 to 0.2329 |
+| A's standing current, d3 or none, B awake or asleep | uA | 5.407 to 5.408 | 4.123 to 4.124 | 7.6 to 7.625 |
+| B's standing current, d3 or none, A awake or asleep | uA | 5.407 to 5.408 | 4.123 to 4.124 | 7.6 to 7.625 |
 
-Over the 30 fixed-seed mismatch samples at tt, each channel trimmed on its own, the two gains lie 0.0205 to 0.452 % apart. The pair draws 146.6 to 146.7 uA at tt with both channels at full scale in either range (outputs included), against 150 uA.
+Over the 30 fixed-seed mismatch samples at tt, each channel trimmed on its own, the two gains lie 0.00416 to 0.507 % apart. The pair draws 146.7 to 146.8 uA at tt with both channels at full scale in either range (outputs included), against 150 uA.
 
 Each move of the select bench changes the switch gates with 2 ns edges from 1 kOhm, as the register's flip-flops would, with the diodes lit at 100, 90, 80, 70 nA (d0 to d3) in the high range. Below are the eight moves at tt in the high range, from the same run; the rows above hold every corner and both ranges. A moved channel's peak is its largest distance from its new level, right after the move, while the step between the park node and the channel's input charges 70 pF through the stage's input.
 
 | Move | A | B |
 |---|---|---|
-| 1. d2 from park into A, d0 to park | settles in 4.47 us, peak 5.06 uA | held, moves 1.07 nA |
-| 2. back: d0 into A, d2 to park | settles in 4.27 us, peak 4.17 uA | held, moves 1.12 nA |
-| 3. d3 from park into B, d1 to park | held, moves 1.1 nA | settles in 4.67 us, peak 5.21 uA |
-| 4. back: d1 into B, d3 to park | held, moves 1.17 nA | settles in 4.46 us, peak 4.32 uA |
-| 5. d0 from A to B and d1 from B to A | settles in 1.93 us, peak 1.02 uA | settles in 2.13 us, peak 0.997 uA |
-| 6. back: d0 to A, d1 to B | settles in 2.13 us, peak 0.997 uA | settles in 1.93 us, peak 1.02 uA |
-| 7. B's d1 to park, three lit diodes parked | held, moves 1.35 nA | settles in 5.27 us, peak 10.9 uA |
-| 8. d1 from park into B past three parked | held, moves 2.09 nA | settles in 4.37 us, peak 8.96 uA |
+| 1. d2 from park into A, d0 to park | settles in 4.44 us, peak 4.44 uA | held, moves 1.32 nA |
+| 2. back: d0 into A, d2 to park | settles in 4.04 us, peak 3.53 uA | held, moves 1.3 nA |
+| 3. d3 from park into B, d1 to park | held, moves 1.36 nA | settles in 4.44 us, peak 4.58 uA |
+| 4. back: d1 into B, d3 to park | held, moves 1.34 nA | settles in 4.24 us, peak 3.67 uA |
+| 5. d0 from A to B and d1 from B to A | settles in 1.9 us, peak 1.03 uA | settles in 2.1 us, peak 0.997 uA |
+| 6. back: d0 to A, d1 to B | settles in 2.1 us, peak 0.997 uA | settles in 1.9 us, peak 1.03 uA |
+| 7. B's d1 to park, three lit diodes parked | held, moves 1 nA | settles in 5.17 us, peak 10.2 uA |
+| 8. d1 from park into B past three parked | held, moves 1.96 nA | settles in 4.27 us, peak 8.96 uA |
+
+## Sleep
+
+A channel sleeps while its sleep pin is high, which the register sets from the channel's en bit. Its sleep cell then cuts the core's nbias from the filter and pulls it low, holds x low and lets the follower's output go, and holds the input at the park level with M1's gate at vdd. The reference, the replica, both filters and park stay on. At wake a bypass across the filter's 4 MOhm is held on by a timer while the replica refills the filter, which the load and sink gates have pulled down.
+
+Figures from the pair_wake and pair_sleep benches in `signoff run signoff/photoamp.toml` at commit 0f0bbc7, on the schematic sleep cells with the reference, both cores and both mirrors extracted. A wake is timed from the edge that wakes the channel and selects a 50 nA diode until the output stays within 1 % of the awake operating point; the worst of the two channels is given where both wake. A sleeping channel's own current is taken on a supply branch of its own, with both channels asleep and the outputs at 0.1 V.
+
+| Figure | Unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| wake, one channel, high range | us | 58.11 | 65.3 | 51.33 |
+| wake, one channel, low range | us | 47.09 | 53.07 | 41.55 |
+| wake, both channels, high range | us | 102.7 | 114.7 | 89.75 |
+| wake, both channels, low range | us | 85.83 | 96.27 | 74.79 |
+| shortest bypass hold | us | 165.2 | 241.2 | 108.3 |
+| filter less ng_copy's awake level as the bypass opens, largest | mV | -0.196 | -0.0804 | -0.929 |
+| A's own supply current asleep | nA | 33.8 | 27.5 | 174 |
+| B's own supply current asleep | nA | 33.8 | 27.5 | 174 |
+
+Over the 30 fixed-seed mismatch samples at ss_cold (low range, output at 0.5 V, the neighbour asleep, code 16), A's standing current reads 3.26 to 4.65 uA and B's 3.28 to 4.77 uA, against 2.5 to 10 uA.
 
 ## Diode-select register
 
 `rtl/select_reg.sv` holds the pair's 18-bit word, shifted in on sclk while cs_n is low and applied on the rising edge of cs_n, with the switch gates held in flip-flops that load the decoded word on that edge. The word, its reset value and the interface timing are in the README.
 
-Testbench and synthesis, from the logic bench of `signoff run signoff/photoamp.toml` at commit 57d5814 (Icarus on the RTL, then Yosys with `read_slang` mapping to sky130_fd_sc_hd):
+Testbench and synthesis, from the logic bench of `signoff run signoff/photoamp.toml` at commit 0f0bbc7 (Icarus on the RTL, then Yosys with `read_slang` mapping to sky130_fd_sc_hd):
 
 | Figure | Value | Unit |
 |---|---|---|
-| checks made by the testbench | 6423 |  |
+| checks made by the testbench | 7355 |  |
 | failed checks | 0 |  |
-| flip-flops after synthesis | 42 |  |
+| flip-flops after synthesis | 44 |  |
 | latches after synthesis | 0 |  |
-| cell area of the synthesised netlist (tt library) | 1371.3 | um2 |
+| cell area of the synthesised netlist (tt library) | 1418.9 | um2 |
 
 Routed block, from the flow bench of the same run: the OpenROAD flow scripts on sky130hd with sclk at 10 MHz and a 5 % derate, then one OpenSTA session for each Liberty corner on the final database and its extracted parasitics.
 
 | Figure | Value | Unit |
 |---|---|---|
-| setup slack, slow corner (ss, 100 C, 1.60 V) | 37.43 | ns |
-| hold slack, slow corner | 0.7351 | ns |
-| setup slack, fast corner (ff, -40 C, 1.95 V) | 39.15 | ns |
-| hold slack, fast corner | 0.0644 | ns |
+| setup slack, slow corner (ss, 100 C, 1.60 V) | 37.1 | ns |
+| hold slack, slow corner | 0.7602 | ns |
+| setup slack, fast corner (ff, -40 C, 1.95 V) | 39.18 | ns |
+| hold slack, fast corner | 0.0705 | ns |
 | DRC errors after detailed routing | 0 |  |
 | nets with antenna violations | 0 |  |
-| standard-cell area | 2297 | um2 |
+| standard-cell area | 2341 | um2 |
 
 ![register layout](plots/register_layout.png)
 
-The pair with its register, from the pair_register bench of the same run: the register runs under d_cosim (Icarus) and drives the pair's pins through 1 kOhm, with the reference, both cores and both mirrors extracted and the pair's own blocks schematics. After a supply ramp and reset, a word written at 40 us puts the lit diode d2 (50 nA with a 10 nA, 10 kHz signal) on A and the dark d3 on B, and a second word at 2.21 ms swaps them. Each figure is read over the two signal periods before the next write or the end. d0 and d1 carry 100 nA each, so a wrong route would show at an output. The run fails unless every gate, range and trim output showed each word applied and sdo read each word back.
+The pair with its register, from the pair_register bench of the same run: the register runs under d_cosim (Icarus) and drives the pair's pins through 1 kOhm, with the reference, both cores and both mirrors extracted and the pair's own blocks schematics. After a supply ramp and reset, a word written at 40 us puts the lit diode d2 (50 nA with a 10 nA, 10 kHz signal) on A and the dark d3 on B, a second word at 2.21 ms swaps them, and a third at 2.51 ms puts d2 back on A and B to sleep. Each gain and standing current is read over the signal periods before the next write or the end, and the sleeping output as its largest value over the last 20 us. d0 and d1 carry 100 nA each, so a wrong route would show at an output. The run fails unless every gate, range, trim and sleep output showed each word applied and sdo read each word back. The rows marked gate level come from the pair_register_gates bench, the same run with the flow's gate-level netlist (Icarus, unit delays) in place of the RTL.
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| A's gain at 10 kHz from the lit diode d2, code 16 | A/A | 99.73 | 99.32 | 99.65 |
-| B's standing current from the dark diode d3 | uA | 5.427 | 4.152 | 7.6 |
-| B's gain from d2 after the swap | A/A | 99.51 | 99.02 | 99.49 |
-| A's standing current from d3 after the swap | uA | 5.417 | 4.139 | 7.595 |
+| A's gain at 10 kHz from the lit diode d2, code 16 | A/A | 99.46 | 98.93 | 99.49 |
+| B's standing current from the dark diode d3 | uA | 5.417 | 4.136 | 7.632 |
+| B's gain from d2 after the swap | A/A | 99.42 | 98.87 | 99.44 |
+| A's standing current from d3 after the swap | uA | 5.414 | 4.133 | 7.63 |
+| A's gain from d2 with B asleep | A/A | 99.38 | 98.82 | 99.42 |
+| B's output asleep | nA | 6.563 | 5.888 | 7.925 |
+| gate level: A's gain from d2 | A/A | 99.46 | 98.92 | 99.49 |
+| gate level: B's standing current from d3 | uA | 5.417 | 4.136 | 7.632 |
+| gate level: B's gain from d2 after the swap | A/A | 99.42 | 98.87 | 99.44 |
+| gate level: A's standing current after the swap | uA | 5.414 | 4.133 | 7.63 |
+| gate level: A's gain with B asleep | A/A | 99.37 | 98.82 | 99.42 |
+| gate level: B's output asleep | nA | 6.554 | 5.888 | 7.927 |
 
 ## Layout
 
@@ -323,7 +360,7 @@ The mirror, 2924 um2:
 
 `model/photoamp.va` is one Verilog-A module compiled by OpenVAF (`make model`). Its input node sits vsg below vdd through an input resistance rin that steps down to rin_hf above fin. The output current is `i0 + gain * H(s) * iin`, where H is the core's second-order section times the mirror's, and an input-referred noise current with a white part and a 1/f corner sits in parallel with the photodiode.
 
-The model bench (`benches/model.py`, in `signoff run signoff/photoamp.toml` at commit 57d5814) fits every parameter at each corner from two block runs at the code that the trim search picks there. The core run has the reference and the core, all extracted, with the core's copy output icopy held by a bench copy of the mirror's diode side and its current read at that port, and gives the input impedance, the core's gain and section, and its noise; the bench copy's own noise is taken out, since it stands for the mirror. The mirror run has the reference and the extracted mirror, fed at pgm by a current source at the core's dark and lit copy currents, and gives the mirror's ratio, its section, its noise and i0. The fitted card is then simulated and compared with the whole channel on transistors at the same corner and code, at 50 nA and 70 pF.
+The model bench (`benches/model.py`, in `signoff run signoff/photoamp.toml` at commit 0f0bbc7) fits every parameter at each corner from two block runs at the code that the trim search picks there. The core run has the reference and the core, all extracted, with the core's copy output icopy held by a bench copy of the mirror's diode side and its current read at that port, and gives the input impedance, the core's gain and section, and its noise; the bench copy's own noise is taken out, since it stands for the mirror. The mirror run has the reference and the extracted mirror, fed at pgm by a current source at the core's dark and lit copy currents, and gives the mirror's ratio, its section, its noise and i0. The fitted card is then simulated and compared with the whole channel on transistors at the same corner and code, at 50 nA and 70 pF.
 
 | Parameter | Unit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
