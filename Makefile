@@ -46,12 +46,11 @@ datasheet:
 	signoff sim $(CONFIG) curves --corner tt --schematic
 	cp build/signoff/photoamp.sim.curves/spec/curves/tt/noise_breakdown.txt build/breakdown/
 	signoff sim $(CONFIG) curves --corner tt
-	signoff sim $(CONFIG) trim bandwidth noise standing startup --schematic --samples 0
+	signoff sim $(CONFIG) trim bandwidth noise standing startup pair_noise pair_bandwidth pair_park pair_wake --schematic --samples 0
 	signoff sim $(CONFIG) powerup
 	$(MAKE) doppler
 	python3 tools/plot_layout.py
-	python3 tools/plot_layout.py --block bias
-	python3 tools/plot_layout.py --block mirror
+	for block in bias mirror select park replica filter sleep; do python3 tools/plot_layout.py --block $$block; done
 	python3 tools/plot_layout.py --register $(REGISTER_GDS)
 	python3 tools/datasheet.py
 
@@ -63,6 +62,11 @@ layout:
 	python3 layout/bias.py
 	python3 layout/core.py
 	python3 layout/mirror.py
+	python3 layout/select.py
+	python3 layout/park.py
+	python3 layout/replica.py
+	python3 layout/filter.py
+	python3 layout/sleep.py
 
 # behavioural model, loaded by every sign-off run through [spice] osdi
 model: build/photoamp.osdi
@@ -98,12 +102,13 @@ build/rtl/select_reg_gates.vvp: $(REGISTER_NETLIST) benches/select_reg_cosim.sv
 CROSSED := records/crossed.toml
 CROSSED_CORNERS := ss_cold_high_vdd ss_cold_low_rc ss_hot ff_hot_low_vdd ff_hot_high_rc \
   ff_cold sf_cold sf_hot fs_cold fs_hot
-CROSSED_BENCHES := startup tia_loop fvf_loop noise bandwidth trim standing linearity
+CROSSED_BENCHES := startup tia_loop fvf_loop noise bandwidth trim standing linearity \
+  pair_noise pair_bandwidth pair_loop pair_park pair_crosstalk pair_wake
 
 crossed: model
 	@mkdir -p build/crossed
 	@status=0; for corner in $(CROSSED_CORNERS); do \
-	  signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner $$corner --samples 0 -j 2 \
+	  signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner $$corner --samples 0 -j $(or $(JOBS),2) \
 	    --out build/crossed/$$corner 2>&1 | tee build/crossed/$$corner.log; \
 	  test $${PIPESTATUS[0]} -eq 0 || status=1; \
 	done; \

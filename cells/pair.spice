@@ -26,4 +26,15 @@ xmirror_a vdd vss icopy_a pcasc iout_a mirror
 xsleep_b vdd vss sleep_b pg ng_copy filt_b nbias_b pd_b g1_b park xf_b x_b sleep
 xcore_b vdd vss pd_b g1_b lo_b trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 nbias_b pfc xf_b x_b icopy_b core
 xmirror_b vdd vss icopy_b pcasc iout_b mirror
+
+* wiring between the blocks, an estimate until the pair is drawn
+* The blocks' extractions hold their own wiring; these are the runs from select to each
+* core's input, from park to select, from the replica to both filters, and from each sleep
+* cell to its core.
+cwpd_a pd_a vss 20f
+cwpd_b pd_b vss 20f
+cwpark park vss 20f
+cwng ng_copy vss 20f
+cwnbias_a nbias_a vss 20f
+cwnbias_b nbias_b vss 20f
 .ends pair

@@ -12,8 +12,4 @@ xmp park park vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4
 xmn park nbias nsp vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=2
 + ad=2.32 as=4.64 pd=16.58 ps=33.16
 xrs nsp vss vss sky130_fd_pr__res_high_po w=1.41 l=346.2
-
-* wire load estimate
-cw1 park vss 30f
-cw2 nsp vss 5f
 .ends park

@@ -12,11 +12,11 @@ xrref2 rref1 sk vss sky130_fd_pr__res_high_po w=1.41 l=72.61
 * NMOS diode like the reference's, so that ng sits where the reference's does
 xmn ng ng sn vss sky130_fd_pr__nfet_01v8 w=8 l=8
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrn sn vss vss sky130_fd_pr__res_high_po w=1.41 l=693.5
-
-* wire load estimate
-cw1 pg vss 20f
-cw2 sk vss 30f
-cw3 ng vss 15f
-cw4 sn vss 5f
+* 160 kOhm in five strips, drawn as the reference's, shortened so the four extra heads
+* keep its value
+xrn1 sn rn1 vss sky130_fd_pr__res_high_po w=1.41 l=137.74
+xrn2 rn1 rn2 vss sky130_fd_pr__res_high_po w=1.41 l=137.74
+xrn3 rn2 rn3 vss sky130_fd_pr__res_high_po w=1.41 l=137.74
+xrn4 rn3 rn4 vss sky130_fd_pr__res_high_po w=1.41 l=137.74
+xrn5 rn4 vss vss sky130_fd_pr__res_high_po w=1.41 l=137.74
 .ends replica

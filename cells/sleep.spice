@@ -30,6 +30,7 @@ xx_off x sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * the loop's margin above 80 degrees with 4.7 pF at ss_cold. It must be lvt, since pd sits at
 * 0.9 V at ss_cold. The pull-up is a standard PMOS, since an lvt one leaks 0.7 nA into g1 at
 * ff_hot while the channel is awake.
+* drawn as four 2.5 um fingers
 xgate pd sleep g1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 xg1_up g1 sleep_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
@@ -63,9 +64,4 @@ xtrip2n hold_n tripped vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * by another 0.6 % for a few us at ff_hot.
 xbypass ng_copy hold_n filt ng_copy sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire load estimate
-cw1 nbias vss 10f
-cw2 g1 vss 10f
-cw3 x vss 5f
 .ends sleep

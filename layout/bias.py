@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
 """Drawn bias reference of hoop-photoamp: beta multiplier, start-up, gate lines and nbias filter."""
-from devices import (BAR_GAP, BAR_HEIGHT, FLAVOURS, Group, RES_HEAD, RES_NPC_MARGIN,
-    RES_RPM_MARGIN, RES_TAP_GAP, RES_TAP_WIDTH, RES_UNIT_WIDTH, TAP_TO_DIFF, TAP_WIDTH,
-    WELL_ENCLOSURE, centre, draw_mim_capacitor, draw_res_high_po, finger_row, grow, island_in_well,
-    label_on, place, resistor_chain, resistor_tap_ring, snap, tap_ring, tap_strip, via_stack, write_cell)
+from devices import (Group, RES_UNIT_WIDTH, STUB, TAP_TO_DIFF, TAP_WIDTH, WELL_ENCLOSURE, bar_riser,
+    centre, column_riser, draw_mim_capacitor, finger_row, island_in_well, label_on, mos_capacitor, place,
+    ring_riser, riser, snap, strip_array, tap_ring, tap_strip, tapped_row, via1, via2, via_stack, write_cell)
 
-STUB = 0.32
 TRACK = 0.5
 
 # strips of the 1.41 um array, west to east: (role, body length)
@@ -26,140 +24,6 @@ FILTER_LENGTH = 132.4
 FILTER_WIDTH = 0.35
 FILTER_COLUMNS = [("dummy", FILTER_LENGTH)] + [("rf", FILTER_LENGTH)] * 30 + [("dummy", FILTER_LENGTH)]
 FILTER_CHAINS = [(range(1, 31), ["ng"] + ["rf%d" % k for k in range(1, 30)] + ["nbias"])]
-
-
-def via1(cv, x, y):
-    cv.cuts("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-
-
-def via2(cv, x, y):
-    cv.cuts("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-
-
-def riser(cv, x, y1, y2, width=STUB):
-    return cv.box("met2", x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
-
-
-def column_riser(cv, column, top):
-    """via1 on a source/drain column and a met2 line from there up to top."""
-    x = centre(column)[0]
-    y = snap(column[3] - 0.2)
-    via1(cv, x, y)
-    riser(cv, x, y - 0.16, top)
-    return x
-
-
-def bar_riser(cv, bar, x, top):
-    """met1 pad on a gate bar at x, via1, and a met2 line up to top."""
-    y = centre(bar)[1]
-    via_stack(cv, x - 0.2, y - 0.2, x + 0.2, y + 0.2, "met1", "met2")
-    riser(cv, x, y, top)
-    return x
-
-
-def ring_riser(cv, side, x, top):
-    """via1 pad on a met1 ring side at x and a met2 line from it to top (up or down)."""
-    via_stack(cv, x - 0.3, side[1] - 0.1, x + 0.3, side[3] + 0.1, "met1", "met2")
-    riser(cv, x, centre(side)[1], top)
-    return x
-
-
-def strip_array(cv, x, y, width, pitch, columns, chains):
-    """res_high_po strips on a pitch, joined by chains into series resistors, in a p-tap ring.
-
-    Neighbouring strips join in met1 at alternate ends. A chain's vss end goes to the ring,
-    its other ends leave southwards on met2; dummies tie to the ring at both ends. (x, y) is
-    the lower-left corner of the ring's implant. Returns the pins by net as (x, met2 box)
-    and the ring's met1 sides."""
-    margin = 0.13 + RES_TAP_WIDTH + RES_TAP_GAP
-    px, py = snap(x + margin), snap(y + margin)
-
-    def left(column):
-        return snap(px + column * pitch)
-
-    tallest = max(snap(length + 2 * RES_HEAD) for role, length in columns)
-    poly = (px, py, left(len(columns) - 1) + width, py + tallest)
-    ring = (px - RES_TAP_GAP - RES_TAP_WIDTH, py - RES_TAP_GAP - RES_TAP_WIDTH,
-            poly[2] + RES_TAP_GAP + RES_TAP_WIDTH, poly[3] + RES_TAP_GAP + RES_TAP_WIDTH)
-    cv.box("rpm", *grow(poly, RES_RPM_MARGIN))
-    cv.box("npc", *grow(poly, RES_NPC_MARGIN))
-    heads = {}
-    for column, (role, length) in enumerate(columns):
-        heads[column, "bottom"], heads[column, "top"] = draw_res_high_po(cv, left(column), py, width, length,
-                                                                          implants=False)
-    resistor_tap_ring(cv, *ring)
-    inner = (ring[0] + RES_TAP_WIDTH, ring[1] + RES_TAP_WIDTH, ring[2] - RES_TAP_WIDTH, ring[3] - RES_TAP_WIDTH)
-
-    def to_ring(column, end):
-        head = heads[column, end]
-        if end == "bottom":
-            cv.box("met1", head[0], inner[1] - 0.2, head[2], head[3])
-        else:
-            cv.box("met1", head[0], head[1], head[2], inner[3] + 0.2)
-
-    terminals = []
-    for chain, nets in chains:
-        straps, first, last = resistor_chain(list(chain), nets)
-        for end, low, high, net in straps:
-            a, b = heads[low, end], heads[high, end]
-            cv.box("met1", a[0], a[1], b[2], a[3])
-        terminals += [(first, nets[0]), (last, nets[-1])]
-
-    # neighbouring ends of one net share a strap and one pin
-    pins = {}
-    terminals.sort()
-    for index, ((column, end), net) in enumerate(terminals):
-        if net == "vss":
-            to_ring(column, end)
-            continue
-        if index and terminals[index - 1] == ((column - 1, end), net):
-            a, b = heads[column - 1, end], heads[column, end]
-            cv.box("met1", a[0], a[1], b[2], a[3])
-            continue
-        head = heads[column, end]
-        middle = snap((head[0] + head[2]) / 2)
-        half = max(STUB, width) / 2 if width < 1.0 else 0.25
-        y_via = snap(head[1] + 0.4)
-        if head[2] - head[0] < 0.32:
-            cv.box("met1", middle - half, head[1], middle + half, snap(head[1] + 0.8))
-        via1(cv, middle, y_via)
-        stub = cv.box("met2", middle - half, y, middle + half, y_via + 0.25)
-        pins.setdefault(net, []).append((middle, stub))
-    for column, (role, length) in enumerate(columns):
-        if role == "dummy":
-            to_ring(column, "bottom")
-            to_ring(column, "top")
-    sides = [(ring[0], ring[1], ring[2], ring[1] + RES_TAP_WIDTH), (ring[0], ring[3] - RES_TAP_WIDTH, ring[2], ring[3]),
-             (ring[0], ring[1], ring[0] + RES_TAP_WIDTH, ring[3]), (ring[2] - RES_TAP_WIDTH, ring[1], ring[2], ring[3])]
-    return pins, sides, (x, y, snap(ring[2] + 0.13), snap(ring[3] + 0.13))
-
-
-def tie_columns(cv, row, gate, body, tap):
-    """Body columns down to the tap, gate columns up to the bar, in met1."""
-    bar = row.bars[0][2]
-    for column, net in zip(row.columns, row.nets):
-        if net == body:
-            cv.box("met1", column[0], tap[1], column[2], column[3])
-        if net == gate:
-            cv.box("met1", column[0], column[1], column[2], bar[3])
-            cv.box("met1", min(bar[0], column[0]), bar[1], max(bar[2], column[2]), bar[3])
-
-
-def tapped_row(cv, x, y, flavour, w, l, nets, gate, body, reach=0.0):
-    """A finger row over its own body tap, gate bar on top, with body and gate columns tied.
-
-    (x, y) is the well's lower-left corner for PMOS, the tap's for NMOS; the tap runs reach
-    further west than the diffusion, to give the body a way out."""
-    polarity = FLAVOURS[flavour][0]
-    edge = WELL_ENCLOSURE if polarity == "p" else 0.0
-    tap_y = snap(y + edge)
-    y0 = snap(tap_y + TAP_WIDTH + TAP_TO_DIFF)
-    row = finger_row(cv, snap(x + edge + reach), y0, flavour, w, l, nets, [(gate, "top")] * (len(nets) - 1))
-    metal = tap_strip(cv, x + edge, tap_y, row.diff[2], tap_y + TAP_WIDTH, "n" if polarity == "p" else "p")
-    if polarity == "p":
-        cv.box("nwell", x, y, row.diff[2] + edge, y0 + w + edge)
-    tie_columns(cv, row, gate, body, metal)
-    return row, metal
 
 
 def beta_pair(cv, x, y, top):
@@ -289,46 +153,6 @@ def nmos_units(cv, sources, y, top):
     group.add("st", "met2", (bar_riser(cv, start.bars[0][2], centre(start.diff)[0], top),))
     group.ring = ring_metal
     group.bbox = ring
-    return group
-
-
-def mos_capacitor(cv, x, y):
-    """xcf: two rows of eight 25/20 NMOS fingers, every source and drain at vss on a tap
-    between the rows, gate bars along the outer sides, in a p-tap ring.
-
-    The bars join on met2 over the first fingers, and nbias leaves through the west side."""
-    w, l, sd, count = 25.0, 20.0, 0.29, 8
-    group = Group()
-    x0 = snap(x + TAP_WIDTH + TAP_TO_DIFF)
-    y_low = snap(y + TAP_WIDTH + 0.6 + BAR_HEIGHT + BAR_GAP)
-    lower = finger_row(cv, x0, y_low, "nfet_01v8", w, l, ["vss"] * (count + 1), [("nbias", "bottom")] * count, sd)
-    y_mid = snap(y_low + w + TAP_TO_DIFF)
-    y_high = snap(y_mid + TAP_WIDTH + TAP_TO_DIFF)
-    upper = finger_row(cv, x0, y_high, "nfet_01v8", w, l, ["vss"] * (count + 1), [("nbias", "top")] * count, sd)
-    x2 = snap(lower.diff[2] + TAP_TO_DIFF + TAP_WIDTH)
-    y2 = snap(y_high + w + BAR_GAP + BAR_HEIGHT + 0.6 + TAP_WIDTH)
-    ring_metal = tap_ring(cv, x, y, x2, y2, "p")
-
-    # sources and drains onto the middle tap, which joins the ring at both ends
-    middle = tap_strip(cv, x0, y_mid, lower.diff[2], y_mid + TAP_WIDTH, "p")
-    cv.box("psdm", x, y_mid - 0.125, x2, y_mid + TAP_WIDTH + 0.125)
-    for column in lower.columns:
-        cv.box("met1", column[0], column[1], column[2], middle[3])
-    for column in upper.columns:
-        cv.box("met1", column[0], middle[1], column[2], column[3])
-    for side in ring_metal[2:]:
-        cv.box("met1", min(side[0], middle[0]), middle[1], max(side[2], middle[2]), middle[3])
-
-    # nbias: both bars on a met2 line over the first fingers, out to the west edge
-    low_bar, high_bar = lower.bars[0][2], upper.bars[0][2]
-    x_line = snap(x0 + sd + 0.8)
-    via_stack(cv, x_line - 0.3, low_bar[1] - 0.15, x_line + 0.3, low_bar[3], "met1", "met2")
-    via_stack(cv, x_line - 0.3, high_bar[1], x_line + 0.3, high_bar[3] + 0.15, "met1", "met2")
-    cv.box("met2", x_line - 0.3, low_bar[1] - 0.15, x_line + 0.3, high_bar[3] + 0.15)
-    y_pin = snap(y_low + w / 2)
-    group.add("nbias", "met2", cv.box("met2", x - 0.13, y_pin - 0.3, x_line + 0.3, y_pin + 0.3))
-    group.add("vss", "met1", ring_metal[1])
-    group.bbox = (snap(x - 0.13), snap(y - 0.13), snap(x2 + 0.13), snap(y2 + 0.13))
     return group
 
 

@@ -63,14 +63,22 @@ def test_results_block_replaced_between_markers():
 HEADER = "row,where,value,unit,netlist\n"
 
 
-def values_file(gain, bandwidth, noise, corners=datasheet.CORNERS, standing=5.0, startup=8.0):
+def values_file(gain, bandwidth, noise, corners=datasheet.CORNERS, standing=5.0, startup=8.0, park=25.0,
+                wake=100.0):
     lines = [HEADER.strip()]
     for corner in corners:
         lines += [f"gain_untrimmed,{corner},{gain},A/A,schematic", f"bandwidth,{corner},{bandwidth},kHz,schematic",
                   f"noise,{corner},{noise},fA/rtHz,schematic", f"supply,{corner} lowrange=0,70,uA,schematic",
                   f"standing,{corner} lowrange=1 vout=0.5,{standing},uA,schematic",
                   f"standing,{corner} lowrange=0 vout=0.5,9.9,uA,schematic",
-                  f"startup,{corner},{startup},us,schematic"]
+                  f"startup,{corner},{startup},us,schematic",
+                  f"pair_noise_a,{corner},{noise + 1},fA/rtHz,schematic",
+                  f"pair_bandwidth_a,{corner},{bandwidth - 1},kHz,schematic",
+                  f"pair_switch_a,{corner},200,Ohm,schematic",
+                  f"pair_park_a,{corner} parked=0,0.5,mV,schematic",
+                  f"pair_park_a,{corner} parked=1.2e-06,{park},mV,schematic",
+                  f"pair_wake,{corner} both=1 lowrange=0,{wake},us,schematic",
+                  f"pair_wake,{corner} both=0 lowrange=0,50,us,schematic"]
     return "\n".join(lines) + "\n"
 
 
@@ -101,7 +109,7 @@ def comparison(tmp_path, schematic_text, extracted_text, netlists=("schematic", 
 
 def test_extraction_changes_have_their_sign_and_scale(tmp_path):
     rows = comparison(tmp_path, values_file(100.0, 120.0, 240.0),
-                      values_file(100.4, 118.0, 243.0, standing=5.5, startup=7.0))
+                      values_file(100.4, 118.0, 243.0, standing=5.5, startup=7.0, park=22.0, wake=120.0))
     change, within = rows[("untrimmed gain at code 16", "ss_cold")]
     assert change == pytest.approx(0.4) and within
     assert rows[("-3 dB bandwidth", "tt")] == (pytest.approx(2.0), True)
@@ -109,6 +117,10 @@ def test_extraction_changes_have_their_sign_and_scale(tmp_path):
     # the standing row of the low range at 0.5 V, not the other condition, in percent
     assert rows[("standing current, low range, 0.5 V", "tt")] == (pytest.approx(10.0), True)
     assert rows[("start-up time", "ff_hot")] == (pytest.approx(-1.0), True)
+    # the pair's rows at the condition named, with no budget
+    assert rows[("pair: park less A's input, 1.2 uA parked", "tt")] == (pytest.approx(-3.0), True)
+    assert rows[("pair: wake of both channels, high range", "ss_cold")] == (pytest.approx(20.0), True)
+    assert rows[("pair: A's -3 dB bandwidth", "tt")] == (pytest.approx(2.0), True)
 
 
 def test_extraction_over_budget_in_either_direction(tmp_path):
@@ -147,10 +159,11 @@ def test_extraction_runs_swapped_or_missing_fail(tmp_path):
         comparison(tmp_path / "e", "row;where\n", good)
 
 
-def test_one_block_left_schematic_fails(tmp_path):
+@pytest.mark.parametrize("block", ["mirror", "sleep", "select"])
+def test_one_block_left_schematic_fails(tmp_path, block):
     good = values_file(100.0, 120.0, 240.0)
-    with pytest.raises(datasheet.DatasheetError, match="simulated the schematic mirror"):
-        comparison(tmp_path, good, good, odd="mirror")
+    with pytest.raises(datasheet.DatasheetError, match=f"simulated the schematic {block}"):
+        comparison(tmp_path, good, good, odd=block)
 
 
 def test_netlist_that_does_not_say_extracted_fails(tmp_path):

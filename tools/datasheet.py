@@ -44,13 +44,23 @@ GROUPS = (
 
 
 # the channel's drawn blocks, each with its own analog configuration: what that run judges
-DRAWN = ("bias", "core", "mirror")
+DRAWN = ("bias", "core", "mirror", "select", "park", "replica", "filter", "sleep")
 DRAWN_WORDS = {
     "bias": "the drawn reference, and its start-up time with the reference alone and the channel's gate loads",
     "core": "the drawn core, and the noise row on the whole channel with the extracted core",
     "mirror": "the drawn mirror, and its output noise at 10 kHz referred to the channel's input",
+    "select": "the drawn select block, and the on-resistance of d0's switches to both channels at 100 nA",
+    "park": "the drawn park node, and its offset from both channel inputs with 0 and 1.2 uA parked",
+    "replica": "the drawn replica, and its ng against the reference's",
+    "filter": "the drawn nbias filter of one channel, and its time constant",
+    "sleep": "the drawn sleep cell, and how long it holds the filter bypass on after a wake",
 }
-DRAWN_NAMES = {"bias": "reference", "core": "core", "mirror": "mirror"}
+DRAWN_NAMES = {"bias": "reference", "core": "core", "mirror": "mirror", "select": "select block",
+               "park": "park node", "replica": "replica", "filter": "filter", "sleep": "sleep cell"}
+
+# the benches of the schematic run that the extraction table compares, as the Makefile runs them
+SCHEMATIC_BENCHES = ("trim", "bandwidth", "noise", "standing", "startup", "pair_noise", "pair_bandwidth", "pair_park",
+                     "pair_wake")
 
 # standing current over mismatch, written by make yield
 YIELD_RECORD = ROOT / "records" / "standing_yield.toml"
@@ -63,6 +73,11 @@ EXTRACTION_BUDGET = (
     ("noise", "", "input noise at 10 kHz", "fA/rtHz", "added", 5.0),
     ("standing", " lowrange=1 vout=0.5", "standing current, low range, 0.5 V", "uA", "moved", None),
     ("startup", "", "start-up time", "us", "added", None),
+    ("pair_noise_a", "", "pair: A's input noise at 10 kHz", "fA/rtHz", "added", None),
+    ("pair_bandwidth_a", "", "pair: A's -3 dB bandwidth", "kHz", "lost", None),
+    ("pair_switch_a", "", "pair: d0's switch to A", "Ohm", "moved", None),
+    ("pair_park_a", " parked=1.2e-06", "pair: park less A's input, 1.2 uA parked", "mV", "added", None),
+    ("pair_wake", " both=1 lowrange=0", "pair: wake of both channels, high range", "us", "added", None),
 )
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
@@ -660,7 +675,7 @@ def main():
     run = args.build / "signoff" / "photoamp"
     curves_folder = args.build / "signoff" / "photoamp.sim.curves" / "spec" / "curves" / "tt"
     breakdown_file = args.build / "breakdown" / "noise_breakdown.txt"
-    schematic_run = args.build / "signoff" / "photoamp.sim.trim+bandwidth+noise+standing+startup"
+    schematic_run = args.build / "signoff" / f"photoamp.sim.{'+'.join(SCHEMATIC_BENCHES)}"
     try:
         source = commit(args.build.resolve().parent)
         today = datetime.date.today().isoformat()
@@ -707,10 +722,9 @@ def main():
         return 1
 
     run_line = (f"From `signoff run signoff/photoamp.toml` at commit {source} on {today}, which ended "
-                f"`{final}`. The reference, the core and the mirror are simulated from their drawn layouts, "
-                "extracted by Magic with wiring capacitance, so every row of the channel is judged on the "
-                "extraction. Worst is the value with the least margin over the row's corners, conditions "
-                "and samples.\n")
+                f"`{final}`. Every block of the channel and of the pair is simulated from its drawn layout, "
+                "extracted by Magic with wiring capacitance, so every row is judged on the extraction. Worst "
+                "is the value with the least margin over the row's corners, conditions and samples.\n")
     drawn_lines = []
     for name in DRAWN:
         final_line, table, _ = drawn[name]
@@ -719,15 +733,14 @@ def main():
                         *table, ""]
     block = run_line + "\n" + "\n".join(rows) + "\n\n" + "\n".join(drawn_lines)
     pair_block = (f"From the pair's rows of `signoff run signoff/photoamp.toml` at commit {source} on {today} "
-                  "(the run above). The reference, both cores and both mirrors are extracted; the replica, the "
-                  "two filters, park, select and the two sleep cells are not drawn yet and are simulated as "
-                  "schematics, which is why "
-                  "signoff marks these rows \"on the schematic\".\n\n"
+                  "(the run above). Every block of the pair is extracted: the reference, both cores, both "
+                  "mirrors, select, park, the replica, both filters and both sleep cells. The wiring between the "
+                  "blocks is an estimate in `cells/pair.spice`, since the pair as a whole is not drawn.\n\n"
                   + "\n".join(pair_rows) + "\n")
     register_block = (f"From the register's rows of `signoff run signoff/photoamp.toml` at commit {source} on "
                       f"{today} (the run above). The flow's rows are judged once, at its own slow and fast "
                       "Liberty corners, and the pair that the register routes runs at every analog corner with "
-                      "the reference, both cores and both mirrors extracted and the pair's own blocks schematics."
+                      "every block extracted."
                       "\n\n" + "\n".join(register_rows) + "\n")
     readme = ROOT / "README.md"
     text = replace_block(readme.read_text(), block)
@@ -824,11 +837,12 @@ def main():
         "",
         "## Extraction against schematic",
         "",
-        f"Schematic figures from `signoff sim signoff/photoamp.toml trim bandwidth noise standing startup --schematic "
+        f"Schematic figures from `signoff sim signoff/photoamp.toml {' '.join(SCHEMATIC_BENCHES)} --schematic "
         "--samples 0`, with every block a schematic, "
         f"extracted figures from the sign-off run above, both at commit {source}. The budget is a move of the "
         "untrimmed gain under one trim step (0.55 %), at most 3 kHz of bandwidth lost and at most 5 fA/rtHz of "
-        "noise added. The trimmed gain is not compared, because the trim search reruns on the extraction.",
+        "noise added, all on the core. The trimmed gain is not compared, because the trim search reruns on the "
+        "extraction. The pair's rows and the standing current and start-up time are printed with no budget.",
         "",
         *extraction_table(comparison),
         "",
@@ -864,8 +878,8 @@ def main():
         "|---|---|---|",
         *[f"| {pin} | {kind} | {words} |" for pin, kind, words in PAIR_PINS],
         "",
-        f"Figures from the pair's benches in `signoff run signoff/photoamp.toml` at commit {source}, with the "
-        "reference, both cores and both mirrors extracted and the pair's own blocks schematics. A takes d0 and B takes d1, 70 pF each, unless a row "
+        f"Figures from the pair's benches in `signoff run signoff/photoamp.toml` at commit {source}, with "
+        "every block of the pair extracted. A takes d0 and B takes d1, 70 pF each, unless a row "
         "says otherwise. A cell with two figures spans the row's conditions at that corner.",
         "",
         *pair_lines,
@@ -893,7 +907,7 @@ def main():
         "timer while the replica refills the filter, which the load and sink gates have pulled down.",
         "",
         f"Figures from the pair_wake and pair_sleep benches in `signoff run signoff/photoamp.toml` at commit "
-        f"{source}, on the schematic sleep cells with the reference, both cores and both mirrors extracted. A "
+        f"{source}, with every block of the pair extracted. A "
         "wake is timed from the edge that wakes the channel and selects a 50 nA diode until the output stays "
         "within 1 % of the awake operating point; the worst of the two channels is given where both wake. A "
         "sleeping channel's own current is taken on a supply branch of its own, with both channels asleep and "
@@ -926,7 +940,7 @@ def main():
         "",
         "The pair with its register, from the pair_register bench of the same run: the register runs under "
         "d_cosim (Icarus) and drives the pair's pins through 1 kOhm, with the reference, both cores and "
-        "both mirrors extracted and the pair's own blocks schematics. After a supply ramp and reset, a word written at 40 us puts the lit diode d2 (50 nA "
+        "both mirrors and every block of the pair extracted. After a supply ramp and reset, a word written at 40 us puts the lit diode d2 (50 nA "
         "with a 10 nA, 10 kHz signal) on A and the dark d3 on B, a second word at 2.21 ms swaps them, and a "
         "third at 2.51 ms puts d2 back on A and B to sleep. Each gain and standing current is read over the "
         "signal periods before the next write or the end, and the sleeping output as its largest value over "
