@@ -500,3 +500,57 @@ over the ten corners were:
      - at most 1
      - 0.015 (ss_cold_low_rc)
      - 0.100 (ff_hot_high_rc)
+
+
+With the sleep mode in and the pair's own blocks drawn, ``make crossed`` ran once more at
+commit 6bd7101 (``JOBS=6``), now with the pair's shortest benches too: ``pair_noise``,
+``pair_bandwidth``, ``pair_loop`` (both channels' loops), ``pair_park``,
+``pair_crosstalk`` and ``pair_wake``, with every block of the channel and of the pair
+extracted. The channel's rows read as at dac8a2d, to the digits above, and the one row
+missed was again ``noise_stretch`` at ff_hot_low_vdd. Every pair row was met at every
+crossed corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Least
+     - Greatest
+   * - ``pair_noise_a`` and ``_b`` (fA/rtHz)
+     - at most 300
+     - 213.6 (ss_cold_high_vdd)
+     - 268.7 (ff_hot_low_vdd)
+   * - ``pair_switch_a`` and ``_b`` (Ohm)
+     - at most 340
+     - 55.6 (ff_cold)
+     - 216.6 (ss_cold_low_rc)
+   * - ``pair_bandwidth_a`` and ``_b`` (kHz)
+     - at least 80
+     - 110.8 (ff_hot_high_rc)
+     - 194.9 (ss_cold_low_rc)
+   * - ``pair_phase_margin_a`` and ``_b`` (deg)
+     - at least 50
+     - 76.06 (ss_cold_low_rc, 4.7 pF, low range)
+     - 102.8 (fs_hot, 70 pF, high range)
+   * - ``pair_crosstalk_ab`` and ``_ba`` (dB)
+     - at most -60
+     - -87.22 (ss_cold_low_rc)
+     - -80.31 (fs_hot)
+   * - ``pair_park_a`` and ``_b`` (mV)
+     - -50 to 50
+     - -0.05 (ff_cold, none parked)
+     - 27.48 (ss_hot, 1.2 uA parked)
+   * - ``pair_wake`` (us)
+     - at most 200
+     - 41.0 (ff_hot_low_vdd, one channel, low range)
+     - 115.8 (ss_hot, both channels, high range)
+   * - ``pair_wake_hold`` (us)
+     - at least 80
+     - 94.3 (ff_hot_low_vdd)
+     - 283.5 (ss_cold_high_vdd)
+
+The least loop margin is with 4.7 pF in the low range, where the loop crosses over highest
+(near 6 MHz at ss_cold in the pair_loop bench) and the sleep cell's gate switch costs the
+most phase. The least hold is at the fast hot corner with the lower supply, 18 % above its
+floor.

@@ -319,3 +319,28 @@ The planted short hold was not caught while the wake bench gave no figure
    check itself passed 83 of 83 rows). An output that has not settled by the record's end
    now reads as the record's 600 us, which the row's 200 us fails. The same fault then read
    600 us in every case at tt and a hold of 9.9 to 10.2 us.
+
+The pair's blocks carried wire-load capacitors that LVS refuses
+   The first LVS runs of select, park, replica, filter and sleep failed on their schematics'
+   wire-load estimates, since netgen refuses ideal elements, as the core and mirror had before
+   them. The capacitors inside each block left the schematics, where the extraction now
+   brings the real wiring (61.4 fF on each of pd_a and pd_b inside select, for example). The
+   runs between the blocks, which no block holds, became 20 fF estimates on pd_a, pd_b, park,
+   ng_copy, nbias_a and nbias_b in `cells/pair.spice`.
+
+The replica's ng against the reference's schematic moved with the corner
+   With the extracted replica against the reference's schematic, ng sat -2.2 mV apart at
+   ss_cold and +2.3 mV at ff_hot (0.6 uV at tt), which the first 2 mV limit of the replica's
+   row failed. No drawing fault: the kit scales each corner's threshold shift by a device's
+   total width, and the schematic writes the reference's K device as one 48 um device while
+   any extraction gives six 8 um fingers. The replica's extraction against the reference's
+   extraction read 0.25 uV at every corner. The row on the replica alone therefore holds
+   +-4 mV, within which a unit's current stays within 1 % (0.17 to 0.23 % a mV), and in the
+   channel's configuration both blocks are extracted.
+
+The park configuration could not reuse the pair's park bench
+   `benches/pair_park.spice` includes `cells/pair.spice` alone, which relies on the
+   configuration to bring every other block; with park the only block listed, ngspice
+   stopped on the pair's park instance. The park configuration has its own deck,
+   `benches/park_offset.spice`, which includes every other block's schematic and prints the
+   park node less whichever channel input is further from it.

@@ -296,7 +296,7 @@ def read_values(text):
 def block_netlist(folder, block):
     """'extracted' or 'schematic': the netlist of one block that a signoff run folder simulated.
 
-    values.csv cannot tell, since the pair's own blocks are schematics in both."""
+    values.csv cannot tell: its netlist column names the run's kind, not each block's."""
     netlists = folder / "netlists"
     extracted, schematic = netlists / f"{block}.spice", netlists / f"{block}.schematic.spice"
     if extracted.is_file():

@@ -118,13 +118,13 @@ empty at this commit. `doc/design_review.rst` also records the crossed-corner ru
 | command | what it does |
 |---|---|
 | `make` | the main job: draws the three blocks, compiles the model and the register, then runs the whole channel at tt from power-up (chain, standing and supply benches) and the channel pair at tt (both trimmed gains and their match, every select change, supply current, a channel's wake, and the pair routed by its register under d_cosim) |
-| `make test` | draws the blocks, runs the pytest tests, then `signoff run` whole on every configuration in `signoff/` (`bias.toml`, `core.toml`, `mirror.toml`, then `photoamp.toml`), then prints the open items; `.ci/run` calls it after installing what it needs |
-| `make layout` | draws the reference, the core and the mirror into `build/gds/` (never committed) |
+| `make test` | draws the blocks, runs the pytest tests, then `signoff run` whole on every configuration in `signoff/` (the eight drawn blocks' own, in alphabetical order with `photoamp.toml` among them), then prints the open items; `.ci/run` calls it after installing what it needs |
+| `make layout` | draws the reference, the core, the mirror and the pair's select, park, replica, filter and sleep blocks into `build/gds/` (never committed) |
 | `make model` | compiles `model/photoamp.va` with OpenVAF into `build/photoamp.osdi`, which every sign-off run loads |
 | `make rtl` | compiles the register and its d_cosim wrapper with Icarus into `build/rtl/select_reg_cosim.vvp`, which the pair_register bench loads, and runs the flow's synthesis step alone into `build/flow/` and compiles its gate-level netlist with the same wrapper into `build/rtl/select_reg_gates.vvp`, which the pair_register_gates bench loads |
 | `make datasheet` | after `make test`: the datasheet curves, the schematic runs for the extraction table, the power-up runs and the Doppler record, then `doc/datasheet.md`, its plots, the blocks' and the register's layout plots and the results above |
 | `make doppler` | the Doppler-like record and the noise first moment through the model fitted by the last `make test` (about a minute; not in CI) |
-| `make crossed` | each block's shortest benches at the crossed corners of `records/crossed.toml` (not in CI) |
+| `make crossed` | the shortest benches of the channel and of the pair at the crossed corners of `records/crossed.toml` (not in CI; `JOBS=N` sets the cores, 2 by default) |
 | `make yield` | the standing current over 200 fixed-seed mismatch samples at ss_cold and ff_hot, each at its own trimmed code, into `records/standing_yield.toml`, which the datasheet reads (about 100 CPU-minutes; not in CI; `JOBS=N` sets the cores) |
 
 `.ci/run` runs `make` on the clean checkout before `make test`, so a step that the main job
@@ -252,11 +252,11 @@ register itself against the pair.
 
 | block | file | contents |
 |---|---|---|
-| select | `cells/select.spice` | twelve lvt PMOS switches with their wells at vdd: 80/0.35 (eight fingers) to each channel, about 200 Ohm at ss_cold and 0 C, and 10/0.35 to park |
-| park | `cells/park.spice` | a diode-connected lvt PMOS at M1's current density (four 8/2 fingers at 4.4 uA) over two degenerated NMOS units on the reference's filtered nbias |
-| replica | `cells/replica.spice` | a copy of the reference's K branch (the K device with its own Rref, and the NMOS diode), whose ng feeds the two channel filters |
-| filter | `cells/filter.spice` | one channel's nbias filter, 4 MOhm into 59 pF like the reference's own |
-| sleep | `cells/sleep.spice` | one channel's sleep cell between its filter and its core: the series switch to the core's nbias with a pull-down behind it, the pass device from the follower's output xf to x with a pull-down on x, the input hold (gate switch, gate pull-up, park switch), and the filter bypass with its hold timer |
+| select | `cells/select.spice`, drawn by `layout/select.py` | twelve lvt PMOS switches with their wells at vdd: 80/0.35 (eight fingers) to each channel, about 200 Ohm at ss_cold and 0 C, and 10/0.35 to park |
+| park | `cells/park.spice`, drawn by `layout/park.py` | a diode-connected lvt PMOS at M1's current density (four 8/2 fingers at 4.4 uA) over two degenerated NMOS units on the reference's filtered nbias |
+| replica | `cells/replica.spice`, drawn by `layout/replica.py` | a copy of the reference's K branch (the K device with its own Rref, and the NMOS diode), whose ng feeds the two channel filters |
+| filter | `cells/filter.spice`, drawn by `layout/filter.py` | one channel's nbias filter, 4 MOhm into 59 pF like the reference's own |
+| sleep | `cells/sleep.spice`, drawn by `layout/sleep.py` | one channel's sleep cell between its filter and its core: the series switch to the core's nbias with a pull-down behind it, the pass device from the follower's output xf to x with a pull-down on x, the input hold (gate switch, gate pull-up, park switch), and the filter bypass with its hold timer |
 | pair | `cells/pair.spice` | the reference, park, replica, two filters, select, two sleep cells, two cores and two mirrors |
 
 Each channel has an nbias filter of its own, so that one channel's load, whose gate sees its
@@ -539,14 +539,18 @@ to a code on one of its crossings of 100 A/A, not checked to be the nearest. In
 `tests/test_trim.py`, four stand-in tables whose slope rises with the code or peaks in the
 middle stay in as listed misses (`xfail`): the search does not find their nearest code.
 
-Six planted faults must each fail a check. Four are slips in the block scripts, which
+Eight planted faults must each fail a check. Five are slips in the block scripts, which
 signoff applies to a copy and rebuilds: `tests/faults/no_startup.patch` leaves the start-up
 device's drain off the pg line (start-up row), `tests/faults/mirror_unit_short.patch` puts
 one of the mirror's output drain columns on vdd, so that the output is one 16/8 unit short,
 which no trim code covers (the model's own `model_gain` row),
 `tests/faults/layout_dropped_via.patch` drops the via that joins M2's island to s (LVS of
 the core), and `tests/faults/mirror_pdc_via.patch` drops the via from the mirror diode's
-drain to its cascode (LVS of the mirror). `tests/faults/range_pmos_on_lo.patch` drives the range
+drain to its cascode (LVS of the mirror), and `tests/faults/select_turned_gates.patch` turns
+the select block's east half without exchanging its gate columns, so that d2 and d3 switch
+onto the wrong channels (LVS of the select block). `tests/faults/sleep_short_hold.patch`
+shrinks the sleep cell's timer capacitor so that the filter bypass opens about 10 us after
+a wake (the `pair_wake` row). `tests/faults/range_pmos_on_lo.patch` drives the range
 PMOS's ramp inverter from the wrong phase of lo in the netlist and the core's script alike
 (the `range_step` row), and `tests/faults/register_blocking_shift.patch` writes the
 register's shift chain as a loop of blocking assignments from the first stage up, so that
@@ -555,13 +559,15 @@ the runs that cover them, and `doc/failures.rst` the design failures met so far.
 
 ## Layout
 
-Each of the channel's three blocks is drawn by a short klayout.db script in `layout/`, which
-holds the block's floorplan and its wires. The devices themselves (finger rows, taps and
+Each of the channel's three blocks and each of the pair's five is drawn by a short
+klayout.db script in `layout/`, which holds the block's floorplan and its wires. The
+devices themselves (finger rows, taps and
 rings, res_high_po strips, MIM capacitors and vias) come from `layout/devices.py`, which the
 scripts share. There are no kit PCells, no router and no schematic writer. `make layout`
-writes `build/gds/bias.gds`, `core.gds` and `mirror.gds` (never committed), and each block
-is checked by its own configuration (`signoff/bias.toml`, `core.toml`, `mirror.toml`: DRC
-with KLayout's and Magic's rules, LVS with netgen, extraction with Magic). The PNGs are
+writes `build/gds/NAME.gds` for bias, core, mirror, select, park, replica, filter and sleep
+(never committed), and each block is checked by its own configuration (`signoff/NAME.toml`:
+DRC with KLayout's and Magic's rules, LVS with netgen, extraction with Magic, and one row on
+the block alone). The PNGs are
 rendered from the GDS by `tools/plot_layout.py`, and the areas are in the sign-off tables
 above.
 
@@ -604,6 +610,47 @@ The lower row holds the diode's two 8/8 fingers in its middle and the output's t
 on each side, with a dummy at each end, so that the 1:6 pair share a centroid. The
 cascodes' row above it holds the diode's cascode in the middle and the output cascode's two
 halves on either side. iout leaves on one wide met2 strap over the output cascode.
+
+The pair's own blocks follow. Both channels' filters are instances of one cell, and so are
+both sleep cells. The pair as a whole is not drawn: its top level is `cells/pair.spice`,
+with an estimate of the wiring between its blocks.
+
+![drawn select block](doc/plots/select_layout.png)
+
+The select block is 51 x 15 um, its twelve lvt switches in one row inside one n-well at vdd.
+The west diffusion holds d0 and d1 and the east one d2 and d3, each 34 fingers of 10/0.35.
+A diode's own columns alternate with pd_a and pd_b columns, so that every channel column
+sits between two fingers of one switch, and the park fingers of each diffusion share one
+park column in its middle. The east half is the west half turned by 180 degrees with pd_a
+and pd_b exchanged, so the two channel nets see the same wiring and the same junctions
+(61.4 fF each in the extraction of `signoff run signoff/select.toml` at 6bd7101).
+
+![drawn park node](doc/plots/park_layout.png)
+
+The park node is 354 x 15 um. Its 346 um degeneration strip runs the length of the cell in
+its own p-tap ring, and the two 8/8 NMOS fingers and the four 8/2 lvt PMOS fingers in their
+well at vdd sit over its west head.
+
+![drawn replica](doc/plots/replica_layout.png)
+
+The replica is 31 x 163 um and is drawn as the reference's K branch: the K device's six 8/2
+fingers in an n-well of their own at sk, Rref in the same two 72.61 um strips, and the NMOS
+diode's resistor in five 137.74 um strips, in one strip array with a dummy at each end.
+
+![drawn filter](doc/plots/filter_layout.png)
+
+The filter is 89 x 166 um: the 4 MOhm resistor as thirty 0.35 um strips between two dummies,
+as the reference draws its own, and the 59 pF MOS capacitor as sixteen 25/20 fingers beside
+them.
+
+![drawn sleep cell](doc/plots/sleep_layout.png)
+
+The sleep cell is 54 x 70 um, one row of devices in a p-tap ring: the NMOS, then the PMOS
+whose body is vdd in one well (the gate switch as four 2.5 um fingers), then the series
+switch and the bypass, each in an n-well of its own at its source. Every terminal rises to a
+met3 track above the row, with the timer's 50 um MIM over the tracks, and the switching
+nets' tracks are kept away from the bias, input and follower tracks (at most 1.3 fF from any
+of them onto nbias in the extraction).
 
 ## Model
 
@@ -654,8 +701,9 @@ the planted mirror fault is caught by the model's own gain, not by the agreement
   adds two more such filters.
 - The pair draws about 147 uA at tt with both channels at full scale, inside its 150 uA row
   but well above the 120 uA stretch goal. Most of it is the two M1 branches (44 uA each).
-- The pair's select, park, replica, filters and sleep cells are schematics; its reference,
-  cores and mirrors are the drawn blocks of the single channel.
+- The pair as a whole is not drawn. Each of its blocks is simulated from its own extraction,
+  and the wiring between them is an estimate in `cells/pair.spice` (20 fF on each of pd_a,
+  pd_b, park, ng_copy, nbias_a and nbias_b).
 - The sleep cell's pass device from the follower's output xf to x sits inside the follower's
   loop in the pair. No row measures that loop's margin in the pair (the single channel's
   fvf_loop bench has no sleep cell); the pair's gain, bandwidth, noise and settling rows run
