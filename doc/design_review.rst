@@ -261,8 +261,8 @@ we changed, and the run that now covers it. Bench and row names are those of
        as the bypass starts to open.
      - Own rows ``pair_wake`` (at most 200 us) and ``pair_wake_hold`` (at least 80 us) at
        every corner, both ranges, one channel or both waking on one write (the
-       ``pair_wake`` bench); the planted ``tests/faults/sleep_short_hold.patch`` (hold cut
-       to about 10 us) must fail ``pair_wake``
+       ``pair_wake`` bench); the planted ``tests/faults/sleep_short_hold.patch`` (the timer's
+       capacitor drawn 12 um a side, a hold of about 11 us) must fail ``pair_wake``
    * - R27
      - Asleep, M1 pulls pd to within about 0.1 V of VDD, so the sleeping channel's off lvt
        select switches have almost no gate drive and pass 68 to 96 nA into the other

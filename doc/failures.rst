@@ -344,3 +344,12 @@ The park configuration could not reuse the pair's park bench
    stopped on the pair's park instance. The park configuration has its own deck,
    `benches/park_offset.spice`, which includes every other block's schematic and prints the
    park node less whichever channel input is further from it.
+
+The planted short hold stopped reaching the simulation once the sleep cell was drawn
+   The first short-hold fault was a patch to ``cells/sleep.spice``. Once the channel's
+   configuration simulated the sleep cell from its extraction, that patch changed nothing the
+   runs saw, and the sign-off run of debf35c on a clean clone ended SIGNOFF FAIL on its
+   faults with every item of ``pair_wake`` still met. The fault is now the same slip in
+   ``layout/sleep.py`` (the timer capacitor drawn 12 um a side), rebuilt with ``make
+   layout``, as the reference's start-up fault became when the reference was drawn. On the
+   extraction it holds the bypass for 11.2 us at tt and reads 600 us in every wake case.

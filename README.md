@@ -539,18 +539,19 @@ to a code on one of its crossings of 100 A/A, not checked to be the nearest. In
 `tests/test_trim.py`, four stand-in tables whose slope rises with the code or peaks in the
 middle stay in as listed misses (`xfail`): the search does not find their nearest code.
 
-Eight planted faults must each fail a check. Five are slips in the block scripts, which
+Eight planted faults must each fail a check. Six are slips in the block scripts, which
 signoff applies to a copy and rebuilds: `tests/faults/no_startup.patch` leaves the start-up
 device's drain off the pg line (start-up row), `tests/faults/mirror_unit_short.patch` puts
 one of the mirror's output drain columns on vdd, so that the output is one 16/8 unit short,
 which no trim code covers (the model's own `model_gain` row),
 `tests/faults/layout_dropped_via.patch` drops the via that joins M2's island to s (LVS of
-the core), and `tests/faults/mirror_pdc_via.patch` drops the via from the mirror diode's
-drain to its cascode (LVS of the mirror), and `tests/faults/select_turned_gates.patch` turns
+the core), `tests/faults/mirror_pdc_via.patch` drops the via from the mirror diode's
+drain to its cascode (LVS of the mirror), `tests/faults/select_turned_gates.patch` turns
 the select block's east half without exchanging its gate columns, so that d2 and d3 switch
-onto the wrong channels (LVS of the select block). `tests/faults/sleep_short_hold.patch`
-shrinks the sleep cell's timer capacitor so that the filter bypass opens about 10 us after
-a wake (the `pair_wake` row). `tests/faults/range_pmos_on_lo.patch` drives the range
+onto the wrong channels (LVS of the select block), and `tests/faults/sleep_short_hold.patch`
+draws the sleep cell's timer capacitor 12 um a side instead of 50, so that the filter bypass
+opens about 11 us after a wake (the `pair_wake` row). `tests/faults/range_pmos_on_lo.patch`
+drives the range
 PMOS's ramp inverter from the wrong phase of lo in the netlist and the core's script alike
 (the `range_step` row), and `tests/faults/register_blocking_shift.patch` writes the
 register's shift chain as a loop of blocking assignments from the first stage up, so that
