@@ -46,7 +46,8 @@ datasheet:
 	signoff sim $(CONFIG) curves --corner tt --schematic
 	cp build/signoff/photoamp.sim.curves/spec/curves/tt/noise_breakdown.txt build/breakdown/
 	signoff sim $(CONFIG) curves --corner tt
-	signoff sim $(CONFIG) trim bandwidth noise standing startup pair_noise pair_bandwidth pair_park pair_wake --schematic --samples 0
+	signoff sim $(CONFIG) trim bandwidth noise standing startup pair_noise pair_bandwidth pair_park pair_wake \
+	  --schematic --samples 0 --out build/schematic
 	signoff sim $(CONFIG) powerup
 	$(MAKE) doppler
 	python3 tools/plot_layout.py

@@ -59,6 +59,7 @@ DRAWN_NAMES = {"bias": "reference", "core": "core", "mirror": "mirror", "select"
                "park": "park node", "replica": "replica", "filter": "filter", "sleep": "sleep cell"}
 
 # the benches of the schematic run that the extraction table compares, as the Makefile runs them
+# into build/schematic
 SCHEMATIC_BENCHES = ("trim", "bandwidth", "noise", "standing", "startup", "pair_noise", "pair_bandwidth", "pair_park",
                      "pair_wake")
 
@@ -675,7 +676,7 @@ def main():
     run = args.build / "signoff" / "photoamp"
     curves_folder = args.build / "signoff" / "photoamp.sim.curves" / "spec" / "curves" / "tt"
     breakdown_file = args.build / "breakdown" / "noise_breakdown.txt"
-    schematic_run = args.build / "signoff" / f"photoamp.sim.{'+'.join(SCHEMATIC_BENCHES)}"
+    schematic_run = args.build / "schematic"
     try:
         source = commit(args.build.resolve().parent)
         today = datetime.date.today().isoformat()

@@ -39,7 +39,7 @@ register").
 ## Results
 
 <!-- results: written by tools/datasheet.py -->
-From `signoff run signoff/photoamp.toml` at commit 0f0bbc7 on 2026-12-20, which ended `SIGNOFF PASS photoamp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The reference, the core and the mirror are simulated from their drawn layouts, extracted by Magic with wiring capacitance, so every row of the channel is judged on the extraction. Worst is the value with the least margin over the row's corners, conditions and samples.
+From `signoff run signoff/photoamp.toml` at commit 629df13 on 2026-12-20, which ended `SIGNOFF PASS photoamp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. Every block of the channel and of the pair is simulated from its drawn layout, extracted by Magic with wiring capacitance, so every row is judged on the extraction. Worst is the value with the least margin over the row's corners, conditions and samples.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -87,24 +87,54 @@ From `signoff run signoff/photoamp.toml` at commit 0f0bbc7 on 2026-12-20, which 
 | input-referred noise density at 100 kHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 358.05 | fA/rtHz | tt | 343.54 | 384.07 | measured (stretch) |
 | input-referred noise density at 1 MHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 2885.5 | fA/rtHz | tt | 2871.2 | 3028.3 | measured (stretch) |
 
-From `signoff run signoff/bias.toml` at commit 0f0bbc7 on 2026-12-20, which ended `SIGNOFF PASS bias: 5 passed; not applicable: lef, rebuilt, goals, faults`: DRC (KLayout and Magic), LVS and extraction of the drawn reference, and its start-up time with the reference alone and the channel's gate loads.
+From `signoff run signoff/bias.toml` at commit 629df13 on 2026-12-20, which ended `SIGNOFF PASS bias: 5 passed; not applicable: lef, rebuilt, goals, faults`: DRC (KLayout and Magic), LVS and extraction of the drawn reference, and its start-up time with the reference alone and the channel's gate loads.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | time from the start of a 10 us supply ramp until Iref first exceeds half its value at the end of the run, the reference alone with the channel's gate loads | at most 20 | 10.029 | us | ss_cold | 6.8757 | 10.029 | met |
 
-From `signoff run signoff/core.toml` at commit 0f0bbc7 on 2026-12-20, which ended `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn core, and the noise row on the whole channel with the extracted core.
+From `signoff run signoff/core.toml` at commit 629df13 on 2026-12-20, which ended `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn core, and the noise row on the whole channel with the extracted core.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | input-referred noise at 10 kHz and 100 nA, high range, 70 pF, diode shot noise excluded, from .noise on the extracted core | at most 300 | 267.28 | fA/rtHz | ff_hot | 213.65 | 267.28 | met |
 | drawn area of the core, against its 250 x 250 um budget | at most 62500 | 47369 | um2 | the bounding box of core | 47369 | 47369 | met (stretch) |
 
-From `signoff run signoff/mirror.toml` at commit 0f0bbc7 on 2026-12-20, which ended `SIGNOFF PASS mirror: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn mirror, and its output noise at 10 kHz referred to the channel's input.
+From `signoff run signoff/mirror.toml` at commit 629df13 on 2026-12-20, which ended `SIGNOFF PASS mirror: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn mirror, and its output noise at 10 kHz referred to the channel's input.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | mirror's output noise at 10 kHz and 1.7 uA of copy current, output at 0.3 V, referred to the channel input through its gain of 100 A/A, against the sink and mirror budget | at most 50 | 31.963 | fA/rtHz | ss_cold | 31.791 | 31.963 | met |
+
+From `signoff run signoff/select.toml` at commit 629df13 on 2026-12-20, which ended `SIGNOFF PASS select: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn select block, and the on-resistance of d0's switches to both channels at 100 nA.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| on-resistance of the switch from d0 to pd_a at 100 nA, diodes held at 0.9 V, gate at vss | at most 340 | 256.21 | Ohm | ss_cold | 147.31 | 256.21 | met |
+
+From `signoff run signoff/park.toml` at commit 629df13 on 2026-12-20, which ended `SIGNOFF PASS park: 5 passed; not applicable: lef, rebuilt, goals, faults`: DRC (KLayout and Magic), LVS and extraction of the drawn park node, and its offset from both channel inputs with 0 and 1.2 uA parked.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| park node less the channel input further from it, every diode parked, 0 and 1.2 uA in all, the pair's other blocks as schematics | at least -50, at most 50 | 26.343 | mV | ss_cold parked=1.2e-06 | -0.65276 | 26.343 | met |
+
+From `signoff run signoff/replica.toml` at commit 629df13 on 2026-12-20, which ended `SIGNOFF PASS replica: 5 passed; not applicable: lef, rebuilt, goals, faults`: DRC (KLayout and Magic), LVS and extraction of the drawn replica, and its ng against the reference's.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| replica's ng less the reference's, on the reference's pg; a unit's current moves about 0.2 % per mV of gate, so 4 mV keeps the channel loads and sinks within 1 % of the reference's units | at least -4, at most 4 | 2.2709 | mV | ff_hot | -2.1965 | 2.2709 | met |
+
+From `signoff run signoff/filter.toml` at commit 629df13 on 2026-12-20, which ended `SIGNOFF PASS filter: 5 passed; not applicable: lef, rebuilt, goals, faults`: DRC (KLayout and Magic), LVS and extraction of the drawn nbias filter of one channel, and its time constant.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| time constant of the filter alone, from its -3 dB frequency with ng at the reference's level: long enough to filter nbias, short enough to settle in the 2 ms that benches wait after a supply ramp | at least 180, at most 300 | 264.74 | us | ss_cold | 220.64 | 264.74 | met |
+
+From `signoff run signoff/sleep.toml` at commit 629df13 on 2026-12-20, which ended `SIGNOFF PASS sleep: 5 passed; not applicable: lef, rebuilt, goals, faults`: DRC (KLayout and Magic), LVS and extraction of the drawn sleep cell, and how long it holds the filter bypass on after a wake.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| time for which the filter bypass stays fully on after the sleep pin falls, the cell alone on the reference's pg, so that the replica refills the filter after a wake | at least 80 | 110.29 | us | ff_hot | 110.29 | 245.69 | met |
 <!-- end of results -->
 
 `doc/datasheet.md` has the frequency response, the noise spectrum, the linearity, the noise
@@ -128,15 +158,22 @@ empty at this commit. `doc/design_review.rst` also records the crossed-corner ru
 | `make yield` | the standing current over 200 fixed-seed mismatch samples at ss_cold and ff_hot, each at its own trimmed code, into `records/standing_yield.toml`, which the datasheet reads (about 100 CPU-minutes; not in CI; `JOBS=N` sets the cores) |
 
 `.ci/run` runs `make` on the clean checkout before `make test`, so a step that the main job
-needs and does not build fails CI. On a clean clone of 0f0bbc7 with 8 cores and an empty
-HOME, `.ci/run` took 20 min 42 s and 110 CPU-minutes, with the sleep mode's benches and the
-gate-level register in it. The sign-off run of the channel's configuration took 855 s in its
-spec check and 168 s in its five faults, and the drawn blocks' three configurations under a
-minute each. At 57d5814, before the sleep mode, it took 16 min 09 s and 81 CPU-minutes. At
-ccbf8c0, when the trim search still swept all 32 codes, it took 29 min 41 s and 188
-CPU-minutes: there the 64-point sweep took about 20 s of a standing run's 23 s on one
-thread, because every point of a DC sweep of this circuit falls back to gmin stepping (about
-340 Newton iterations a point), and the search now solves ten or twelve points instead.
+needs and does not build fails CI. On a clean clone of 629df13 with 8 cores and an empty
+HOME, `.ci/run` took 22 min 48 s and 116 CPU-minutes, with every block of the channel and
+of the pair drawn and extracted. The channel's configuration took 754 s in its spec check
+and 300 s in its five faults. The eight drawn blocks' own configurations took under a
+minute each, and the five of the pair about a minute together by the check times that
+signoff printed. At 0f0bbc7, with the sleep mode in and the pair's blocks still schematics,
+CI took 20 min 42 s and 110 CPU-minutes (spec check 855 s on a machine that was running
+other jobs too, faults 168 s). So the extraction of the pair's blocks added no time that
+the spec check shows, and the 2 min 6 s more come from the five new configurations and
+from the short-hold fault, which now redraws the layout and runs the wake bench on its
+extraction at every corner. At 57d5814, before the sleep mode, CI took 16 min 09 s and 81
+CPU-minutes. At ccbf8c0, when the trim search still swept all 32 codes, it took 29 min 41 s
+and 188 CPU-minutes: there the 64-point sweep took about 20 s of a standing run's 23 s on
+one thread, because every point of a DC sweep of this circuit falls back to gmin stepping
+(about 340 Newton iterations a point), and the search now solves ten or twelve points
+instead.
 
 The project needs `signoff`, the sign-off command on this machine's PATH, ngspice 45,
 OpenVAF (for the model), Magic and netgen (which signoff runs for DRC, LVS and extraction),
@@ -296,43 +333,43 @@ ss_cold. The wake, the sleep current and the other rows of the sleep mode are in
 results below, and the datasheet has a section on them.
 
 <!-- pair results: written by tools/datasheet.py -->
-From the pair's rows of `signoff run signoff/photoamp.toml` at commit 0f0bbc7 on 2026-12-20 (the run above). The reference, both cores and both mirrors are extracted; the replica, the two filters, park, select and the two sleep cells are not drawn yet and are simulated as schematics, which is why signoff marks these rows "on the schematic".
+From the pair's rows of `signoff run signoff/photoamp.toml` at commit 629df13 on 2026-12-20 (the run above). Every block of the pair is extracted: the reference, both cores, both mirrors, select, park, the replica, both filters and both sleep cells. The wiring between the blocks is an estimate in `cells/pair.spice`, since the pair as a whole is not drawn.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| pair: channel A's trimmed gain through its select switch, 10 kHz, 50 nA, 70 pF, 27 C | at least 98, at most 102 | 99.52 | A/A | ss_cold temp=27 | 99.52 | 100.13 | met on the schematic |
-| pair: channel B's trimmed gain through its select switch, 10 kHz, 50 nA, 70 pF, 27 C | at least 98, at most 102 | 99.52 | A/A | ss_cold temp=27 | 99.52 | 100.13 | met on the schematic |
-| pair: difference of the two trimmed gains in % of their mean | at most 1 | 8.0208e-07 | % | ff_hot temp=27 | 2.8011e-10 | 8.0208e-07 | met on the schematic |
-| pair: gain match after each channel is trimmed, over the fixed-seed mismatch run | at most 1 | 0.50735 | % | tt temp=27 sample 22 | 0.0041626 | 0.50735 | met on the schematic |
-| pair: channel A's input-referred noise through its switch, 10 kHz, 100 nA, 70 pF, diode shot noise excluded | at most 300 | 267.83 | fA/rtHz | ff_hot | 215.64 | 267.83 | met on the schematic |
-| pair: channel B's input-referred noise through its switch, 10 kHz, 100 nA, 70 pF, diode shot noise excluded | at most 300 | 267.83 | fA/rtHz | ff_hot | 215.64 | 267.83 | met on the schematic |
-| pair: on-resistance of the switch from d0 to channel A at 100 nA; the budget is set at ss_cold and 0 C | at most 340 | 196.3 | Ohm | ss_cold | 57.616 | 196.3 | met on the schematic |
-| pair: on-resistance of the switch from d1 to channel B at 100 nA | at most 340 | 196.3 | Ohm | ss_cold | 57.616 | 196.3 | met on the schematic |
-| pair: channel A's -3 dB frequency through its switch, 50 nA, high range, 70 pF | at least 80 | 123.4 | kHz | ss_cold | 123.4 | 166.93 | met on the schematic |
-| pair: channel B's -3 dB frequency through its switch, 50 nA, high range, 70 pF | at least 80 | 123.4 | kHz | ss_cold | 123.4 | 166.93 | met on the schematic |
-| pair: phase margin of channel A's transimpedance loop with its switch, 4.7 and 70 pF, both ranges | at least 50 | 81.058 | deg | ss_cold cpd=4.7p lowrange=1 | 81.058 | 98.73 | met on the schematic |
-| pair: phase margin of channel B's transimpedance loop with its switch, 4.7 and 70 pF, both ranges | at least 50 | 81.058 | deg | ss_cold cpd=4.7p lowrange=1 | 81.058 | 98.73 | met on the schematic |
-| pair: largest ratio of B's output to A's over 20 Hz to 40 kHz with A's diode driven, vdd and vss each shared through 2 Ohm | at most -60 | -91.344 | dB | ff_hot | -92.873 | -91.344 | met on the schematic |
-| pair: largest ratio of A's output to B's over 20 Hz to 40 kHz with B's diode driven, vdd and vss each shared through 2 Ohm | at most -60 | -91.344 | dB | ff_hot | -92.873 | -91.344 | met on the schematic |
-| pair: park node less channel A's input, every diode parked, 0 and 1.2 uA in all | at least -50, at most 50 | 27.966 | mV | ss_cold parked=1.2e-06 | -0.84527 | 27.966 | met on the schematic |
-| pair: park node less channel B's input, every diode parked, 0 and 1.2 uA in all | at least -50, at most 50 | 27.966 | mV | ss_cold parked=1.2e-06 | -0.84527 | 27.966 | met on the schematic |
-| pair: longest time to settle within 1 % of the new level after the switch gates change, over eight moves (park to channel, channel to channel, both ways, and past three lit parked diodes) | at most 100 | 7.3148 | us | ss_cold lowrange=0 | 3.8491 | 7.3148 | met on the schematic |
-| pair: largest excursion of the channel whose diode stays while the other channel's diode moves | at most 1 | 0.021668 | uA | ss_cold lowrange=1 | 0.0019598 | 0.021668 | met on the schematic |
-| pair: largest distance of a moved channel's output from its new level after a move, printed for the datasheet | no limit | 10.246 | uA | tt lowrange=0 | 8.9172 | 11.737 | measured on the schematic (stretch) |
-| pair: supply current with both channels at full scale, outputs included | at most 150 | 146.75 | uA | tt lowrange=0 | 146.71 | 146.75 | met on the schematic |
-| pair: supply current against its stretch goal | at most 120 | 146.75 | uA | tt lowrange=0 | 146.71 | 146.75 | missed on the schematic (stretch) |
-| pair: time from the start of a 10 us supply ramp until the reference current first exceeds half its settled value, with the pair's three nbias filters charging | at most 20 | 8.5182 | us | ss_cold | 6.8926 | 8.5182 | met on the schematic |
-| pair: time from the edge that wakes a sleeping channel and selects a 50 nA diode (70 pF) until its output stays within 1 % of the awake operating point, both ranges, the other channel awake or waking on the same write; an output that still moves by a fifth of the band over the record's last 100 us, or is still outside it there, reads the record's 600 us | at most 200 | 114.73 | us | ss_cold both=1 lowrange=0 | 41.554 | 114.73 | met on the schematic |
-| pair: time for which the filter bypass stays fully on after a wake, so that the replica refills the filter | at least 80 | 108.33 | us | ff_hot both=0 lowrange=1 | 108.33 | 241.22 | met on the schematic |
-| pair: supply current with both channels asleep, every diode dark and parked, outputs at 0.1 and 0.5 V | at most 22 | 19.756 | uA | ff_hot vout=0.1 | 11.052 | 19.756 | met on the schematic |
-| pair: magnitude of channel A's output current while it sleeps, into 0.1 and 0.5 V | at most 50 | 2.5495 | nA | ff_hot vout=0.1 | 0.054027 | 2.5495 | met on the schematic |
-| pair: magnitude of channel B's output current while it sleeps, into 0.1 and 0.5 V | at most 50 | 2.5495 | nA | ff_hot vout=0.1 | 0.054027 | 2.5495 | met on the schematic |
-| pair: largest distance of B's output from its level while A sleeps and, 300 us later, wakes, each edge parking or returning A's diode, B's own diode lit at 50 nA, both ranges, up to 300 us after the wake | at most 1 | 0.23287 | uA | ff_hot lowrange=0 | 0.051786 | 0.23287 | met on the schematic |
-| pair: largest distance of A's output from its level while B sleeps and, 300 us later, wakes, each edge parking or returning B's diode, A's own diode lit at 50 nA, both ranges, up to 300 us after the wake | at most 1 | 0.23368 | uA | ff_hot lowrange=0 | 0.051862 | 0.23368 | met on the schematic |
-| pair: channel A's output current at zero light and code 16, with the dark diode d3 selected and with none, both ranges, output at 0.1 and 0.5 V, B awake and asleep | at least 2.5, at most 10 | 4.123 | uA | ss_cold lowrange=1 neighbour_asleep=1 vout=0.5 | 4.123 | 7.6295 | met on the schematic |
-| pair: channel B's output current at zero light and code 16, with the dark diode d3 selected and with none, both ranges, output at 0.1 and 0.5 V, A awake and asleep | at least 2.5, at most 10 | 4.123 | uA | ss_cold lowrange=1 neighbour_asleep=1 vout=0.5 | 4.123 | 7.6295 | met on the schematic |
-| pair: channel A's output current at zero light and code 16 over the fixed-seed mismatch run at ss_cold, low range, output at 0.5 V, B asleep, with the dark diode d3 selected and with none | at least 2.5, at most 10 | 3.2566 | uA | ss_cold lowrange=1 neighbour_asleep=1 vout=0.5 sample 28 | 3.2566 | 4.6495 | met on the schematic |
-| pair: channel B's output current at zero light and code 16 over the fixed-seed mismatch run at ss_cold, low range, output at 0.5 V, A asleep, with the dark diode d3 selected and with none | at least 2.5, at most 10 | 3.2788 | uA | ss_cold lowrange=1 neighbour_asleep=1 vout=0.5 sample 2 | 3.2788 | 4.7684 | met on the schematic |
+| pair: channel A's trimmed gain through its select switch, 10 kHz, 50 nA, 70 pF, 27 C | at least 98, at most 102 | 99.528 | A/A | ss_cold temp=27 | 99.528 | 100.13 | met |
+| pair: channel B's trimmed gain through its select switch, 10 kHz, 50 nA, 70 pF, 27 C | at least 98, at most 102 | 99.528 | A/A | ss_cold temp=27 | 99.528 | 100.13 | met |
+| pair: difference of the two trimmed gains in % of their mean | at most 1 | 2.2311e-07 | % | ff_hot temp=27 | 1.5855e-07 | 2.2311e-07 | met |
+| pair: gain match after each channel is trimmed, over the fixed-seed mismatch run | at most 1 | 0.47701 | % | tt temp=27 sample 23 | 0.0090112 | 0.47701 | met |
+| pair: channel A's input-referred noise through its switch, 10 kHz, 100 nA, 70 pF, diode shot noise excluded | at most 300 | 267.8 | fA/rtHz | ff_hot | 215.69 | 267.8 | met |
+| pair: channel B's input-referred noise through its switch, 10 kHz, 100 nA, 70 pF, diode shot noise excluded | at most 300 | 267.8 | fA/rtHz | ff_hot | 215.69 | 267.8 | met |
+| pair: on-resistance of the switch from d0 to channel A at 100 nA; the budget is set at ss_cold and 0 C | at most 340 | 196.81 | Ohm | ss_cold | 57.591 | 196.81 | met |
+| pair: on-resistance of the switch from d1 to channel B at 100 nA | at most 340 | 196.81 | Ohm | ss_cold | 57.591 | 196.81 | met |
+| pair: channel A's -3 dB frequency through its switch, 50 nA, high range, 70 pF | at least 80 | 124.92 | kHz | ss_cold | 124.92 | 169.28 | met |
+| pair: channel B's -3 dB frequency through its switch, 50 nA, high range, 70 pF | at least 80 | 124.92 | kHz | ss_cold | 124.92 | 169.28 | met |
+| pair: phase margin of channel A's transimpedance loop with its switch, 4.7 and 70 pF, both ranges | at least 50 | 80.801 | deg | ss_cold cpd=4.7p lowrange=1 | 80.801 | 98.777 | met |
+| pair: phase margin of channel B's transimpedance loop with its switch, 4.7 and 70 pF, both ranges | at least 50 | 80.801 | deg | ss_cold cpd=4.7p lowrange=1 | 80.801 | 98.777 | met |
+| pair: largest ratio of B's output to A's over 20 Hz to 40 kHz with A's diode driven, vdd and vss each shared through 2 Ohm | at most -60 | -85.366 | dB | ff_hot | -85.559 | -85.366 | met |
+| pair: largest ratio of A's output to B's over 20 Hz to 40 kHz with B's diode driven, vdd and vss each shared through 2 Ohm | at most -60 | -85.367 | dB | ff_hot | -85.562 | -85.367 | met |
+| pair: park node less channel A's input, every diode parked, 0 and 1.2 uA in all | at least -50, at most 50 | 27.128 | mV | ss_cold parked=1.2e-06 | 0.005169 | 27.128 | met |
+| pair: park node less channel B's input, every diode parked, 0 and 1.2 uA in all | at least -50, at most 50 | 27.128 | mV | ss_cold parked=1.2e-06 | 0.0051689 | 27.128 | met |
+| pair: longest time to settle within 1 % of the new level after the switch gates change, over eight moves (park to channel, channel to channel, both ways, and past three lit parked diodes) | at most 100 | 7.2961 | us | ss_cold lowrange=1 | 3.7546 | 7.2961 | met |
+| pair: largest excursion of the channel whose diode stays while the other channel's diode moves | at most 1 | 0.037343 | uA | ss_cold lowrange=0 | 0.0088481 | 0.037343 | met |
+| pair: largest distance of a moved channel's output from its new level after a move, printed for the datasheet | no limit | 10.321 | uA | tt lowrange=0 | 8.9221 | 11.786 | measured (stretch) |
+| pair: supply current with both channels at full scale, outputs included | at most 150 | 146.76 | uA | tt lowrange=0 | 146.72 | 146.76 | met |
+| pair: supply current against its stretch goal | at most 120 | 146.76 | uA | tt lowrange=0 | 146.72 | 146.76 | missed (stretch) |
+| pair: time from the start of a 10 us supply ramp until the reference current first exceeds half its settled value, with the pair's three nbias filters charging | at most 20 | 8.437 | us | ss_cold | 7.109 | 8.437 | met |
+| pair: time from the edge that wakes a sleeping channel and selects a 50 nA diode (70 pF) until its output stays within 1 % of the awake operating point, both ranges, the other channel awake or waking on the same write; an output that still moves by a fifth of the band over the record's last 100 us, or is still outside it there, reads the record's 600 us | at most 200 | 114.86 | us | ss_cold both=1 lowrange=0 | 41.777 | 114.86 | met |
+| pair: time for which the filter bypass stays fully on after a wake, so that the replica refills the filter | at least 80 | 110.41 | us | ff_hot both=1 lowrange=0 | 110.41 | 245.39 | met |
+| pair: supply current with both channels asleep, every diode dark and parked, outputs at 0.1 and 0.5 V | at most 22 | 19.77 | uA | ff_hot vout=0.1 | 11.041 | 19.77 | met |
+| pair: magnitude of channel A's output current while it sleeps, into 0.1 and 0.5 V | at most 50 | 2.5495 | nA | ff_hot vout=0.1 | 0.054026 | 2.5495 | met |
+| pair: magnitude of channel B's output current while it sleeps, into 0.1 and 0.5 V | at most 50 | 2.5495 | nA | ff_hot vout=0.1 | 0.054027 | 2.5495 | met |
+| pair: largest distance of B's output from its level while A sleeps and, 300 us later, wakes, each edge parking or returning A's diode, B's own diode lit at 50 nA, both ranges, up to 300 us after the wake | at most 1 | 0.23826 | uA | ff_hot lowrange=0 | 0.05142 | 0.23826 | met |
+| pair: largest distance of A's output from its level while B sleeps and, 300 us later, wakes, each edge parking or returning B's diode, A's own diode lit at 50 nA, both ranges, up to 300 us after the wake | at most 1 | 0.23973 | uA | ff_hot lowrange=0 | 0.051214 | 0.23973 | met |
+| pair: channel A's output current at zero light and code 16, with the dark diode d3 selected and with none, both ranges, output at 0.1 and 0.5 V, B awake and asleep | at least 2.5, at most 10 | 4.1647 | uA | ss_cold lowrange=1 neighbour_asleep=1 vout=0.5 | 4.1647 | 7.5851 | met |
+| pair: channel B's output current at zero light and code 16, with the dark diode d3 selected and with none, both ranges, output at 0.1 and 0.5 V, A awake and asleep | at least 2.5, at most 10 | 4.1647 | uA | ss_cold lowrange=1 neighbour_asleep=1 vout=0.5 | 4.1647 | 7.5851 | met |
+| pair: channel A's output current at zero light and code 16 over the fixed-seed mismatch run at ss_cold, low range, output at 0.5 V, B asleep, with the dark diode d3 selected and with none | at least 2.5, at most 10 | 3.4444 | uA | ss_cold lowrange=1 neighbour_asleep=1 vout=0.5 sample 23 | 3.4444 | 4.8852 | met |
+| pair: channel B's output current at zero light and code 16 over the fixed-seed mismatch run at ss_cold, low range, output at 0.5 V, A asleep, with the dark diode d3 selected and with none | at least 2.5, at most 10 | 3.1954 | uA | ss_cold lowrange=1 neighbour_asleep=1 vout=0.5 sample 23 | 3.1954 | 5.3229 | met |
 <!-- end of pair results -->
 
 The pair's benches are in `benches/` beside the channel's and share its fixture style
@@ -466,7 +503,7 @@ place of the RTL: `make rtl` runs the flow's synthesis of `flow/config.mk` into
 Icarus with unit delays (`build/rtl/select_reg_gates.vvp`). Its rows repeat the RTL's.
 
 <!-- register results: written by tools/datasheet.py -->
-From the register's rows of `signoff run signoff/photoamp.toml` at commit 0f0bbc7 on 2026-12-20 (the run above). The flow's rows are judged once, at its own slow and fast Liberty corners, and the pair that the register routes runs at every analog corner with the reference, both cores and both mirrors extracted and the pair's own blocks schematics.
+From the register's rows of `signoff run signoff/photoamp.toml` at commit 629df13 on 2026-12-20 (the run above). The flow's rows are judged once, at its own slow and fast Liberty corners, and the pair that the register routes runs at every analog corner with every block extracted.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -479,18 +516,18 @@ From the register's rows of `signoff run signoff/photoamp.toml` at commit 0f0bbc
 | register: DRC errors left by detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | register: nets with antenna violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | register: standard-cell area of the routed block, printed for the datasheet | no limit | 2341 | um2 | tt | 2341 | 2341 | measured (stretch) |
-| register: the pair under d_cosim, A's gain at 10 kHz from the lit diode (d2, 50 nA), code 16, after a word puts d2 on A and the dark d3 on B | at least 97, at most 103 | 98.926 | A/A | ss_cold | 98.926 | 99.486 | met on the schematic |
-| register: the pair under d_cosim, B's standing current from the dark diode d3 that the same word routes to it | at least 2.5, at most 10 | 4.136 | uA | ss_cold | 4.136 | 7.6315 | met on the schematic |
-| register: the pair under d_cosim, B's gain at 10 kHz from the lit diode after a second word swaps the two diodes | at least 97, at most 103 | 98.871 | A/A | ss_cold | 98.871 | 99.444 | met on the schematic |
-| register: the pair under d_cosim, A's standing current from the dark diode after the swap | at least 2.5, at most 10 | 4.1327 | uA | ss_cold | 4.1327 | 7.6299 | met on the schematic |
-| register: the pair under d_cosim, A's gain at 10 kHz from the lit diode after a third word moves it back to A and puts B to sleep | at least 97, at most 103 | 98.824 | A/A | ss_cold | 98.824 | 99.418 | met on the schematic |
-| register: the pair under d_cosim, B's largest output current asleep, read once it has fallen | at most 50 | 7.9245 | nA | ff_hot | 5.8881 | 7.9245 | met on the schematic |
-| register: the flow's gate-level netlist under d_cosim, A's gain at 10 kHz from the lit diode (d2, 50 nA), code 16, after a word puts d2 on A and the dark d3 on B | at least 97, at most 103 | 98.923 | A/A | ss_cold | 98.923 | 99.495 | met on the schematic |
-| register: the flow's gate-level netlist under d_cosim, B's standing current from the dark diode d3 that the same word routes to it | at least 2.5, at most 10 | 4.136 | uA | ss_cold | 4.136 | 7.6315 | met on the schematic |
-| register: the flow's gate-level netlist under d_cosim, B's gain at 10 kHz from the lit diode after a second word swaps the two diodes | at least 97, at most 103 | 98.871 | A/A | ss_cold | 98.871 | 99.444 | met on the schematic |
-| register: the flow's gate-level netlist under d_cosim, A's standing current from the dark diode after the swap | at least 2.5, at most 10 | 4.1327 | uA | ss_cold | 4.1327 | 7.6299 | met on the schematic |
-| register: the flow's gate-level netlist under d_cosim, A's gain at 10 kHz from the lit diode after a third word moves it back to A and puts B to sleep | at least 97, at most 103 | 98.824 | A/A | ss_cold | 98.824 | 99.42 | met on the schematic |
-| register: the flow's gate-level netlist under d_cosim, B's largest output current asleep, read once it has fallen | at most 50 | 7.9265 | nA | ff_hot | 5.8883 | 7.9265 | met on the schematic |
+| register: the pair under d_cosim, A's gain at 10 kHz from the lit diode (d2, 50 nA), code 16, after a word puts d2 on A and the dark d3 on B | at least 97, at most 103 | 98.93 | A/A | ss_cold | 98.93 | 99.495 | met |
+| register: the pair under d_cosim, B's standing current from the dark diode d3 that the same word routes to it | at least 2.5, at most 10 | 4.18 | uA | ss_cold | 4.18 | 7.5872 | met |
+| register: the pair under d_cosim, B's gain at 10 kHz from the lit diode after a second word swaps the two diodes | at least 97, at most 103 | 98.878 | A/A | ss_cold | 98.878 | 99.441 | met |
+| register: the pair under d_cosim, A's standing current from the dark diode after the swap | at least 2.5, at most 10 | 4.1768 | uA | ss_cold | 4.1768 | 7.5856 | met |
+| register: the pair under d_cosim, A's gain at 10 kHz from the lit diode after a third word moves it back to A and puts B to sleep | at least 97, at most 103 | 98.87 | A/A | ss_cold | 98.87 | 99.445 | met |
+| register: the pair under d_cosim, B's largest output current asleep, read once it has fallen | at most 50 | 7.9271 | nA | ff_hot | 5.8864 | 7.9271 | met |
+| register: the flow's gate-level netlist under d_cosim, A's gain at 10 kHz from the lit diode (d2, 50 nA), code 16, after a word puts d2 on A and the dark d3 on B | at least 97, at most 103 | 98.93 | A/A | ss_cold | 98.93 | 99.495 | met |
+| register: the flow's gate-level netlist under d_cosim, B's standing current from the dark diode d3 that the same word routes to it | at least 2.5, at most 10 | 4.18 | uA | ss_cold | 4.18 | 7.5872 | met |
+| register: the flow's gate-level netlist under d_cosim, B's gain at 10 kHz from the lit diode after a second word swaps the two diodes | at least 97, at most 103 | 98.875 | A/A | ss_cold | 98.875 | 99.439 | met |
+| register: the flow's gate-level netlist under d_cosim, A's standing current from the dark diode after the swap | at least 2.5, at most 10 | 4.1768 | uA | ss_cold | 4.1768 | 7.5856 | met |
+| register: the flow's gate-level netlist under d_cosim, A's gain at 10 kHz from the lit diode after a third word moves it back to A and puts B to sleep | at least 97, at most 103 | 98.87 | A/A | ss_cold | 98.87 | 99.445 | met |
+| register: the flow's gate-level netlist under d_cosim, B's largest output current asleep, read once it has fallen | at most 50 | 7.9227 | nA | ff_hot | 5.8839 | 7.9227 | met |
 <!-- end of register results -->
 
 | bench | figures | how |

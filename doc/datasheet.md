@@ -28,7 +28,7 @@ hoop-photoamp turns a photodiode's current into an output current with a trimmed
 
 ## Figures against the specification
 
-From `signoff run signoff/photoamp.toml` at commit 0f0bbc7 on 2026-12-20, which ended `SIGNOFF PASS photoamp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The reference, the core and the mirror are simulated from their drawn layouts, extracted by Magic with wiring capacitance, so every row of the channel is judged on the extraction. Worst is the value with the least margin over the row's corners, conditions and samples.
+From `signoff run signoff/photoamp.toml` at commit 629df13 on 2026-12-20, which ended `SIGNOFF PASS photoamp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. Every block of the channel and of the pair is simulated from its drawn layout, extracted by Magic with wiring capacitance, so every row is judged on the extraction. Worst is the value with the least margin over the row's corners, conditions and samples.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -76,24 +76,54 @@ From `signoff run signoff/photoamp.toml` at commit 0f0bbc7 on 2026-12-20, which 
 | input-referred noise density at 100 kHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 358.05 | fA/rtHz | tt | 343.54 | 384.07 | measured (stretch) |
 | input-referred noise density at 1 MHz, 100 nA, high range, 70 pF, diode shot noise excluded, printed for the datasheet | no limit | 2885.5 | fA/rtHz | tt | 2871.2 | 3028.3 | measured (stretch) |
 
-From `signoff run signoff/bias.toml` at commit 0f0bbc7 on 2026-12-20, which ended `SIGNOFF PASS bias: 5 passed; not applicable: lef, rebuilt, goals, faults`: DRC (KLayout and Magic), LVS and extraction of the drawn reference, and its start-up time with the reference alone and the channel's gate loads.
+From `signoff run signoff/bias.toml` at commit 629df13 on 2026-12-20, which ended `SIGNOFF PASS bias: 5 passed; not applicable: lef, rebuilt, goals, faults`: DRC (KLayout and Magic), LVS and extraction of the drawn reference, and its start-up time with the reference alone and the channel's gate loads.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | time from the start of a 10 us supply ramp until Iref first exceeds half its value at the end of the run, the reference alone with the channel's gate loads | at most 20 | 10.029 | us | ss_cold | 6.8757 | 10.029 | met |
 
-From `signoff run signoff/core.toml` at commit 0f0bbc7 on 2026-12-20, which ended `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn core, and the noise row on the whole channel with the extracted core.
+From `signoff run signoff/core.toml` at commit 629df13 on 2026-12-20, which ended `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn core, and the noise row on the whole channel with the extracted core.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | input-referred noise at 10 kHz and 100 nA, high range, 70 pF, diode shot noise excluded, from .noise on the extracted core | at most 300 | 267.28 | fA/rtHz | ff_hot | 213.65 | 267.28 | met |
 | drawn area of the core, against its 250 x 250 um budget | at most 62500 | 47369 | um2 | the bounding box of core | 47369 | 47369 | met (stretch) |
 
-From `signoff run signoff/mirror.toml` at commit 0f0bbc7 on 2026-12-20, which ended `SIGNOFF PASS mirror: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn mirror, and its output noise at 10 kHz referred to the channel's input.
+From `signoff run signoff/mirror.toml` at commit 629df13 on 2026-12-20, which ended `SIGNOFF PASS mirror: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn mirror, and its output noise at 10 kHz referred to the channel's input.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | mirror's output noise at 10 kHz and 1.7 uA of copy current, output at 0.3 V, referred to the channel input through its gain of 100 A/A, against the sink and mirror budget | at most 50 | 31.963 | fA/rtHz | ss_cold | 31.791 | 31.963 | met |
+
+From `signoff run signoff/select.toml` at commit 629df13 on 2026-12-20, which ended `SIGNOFF PASS select: 6 passed; not applicable: lef, rebuilt, goals`: DRC (KLayout and Magic), LVS and extraction of the drawn select block, and the on-resistance of d0's switches to both channels at 100 nA.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| on-resistance of the switch from d0 to pd_a at 100 nA, diodes held at 0.9 V, gate at vss | at most 340 | 256.21 | Ohm | ss_cold | 147.31 | 256.21 | met |
+
+From `signoff run signoff/park.toml` at commit 629df13 on 2026-12-20, which ended `SIGNOFF PASS park: 5 passed; not applicable: lef, rebuilt, goals, faults`: DRC (KLayout and Magic), LVS and extraction of the drawn park node, and its offset from both channel inputs with 0 and 1.2 uA parked.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| park node less the channel input further from it, every diode parked, 0 and 1.2 uA in all, the pair's other blocks as schematics | at least -50, at most 50 | 26.343 | mV | ss_cold parked=1.2e-06 | -0.65276 | 26.343 | met |
+
+From `signoff run signoff/replica.toml` at commit 629df13 on 2026-12-20, which ended `SIGNOFF PASS replica: 5 passed; not applicable: lef, rebuilt, goals, faults`: DRC (KLayout and Magic), LVS and extraction of the drawn replica, and its ng against the reference's.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| replica's ng less the reference's, on the reference's pg; a unit's current moves about 0.2 % per mV of gate, so 4 mV keeps the channel loads and sinks within 1 % of the reference's units | at least -4, at most 4 | 2.2709 | mV | ff_hot | -2.1965 | 2.2709 | met |
+
+From `signoff run signoff/filter.toml` at commit 629df13 on 2026-12-20, which ended `SIGNOFF PASS filter: 5 passed; not applicable: lef, rebuilt, goals, faults`: DRC (KLayout and Magic), LVS and extraction of the drawn nbias filter of one channel, and its time constant.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| time constant of the filter alone, from its -3 dB frequency with ng at the reference's level: long enough to filter nbias, short enough to settle in the 2 ms that benches wait after a supply ramp | at least 180, at most 300 | 264.74 | us | ss_cold | 220.64 | 264.74 | met |
+
+From `signoff run signoff/sleep.toml` at commit 629df13 on 2026-12-20, which ended `SIGNOFF PASS sleep: 5 passed; not applicable: lef, rebuilt, goals, faults`: DRC (KLayout and Magic), LVS and extraction of the drawn sleep cell, and how long it holds the filter bypass on after a wake.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| time for which the filter bypass stays fully on after the sleep pin falls, the cell alone on the reference's pg, so that the replica refills the filter after a wake | at least 80 | 110.29 | us | ff_hot | 110.29 | 245.69 | met |
 
 ## Standing current over mismatch
 
@@ -106,11 +136,11 @@ The standing current at each mismatch sample's own trimmed code, at the two corn
 
 ## Frequency response and noise
 
-Gain from `signoff sim signoff/photoamp.toml curves --corner tt` at commit 0f0bbc7 on 2026-12-20, with the extracted blocks, code 16, 50 nA.
+Gain from `signoff sim signoff/photoamp.toml curves --corner tt` at commit 629df13 on 2026-12-20, with the extracted blocks, code 16, 50 nA.
 
 ![gain](plots/gain.png)
 
-Input noise from the noise_spectrum bench of `signoff run signoff/photoamp.toml` at commit 0f0bbc7, with the extracted blocks, code 16, 100 nA, high range, diode shot noise excluded: `.noise` from 10 Hz to 1 MHz at 20 points a decade. The band figure is the input noise integrated over the Doppler band, 20 Hz to 40 kHz, from a second sweep in 10 Hz steps; its row holds it to 300 fA/rtHz over the band (59.98 pA).
+Input noise from the noise_spectrum bench of `signoff run signoff/photoamp.toml` at commit 629df13, with the extracted blocks, code 16, 100 nA, high range, diode shot noise excluded: `.noise` from 10 Hz to 1 MHz at 20 points a decade. The band figure is the input noise integrated over the Doppler band, 20 Hz to 40 kHz, from a second sweep in 10 Hz steps; its row holds it to 300 fA/rtHz over the band (59.98 pA).
 
 ![noise](plots/noise.png)
 
@@ -126,7 +156,7 @@ Input noise from the noise_spectrum bench of `signoff run signoff/photoamp.toml`
 
 ## DC linearity
 
-From the linearity bench of `signoff run signoff/photoamp.toml` at commit 0f0bbc7, with the extracted core: the whole channel at DC with the 70 pF photodiode, output at 0.3 V, code 16, swept from 0 to 100 nA in 1 nA steps in the high range and 0 to 300 nA in 3 nA steps in the low range. The deviation is the largest distance of the output from its least-squares line, in % of the fitted span (the slope times 100 nA or 300 nA).
+From the linearity bench of `signoff run signoff/photoamp.toml` at commit 629df13, with the extracted core: the whole channel at DC with the 70 pF photodiode, output at 0.3 V, code 16, swept from 0 to 100 nA in 1 nA steps in the high range and 0 to 300 nA in 3 nA steps in the low range. The deviation is the largest distance of the output from its least-squares line, in % of the fitted span (the slope times 100 nA or 300 nA).
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -137,7 +167,7 @@ From the linearity bench of `signoff run signoff/photoamp.toml` at commit 0f0bbc
 
 ## Noise at 10 kHz by block
 
-Input-referred, at tt, 100 nA, high range, 70 pF, from `signoff sim signoff/photoamp.toml curves --corner tt --schematic` at commit 0f0bbc7, on the schematic netlists, because the extracted blocks' devices are renumbered and cannot be grouped by name. The total is 235.3 fA/rtHz at a gain of 99.4 A/A from the diode current to the output current. The groups add in power.
+Input-referred, at tt, 100 nA, high range, 70 pF, from `signoff sim signoff/photoamp.toml curves --corner tt --schematic` at commit 629df13, on the schematic netlists, because the extracted blocks' devices are renumbered and cannot be grouped by name. The total is 235.3 fA/rtHz at a gain of 99.4 A/A from the diode current to the output current. The groups add in power.
 
 | Group | fA/rtHz |
 |---|---|
@@ -156,7 +186,7 @@ Input-referred, at tt, 100 nA, high range, 70 pF, from `signoff sim signoff/phot
 
 ## Trim
 
-Output slope for every code between 40 and 60 nA at 1.8 V and 27 C, from the whole table that the model bench sweeps at tt in `signoff run signoff/photoamp.toml`, commit 0f0bbc7, with the extracted blocks. The trim search does not sweep the table: it halves a bracket of codes with each slope it measures, since the slope falls as the code rises (the model bench checks that on the whole table at each corner), and takes the nearer to 100 A/A of the two codes left. In the trim bench's run at tt it measured codes 15, 23, 19, 17, 16 and chose 15; the gain rows above are measured at the code that it chose.
+Output slope for every code between 40 and 60 nA at 1.8 V and 27 C, from the whole table that the model bench sweeps at tt in `signoff run signoff/photoamp.toml`, commit 629df13, with the extracted blocks. The trim search does not sweep the table: it halves a bracket of codes with each slope it measures, since the slope falls as the code rises (the model bench checks that on the whole table at each corner), and takes the nearer to 100 A/A of the two codes left. In the trim bench's run at tt it measured codes 15, 23, 19, 17, 16 and chose 15; the gain rows above are measured at the code that it chose.
 
 | Code | Slope (A/A) | Code | Slope (A/A) | Code | Slope (A/A) | Code | Slope (A/A) |
 |---|---|---|---|---|---|---|---|
@@ -171,7 +201,7 @@ Output slope for every code between 40 and 60 nA at 1.8 V and 27 C, from the who
 
 ## Extraction against schematic
 
-Schematic figures from `signoff sim signoff/photoamp.toml trim bandwidth noise standing startup --schematic --samples 0`, with every block a schematic, extracted figures from the sign-off run above, both at commit 0f0bbc7. The budget is a move of the untrimmed gain under one trim step (0.55 %), at most 3 kHz of bandwidth lost and at most 5 fA/rtHz of noise added. The trimmed gain is not compared, because the trim search reruns on the extraction.
+Schematic figures from `signoff sim signoff/photoamp.toml trim bandwidth noise standing startup pair_noise pair_bandwidth pair_park pair_wake --schematic --samples 0`, with every block a schematic, extracted figures from the sign-off run above, both at commit 629df13. The budget is a move of the untrimmed gain under one trim step (0.55 %), at most 3 kHz of bandwidth lost and at most 5 fA/rtHz of noise added, all on the core. The trimmed gain is not compared, because the trim search reruns on the extraction. The pair's rows and the standing current and start-up time are printed with no budget.
 
 | Figure | Corner | Schematic | Extracted | Change | Budget | Status |
 |---|---|---|---|---|---|---|
@@ -190,10 +220,25 @@ Schematic figures from `signoff sim signoff/photoamp.toml trim bandwidth noise s
 | start-up time | tt | 8.3127 | 8.2471 | -0.0656 us (added) | none | printed |
 | start-up time | ss_cold | 9.4213 | 9.6953 | +0.274 us (added) | none | printed |
 | start-up time | ff_hot | 6.9981 | 6.3632 | -0.635 us (added) | none | printed |
+| pair: A's input noise at 10 kHz | tt | 235.91 | 235.97 | +0.0575 fA/rtHz (added) | none | printed |
+| pair: A's input noise at 10 kHz | ss_cold | 215.6 | 215.69 | +0.092 fA/rtHz (added) | none | printed |
+| pair: A's input noise at 10 kHz | ff_hot | 267.82 | 267.8 | -0.019 fA/rtHz (added) | none | printed |
+| pair: A's -3 dB bandwidth | tt | 148.45 | 148.28 | +0.171 kHz (lost) | none | printed |
+| pair: A's -3 dB bandwidth | ss_cold | 125.03 | 124.92 | +0.109 kHz (lost) | none | printed |
+| pair: A's -3 dB bandwidth | ff_hot | 169.52 | 169.28 | +0.242 kHz (lost) | none | printed |
+| pair: d0's switch to A | tt | 82.424 | 82.431 | +0.00768 % (moved) | none | printed |
+| pair: d0's switch to A | ss_cold | 195.73 | 196.81 | +0.551 % (moved) | none | printed |
+| pair: d0's switch to A | ff_hot | 57.646 | 57.591 | -0.0943 % (moved) | none | printed |
+| pair: park less A's input, 1.2 uA parked | tt | 22.848 | 22.849 | +0.000543 mV (added) | none | printed |
+| pair: park less A's input, 1.2 uA parked | ss_cold | 26.856 | 27.128 | +0.272 mV (added) | none | printed |
+| pair: park less A's input, 1.2 uA parked | ff_hot | 19.546 | 19.356 | -0.189 mV (added) | none | printed |
+| pair: wake of both channels, high range | tt | 101.68 | 103.17 | +1.49 us (added) | none | printed |
+| pair: wake of both channels, high range | ss_cold | 113.27 | 114.86 | +1.59 us (added) | none | printed |
+| pair: wake of both channels, high range | ff_hot | 89.171 | 90.503 | +1.33 us (added) | none | printed |
 
 ## Power-up
 
-From `signoff sim signoff/photoamp.toml powerup` at commit 0f0bbc7, with the extracted blocks: the whole channel from a 10 us supply ramp at 50 nA and code 16. The settling time runs from the start of the ramp to the last moment the output is more than 1 % away from its final level (the average over the last 50 us of a 4 ms run). Most of it is the nbias filter, whose time constant is 235 us.
+From `signoff sim signoff/photoamp.toml powerup` at commit 629df13, with the extracted blocks: the whole channel from a 10 us supply ramp at 50 nA and code 16. The settling time runs from the start of the ramp to the last moment the output is more than 1 % away from its final level (the average over the last 50 us of a 4 ms run). Most of it is the nbias filter, whose time constant is 235 us.
 
 | Corner | Final output (uA) | Settled within 1 % after (us) |
 |---|---|---|
@@ -203,7 +248,7 @@ From `signoff sim signoff/photoamp.toml powerup` at commit 0f0bbc7, with the ext
 
 ## Range change
 
-From the range_change bench of `signoff run signoff/photoamp.toml` at commit 0f0bbc7, with the extracted blocks: the whole channel at 50 nA and code 16, 70 pF, lo stepped up and back down through 10 kOhm with 5 ns edges. The switch gates ramp over 15 to 40 us, so the switch's channel charge reaches pd as a few nA. The spike is the excursion beyond the band between the settled levels.
+From the range_change bench of `signoff run signoff/photoamp.toml` at commit 629df13, with the extracted blocks: the whole channel at 50 nA and code 16, 70 pF, lo stepped up and back down through 10 kOhm with 5 ns edges. The switch gates ramp over 15 to 40 us, so the switch's channel charge reaches pd as a few nA. The spike is the excursion beyond the band between the settled levels.
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -227,78 +272,78 @@ The pair is the second product built from the same blocks: one reference, two ch
 | a0_n..a3_n, b0_n..b3_n, p0_n..p3_n | digital in | switch gates, active low: ak_n joins dk to channel A, bk_n to channel B, pk_n to the park node |
 | sleep_a, sleep_b | digital in | 1 puts a channel to sleep and 0 wakes it; the register sets each from the channel's en bit |
 
-Figures from the pair's benches in `signoff run signoff/photoamp.toml` at commit 0f0bbc7, with the reference, both cores and both mirrors extracted and the pair's own blocks schematics. A takes d0 and B takes d1, 70 pF each, unless a row says otherwise. A cell with two figures spans the row's conditions at that corner.
+Figures from the pair's benches in `signoff run signoff/photoamp.toml` at commit 629df13, with every block of the pair extracted. A takes d0 and B takes d1, 70 pF each, unless a row says otherwise. A cell with two figures spans the row's conditions at that corner.
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| A's trimmed gain at 10 kHz, 50 nA, 27 C | A/A | 99.96 | 99.52 | 100.1 |
-| B's trimmed gain at 10 kHz, 50 nA, 27 C | A/A | 99.96 | 99.52 | 100.1 |
-| gain match after trim | % | 2.801e-10 | 1.009e-08 | 8.021e-07 |
-| A's input noise at 10 kHz, 100 nA | fA/rtHz | 235.9 | 215.6 | 267.8 |
-| B's input noise at 10 kHz, 100 nA | fA/rtHz | 235.9 | 215.6 | 267.8 |
-| on-resistance of d0's switch to A | Ohm | 82.42 | 196.3 | 57.62 |
-| on-resistance of d1's switch to B | Ohm | 82.42 | 196.3 | 57.62 |
-| A's -3 dB frequency | kHz | 146.3 | 123.4 | 166.9 |
-| B's -3 dB frequency | kHz | 146.3 | 123.4 | 166.9 |
-| A's loop phase margin, 4.7 and 70 pF, both ranges | deg | 85.91 to 95.37 | 81.06 to 95.54 | 86.36 to 98.73 |
-| B's loop phase margin, 4.7 and 70 pF, both ranges | deg | 85.91 to 95.37 | 81.06 to 95.54 | 86.36 to 98.73 |
-| crosstalk from A's input to B's output, 20 Hz to 40 kHz | dB | -91.5 | -92.87 | -91.34 |
-| crosstalk from B's input to A's output, 20 Hz to 40 kHz | dB | -91.5 | -92.87 | -91.34 |
-| park less A's input, 0 and 1.2 uA parked | mV | 0.00804 to 22.85 | 0.8596 to 27.97 | -0.8453 to 18.51 |
-| park less B's input, 0 and 1.2 uA parked | mV | 0.00804 to 22.85 | 0.8596 to 27.97 | -0.8453 to 18.51 |
-| settling to 1 % after a select change, both ranges | us | 4.937 to 5.171 | 7.172 to 7.315 | 3.849 to 4.157 |
-| the other channel's excursion, both ranges | uA | 0.00196 to 0.004411 | 0.02 to 0.02167 | 0.002095 to 0.003423 |
-| peak distance of a moved output from its new level | uA | 10.25 to 11.74 | 8.917 to 9.026 | 9.451 to 11.72 |
-| reference start-up with three filters charging | us | 7.588 | 8.518 | 6.893 |
-| wake to 1 % with a 50 nA diode, both ranges, one or both channels | us | 47.09 to 102.7 | 53.07 to 114.7 | 41.55 to 89.75 |
-| filter bypass held on after a wake | us | 165.2 to 165.4 | 241.2 to 241.2 | 108.3 to 108.5 |
-| supply with both channels asleep | uA | 14.47 to 14.47 | 11.05 to 11.05 | 19.76 to 19.76 |
+| A's trimmed gain at 10 kHz, 50 nA, 27 C | A/A | 99.97 | 99.53 | 100.1 |
+| B's trimmed gain at 10 kHz, 50 nA, 27 C | A/A | 99.97 | 99.53 | 100.1 |
+| gain match after trim | % | 1.586e-07 | 1.986e-07 | 2.231e-07 |
+| A's input noise at 10 kHz, 100 nA | fA/rtHz | 236 | 215.7 | 267.8 |
+| B's input noise at 10 kHz, 100 nA | fA/rtHz | 236 | 215.7 | 267.8 |
+| on-resistance of d0's switch to A | Ohm | 82.43 | 196.8 | 57.59 |
+| on-resistance of d1's switch to B | Ohm | 82.43 | 196.8 | 57.59 |
+| A's -3 dB frequency | kHz | 148.3 | 124.9 | 169.3 |
+| B's -3 dB frequency | kHz | 148.3 | 124.9 | 169.3 |
+| A's loop phase margin, 4.7 and 70 pF, both ranges | deg | 85.66 to 95.37 | 80.8 to 95.25 | 86.23 to 98.78 |
+| B's loop phase margin, 4.7 and 70 pF, both ranges | deg | 85.66 to 95.37 | 80.8 to 95.25 | 86.23 to 98.78 |
+| crosstalk from A's input to B's output, 20 Hz to 40 kHz | dB | -85.48 | -85.56 | -85.37 |
+| crosstalk from B's input to A's output, 20 Hz to 40 kHz | dB | -85.48 | -85.56 | -85.37 |
+| park less A's input, 0 and 1.2 uA parked | mV | 0.01084 to 22.85 | 0.009076 to 27.13 | 0.005169 to 19.36 |
+| park less B's input, 0 and 1.2 uA parked | mV | 0.01084 to 22.85 | 0.009076 to 27.13 | 0.005169 to 19.36 |
+| settling to 1 % after a select change, both ranges | us | 4.992 to 5.145 | 7.232 to 7.296 | 3.755 to 3.913 |
+| the other channel's excursion, both ranges | uA | 0.008848 to 0.02338 | 0.02724 to 0.03734 | 0.01164 to 0.03084 |
+| peak distance of a moved output from its new level | uA | 10.32 to 11.51 | 8.922 to 9.077 | 9.472 to 11.79 |
+| reference start-up with three filters charging | us | 7.419 | 8.437 | 7.109 |
+| wake to 1 % with a 50 nA diode, both ranges, one or both channels | us | 47.68 to 103.2 | 53.3 to 114.9 | 41.78 to 90.5 |
+| filter bypass held on after a wake | us | 168.1 to 168.1 | 245.4 to 245.4 | 110.4 to 110.4 |
+| supply with both channels asleep | uA | 14.47 to 14.47 | 11.04 to 11.04 | 19.77 to 19.77 |
 | A's output asleep, into 0.1 and 0.5 V | nA | 0.07719 to 0.08215 | 0.05403 to 0.05902 | 2.544 to 2.549 |
 | B's output asleep, into 0.1 and 0.5 V | nA | 0.07719 to 0.08215 | 0.05403 to 0.05902 | 2.544 to 2.549 |
-| A's excursion while B sleeps and wakes, both ranges | uA | 0.1126 to 0.1929 | 0.05186 to 0.1623 | 0.171 to 0.2337 |
-| B's excursion while A sleeps and wakes, both ranges | uA | 0.1125 to 0.1924 | 0.05179 to 0.162 | 0.1708 to 0.2329 |
-| A's standing current, d3 or none, B awake or asleep | uA | 5.407 to 5.408 | 4.123 to 4.124 | 7.6 to 7.625 |
-| B's standing current, d3 or none, A awake or asleep | uA | 5.407 to 5.408 | 4.123 to 4.124 | 7.6 to 7.625 |
+| A's excursion while B sleeps and wakes, both ranges | uA | 0.1118 to 0.1982 | 0.05121 to 0.1684 | 0.1651 to 0.2397 |
+| B's excursion while A sleeps and wakes, both ranges | uA | 0.1117 to 0.1972 | 0.05142 to 0.1682 | 0.1651 to 0.2383 |
+| A's standing current, d3 or none, B awake or asleep | uA | 5.407 to 5.409 | 4.165 to 4.167 | 7.554 to 7.58 |
+| B's standing current, d3 or none, A awake or asleep | uA | 5.407 to 5.409 | 4.165 to 4.167 | 7.554 to 7.58 |
 
-Over the 30 fixed-seed mismatch samples at tt, each channel trimmed on its own, the two gains lie 0.00416 to 0.507 % apart. The pair draws 146.7 to 146.8 uA at tt with both channels at full scale in either range (outputs included), against 150 uA.
+Over the 30 fixed-seed mismatch samples at tt, each channel trimmed on its own, the two gains lie 0.00901 to 0.477 % apart. The pair draws 146.7 to 146.8 uA at tt with both channels at full scale in either range (outputs included), against 150 uA.
 
 Each move of the select bench changes the switch gates with 2 ns edges from 1 kOhm, as the register's flip-flops would, with the diodes lit at 100, 90, 80, 70 nA (d0 to d3) in the high range. Below are the eight moves at tt in the high range, from the same run; the rows above hold every corner and both ranges. A moved channel's peak is its largest distance from its new level, right after the move, while the step between the park node and the channel's input charges 70 pF through the stage's input.
 
 | Move | A | B |
 |---|---|---|
-| 1. d2 from park into A, d0 to park | settles in 4.44 us, peak 4.44 uA | held, moves 1.32 nA |
-| 2. back: d0 into A, d2 to park | settles in 4.04 us, peak 3.53 uA | held, moves 1.3 nA |
-| 3. d3 from park into B, d1 to park | held, moves 1.36 nA | settles in 4.44 us, peak 4.58 uA |
-| 4. back: d1 into B, d3 to park | held, moves 1.34 nA | settles in 4.24 us, peak 3.67 uA |
-| 5. d0 from A to B and d1 from B to A | settles in 1.9 us, peak 1.03 uA | settles in 2.1 us, peak 0.997 uA |
-| 6. back: d0 to A, d1 to B | settles in 2.1 us, peak 0.997 uA | settles in 1.9 us, peak 1.03 uA |
-| 7. B's d1 to park, three lit diodes parked | held, moves 1 nA | settles in 5.17 us, peak 10.2 uA |
-| 8. d1 from park into B past three parked | held, moves 1.96 nA | settles in 4.27 us, peak 8.96 uA |
+| 1. d2 from park into A, d0 to park | settles in 4.3 us, peak 4.16 uA | held, moves 5.04 nA |
+| 2. back: d0 into A, d2 to park | settles in 4.09 us, peak 3.28 uA | held, moves 5 nA |
+| 3. d3 from park into B, d1 to park | held, moves 3.58 nA | settles in 4.3 us, peak 4.33 uA |
+| 4. back: d1 into B, d3 to park | held, moves 3.6 nA | settles in 4.07 us, peak 3.42 uA |
+| 5. d0 from A to B and d1 from B to A | settles in 1.78 us, peak 1.03 uA | settles in 1.98 us, peak 0.997 uA |
+| 6. back: d0 to A, d1 to B | settles in 1.98 us, peak 0.997 uA | settles in 1.78 us, peak 1.03 uA |
+| 7. B's d1 to park, three lit diodes parked | held, moves 23.4 nA | settles in 5.15 us, peak 10.3 uA |
+| 8. d1 from park into B past three parked | held, moves 23.3 nA | settles in 4.27 us, peak 8.96 uA |
 
 ## Sleep
 
 A channel sleeps while its sleep pin is high, which the register sets from the channel's en bit. Its sleep cell then cuts the core's nbias from the filter and pulls it low, holds x low and lets the follower's output go, and holds the input at the park level with M1's gate at vdd. The reference, the replica, both filters and park stay on. At wake a bypass across the filter's 4 MOhm is held on by a timer while the replica refills the filter, which the load and sink gates have pulled down.
 
-Figures from the pair_wake and pair_sleep benches in `signoff run signoff/photoamp.toml` at commit 0f0bbc7, on the schematic sleep cells with the reference, both cores and both mirrors extracted. A wake is timed from the edge that wakes the channel and selects a 50 nA diode until the output stays within 1 % of the awake operating point; the worst of the two channels is given where both wake. A sleeping channel's own current is taken on a supply branch of its own, with both channels asleep and the outputs at 0.1 V.
+Figures from the pair_wake and pair_sleep benches in `signoff run signoff/photoamp.toml` at commit 629df13, with every block of the pair extracted. A wake is timed from the edge that wakes the channel and selects a 50 nA diode until the output stays within 1 % of the awake operating point; the worst of the two channels is given where both wake. A sleeping channel's own current is taken on a supply branch of its own, with both channels asleep and the outputs at 0.1 V.
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| wake, one channel, high range | us | 58.11 | 65.3 | 51.33 |
-| wake, one channel, low range | us | 47.09 | 53.07 | 41.55 |
-| wake, both channels, high range | us | 102.7 | 114.7 | 89.75 |
-| wake, both channels, low range | us | 85.83 | 96.27 | 74.79 |
-| shortest bypass hold | us | 165.2 | 241.2 | 108.3 |
-| filter less ng_copy's awake level as the bypass opens, largest | mV | -0.196 | -0.0804 | -0.929 |
-| A's own supply current asleep | nA | 33.8 | 27.5 | 174 |
-| B's own supply current asleep | nA | 33.8 | 27.5 | 174 |
+| wake, one channel, high range | us | 58.21 | 65.4 | 51.3 |
+| wake, one channel, low range | us | 47.68 | 53.3 | 41.78 |
+| wake, both channels, high range | us | 103.2 | 114.9 | 90.5 |
+| wake, both channels, low range | us | 86.1 | 96.88 | 75.28 |
+| shortest bypass hold | us | 168.1 | 245.4 | 110.4 |
+| filter less ng_copy's awake level as the bypass opens, largest | mV | -0.185 | -0.0764 | -0.889 |
+| A's own supply current asleep | nA | 34.7 | 27.5 | 221 |
+| B's own supply current asleep | nA | 34.7 | 27.5 | 221 |
 
-Over the 30 fixed-seed mismatch samples at ss_cold (low range, output at 0.5 V, the neighbour asleep, code 16), A's standing current reads 3.26 to 4.65 uA and B's 3.28 to 4.77 uA, against 2.5 to 10 uA.
+Over the 30 fixed-seed mismatch samples at ss_cold (low range, output at 0.5 V, the neighbour asleep, code 16), A's standing current reads 3.44 to 4.88 uA and B's 3.2 to 5.32 uA, against 2.5 to 10 uA.
 
 ## Diode-select register
 
 `rtl/select_reg.sv` holds the pair's 18-bit word, shifted in on sclk while cs_n is low and applied on the rising edge of cs_n, with the switch gates held in flip-flops that load the decoded word on that edge. The word, its reset value and the interface timing are in the README.
 
-Testbench and synthesis, from the logic bench of `signoff run signoff/photoamp.toml` at commit 0f0bbc7 (Icarus on the RTL, then Yosys with `read_slang` mapping to sky130_fd_sc_hd):
+Testbench and synthesis, from the logic bench of `signoff run signoff/photoamp.toml` at commit 629df13 (Icarus on the RTL, then Yosys with `read_slang` mapping to sky130_fd_sc_hd):
 
 | Figure | Value | Unit |
 |---|---|---|
@@ -322,22 +367,22 @@ Routed block, from the flow bench of the same run: the OpenROAD flow scripts on 
 
 ![register layout](plots/register_layout.png)
 
-The pair with its register, from the pair_register bench of the same run: the register runs under d_cosim (Icarus) and drives the pair's pins through 1 kOhm, with the reference, both cores and both mirrors extracted and the pair's own blocks schematics. After a supply ramp and reset, a word written at 40 us puts the lit diode d2 (50 nA with a 10 nA, 10 kHz signal) on A and the dark d3 on B, a second word at 2.21 ms swaps them, and a third at 2.51 ms puts d2 back on A and B to sleep. Each gain and standing current is read over the signal periods before the next write or the end, and the sleeping output as its largest value over the last 20 us. d0 and d1 carry 100 nA each, so a wrong route would show at an output. The run fails unless every gate, range, trim and sleep output showed each word applied and sdo read each word back. The rows marked gate level come from the pair_register_gates bench, the same run with the flow's gate-level netlist (Icarus, unit delays) in place of the RTL.
+The pair with its register, from the pair_register bench of the same run: the register runs under d_cosim (Icarus) and drives the pair's pins through 1 kOhm, with the reference, both cores and both mirrors and every block of the pair extracted. After a supply ramp and reset, a word written at 40 us puts the lit diode d2 (50 nA with a 10 nA, 10 kHz signal) on A and the dark d3 on B, a second word at 2.21 ms swaps them, and a third at 2.51 ms puts d2 back on A and B to sleep. Each gain and standing current is read over the signal periods before the next write or the end, and the sleeping output as its largest value over the last 20 us. d0 and d1 carry 100 nA each, so a wrong route would show at an output. The run fails unless every gate, range, trim and sleep output showed each word applied and sdo read each word back. The rows marked gate level come from the pair_register_gates bench, the same run with the flow's gate-level netlist (Icarus, unit delays) in place of the RTL.
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| A's gain at 10 kHz from the lit diode d2, code 16 | A/A | 99.46 | 98.93 | 99.49 |
-| B's standing current from the dark diode d3 | uA | 5.417 | 4.136 | 7.632 |
-| B's gain from d2 after the swap | A/A | 99.42 | 98.87 | 99.44 |
-| A's standing current from d3 after the swap | uA | 5.414 | 4.133 | 7.63 |
-| A's gain from d2 with B asleep | A/A | 99.38 | 98.82 | 99.42 |
-| B's output asleep | nA | 6.563 | 5.888 | 7.925 |
-| gate level: A's gain from d2 | A/A | 99.46 | 98.92 | 99.49 |
-| gate level: B's standing current from d3 | uA | 5.417 | 4.136 | 7.632 |
+| A's gain at 10 kHz from the lit diode d2, code 16 | A/A | 99.47 | 98.93 | 99.5 |
+| B's standing current from the dark diode d3 | uA | 5.419 | 4.18 | 7.587 |
+| B's gain from d2 after the swap | A/A | 99.42 | 98.88 | 99.44 |
+| A's standing current from d3 after the swap | uA | 5.417 | 4.177 | 7.586 |
+| A's gain from d2 with B asleep | A/A | 99.42 | 98.87 | 99.45 |
+| B's output asleep | nA | 6.575 | 5.886 | 7.927 |
+| gate level: A's gain from d2 | A/A | 99.47 | 98.93 | 99.49 |
+| gate level: B's standing current from d3 | uA | 5.419 | 4.18 | 7.587 |
 | gate level: B's gain from d2 after the swap | A/A | 99.42 | 98.87 | 99.44 |
-| gate level: A's standing current after the swap | uA | 5.414 | 4.133 | 7.63 |
-| gate level: A's gain with B asleep | A/A | 99.37 | 98.82 | 99.42 |
-| gate level: B's output asleep | nA | 6.554 | 5.888 | 7.927 |
+| gate level: A's standing current after the swap | uA | 5.417 | 4.177 | 7.586 |
+| gate level: A's gain with B asleep | A/A | 99.41 | 98.87 | 99.45 |
+| gate level: B's output asleep | nA | 6.553 | 5.884 | 7.923 |
 
 ## Layout
 
@@ -355,12 +400,32 @@ The mirror, 2924 um2:
 
 ![mirror layout](plots/mirror_layout.png)
 
+The select block, 776 um2:
+
+![select layout](plots/select_layout.png)
+
+The park node, 5145 um2:
+
+![park layout](plots/park_layout.png)
+
+The replica, 4993 um2:
+
+![replica layout](plots/replica_layout.png)
+
+The filter, 14814 um2:
+
+![filter layout](plots/filter_layout.png)
+
+The sleep cell, 3800 um2:
+
+![sleep layout](plots/sleep_layout.png)
+
 
 ## Behavioural model
 
 `model/photoamp.va` is one Verilog-A module compiled by OpenVAF (`make model`). Its input node sits vsg below vdd through an input resistance rin that steps down to rin_hf above fin. The output current is `i0 + gain * H(s) * iin`, where H is the core's second-order section times the mirror's, and an input-referred noise current with a white part and a 1/f corner sits in parallel with the photodiode.
 
-The model bench (`benches/model.py`, in `signoff run signoff/photoamp.toml` at commit 0f0bbc7) fits every parameter at each corner from two block runs at the code that the trim search picks there. The core run has the reference and the core, all extracted, with the core's copy output icopy held by a bench copy of the mirror's diode side and its current read at that port, and gives the input impedance, the core's gain and section, and its noise; the bench copy's own noise is taken out, since it stands for the mirror. The mirror run has the reference and the extracted mirror, fed at pgm by a current source at the core's dark and lit copy currents, and gives the mirror's ratio, its section, its noise and i0. The fitted card is then simulated and compared with the whole channel on transistors at the same corner and code, at 50 nA and 70 pF.
+The model bench (`benches/model.py`, in `signoff run signoff/photoamp.toml` at commit 629df13) fits every parameter at each corner from two block runs at the code that the trim search picks there. The core run has the reference and the core, all extracted, with the core's copy output icopy held by a bench copy of the mirror's diode side and its current read at that port, and gives the input impedance, the core's gain and section, and its noise; the bench copy's own noise is taken out, since it stands for the mirror. The mirror run has the reference and the extracted mirror, fed at pgm by a current source at the core's dark and lit copy currents, and gives the mirror's ratio, its section, its noise and i0. The fitted card is then simulated and compared with the whole channel on transistors at the same corner and code, at 50 nA and 70 pF.
 
 | Parameter | Unit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
