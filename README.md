@@ -751,9 +751,8 @@ the planted mirror fault is caught by the model's own gain, not by the agreement
   current by about 0.08 uA a code at ss_cold.
 - A sleeping channel's gate switch leaks from M1's gate, pulled to vdd, into the parked input,
   and the park branch takes that leak in place of part of its own current. With it, a
-  sleeping channel draws 0.17 uA of its own at ff_hot (`signoff sim signoff/photoamp.toml
-  pair_sleep --corner ff_hot` on the schematic cells; the datasheet gives the sign-off run's
-  figures at every corner).
+  sleeping channel draws 221 nA of its own at ff_hot on the extracted cells (the datasheet's
+  sleep section, from the sign-off run of 629df13), against 35 nA at tt.
 - The register's hold slack at the fast corner is small (see its results), with the clock's
   0.25 ns of uncertainty already taken from it. The flow's hold repair did not lengthen the
   chain's flop-to-flop paths: with a margin of 0.3 ns it found no violation, and with 0.5 ns
