@@ -28,8 +28,7 @@ OPENING = 0.1
 
 
 def asleep_route(both):
-    diode_a, diode_b = AWAKE[both]
-    return (None, None) if both else (None, diode_b)
+    return (None, None) if both else (None, AWAKE[both][1])
 
 
 def waking(both):
@@ -38,7 +37,7 @@ def waking(both):
 
 def levels(route, both, asleep):
     """Gate and sleep levels (1 = high) of a route, with the sleeping channels' pins high."""
-    found = {f"{name}": level for name, level in gates(route).items()}
+    found = dict(gates(route))
     for channel in "ab":
         found[f"sleep_{channel}"] = 1 if asleep and channel in waking(both) else 0
     return found
@@ -103,7 +102,8 @@ def run(environ):
     deck.write_text(spice.deck_text(netlist, wake_control(vdd, temp, lowrange, both)))
     text = spice.run_ngspice(deck, folder)
     figures = spice.read_figures(text, ("final_a", "final_b", "final_ng", "awake_biased", "iref_end_ua"))
-    if figures["awake_biased"] != 1 or not 1.1 < figures["iref_end_ua"] < 3.3:
+    low, high = (bound * trim.IREF_DESIGN * 1e6 for bound in trim.BIAS_WINDOW)
+    if figures["awake_biased"] != 1 or not low < figures["iref_end_ua"] < high:
         print("pair_wake: operating point out of range; no figure printed", file=sys.stderr)
         return 0
 
@@ -129,7 +129,7 @@ def run(environ):
 
     # the slowest wake and the shortest hold of the run
     print(f"wake_us = {wake.worst(times)[0] * 1e6:.6g}")
-    print(f"hold_us = {-wake.worst({channel: -value for channel, value in holds.items()})[0] * 1e6:.6g}")
+    print(f"hold_us = {min(holds.values()) * 1e6:.6g}")
     return 0
 
 

@@ -273,8 +273,9 @@ we changed, and the run that now covers it. Bench and row names are those of
        lvt switch ties pd to park. With pd parked, tia_out sits at the park level too and
        M2 would conduct into the pulled-down x, so the cell also lets the follower's output
        xf go while x is held low.
-     - The other channel's excursion and the pair's standing rows with the neighbour asleep,
-       at every corner in each range
+     - ``pair_neighbour_a`` and ``pair_neighbour_b`` (at most 1 uA, the ``pair_neighbour``
+       bench) and ``pair_standing_a`` and ``pair_standing_b`` with the neighbour asleep (the
+       ``pair_standing`` bench), at every corner in each range
    * - R28
      - A wake measured like the select moves (final level as the mean of the last 20 us
        before the next edge) cannot fail on the filter's 235 us tail.
@@ -290,14 +291,17 @@ we changed, and the run that now covers it. Bench and row names are those of
        pfc branches and its start-up pull-up.
      - low
      - Held to 22 uA at every corner, about 14.5 uA at tt.
-     - The pair's sleep supply row at every corner
+     - ``pair_sleep_supply`` (at most 22 uA, the ``pair_sleep`` bench) at every corner, which
+       also prints each sleeping channel's own current for the datasheet
    * - R30
      - The pair had no standing-current row, though the replica adds a second K device and
        Rref to the mismatch.
      - low
      - Own rows at every corner (dark diode selected and none, 0.1 and 0.5 V, both ranges,
        the neighbour awake and asleep) and over the 30-sample run at ss_cold.
-     - Those rows
+     - ``pair_standing_a`` and ``pair_standing_b`` at every corner, and
+       ``pair_standing_mismatch_a`` and ``pair_standing_mismatch_b`` over the 30 samples at
+       ss_cold (the ``pair_standing`` bench)
 
 The register's timing is judged by the ``flow`` bench's own rows (``register_setup_slow``,
 ``register_hold_slow``, ``register_setup_fast``, ``register_hold_fast``, ``register_route_drc``

@@ -2,7 +2,7 @@
 """Drawn bias reference of hoop-photoamp: beta multiplier, start-up, gate lines and nbias filter."""
 from devices import (Group, RES_UNIT_WIDTH, STUB, TAP_TO_DIFF, TAP_WIDTH, WELL_ENCLOSURE, bar_riser,
     centre, column_riser, draw_mim_capacitor, finger_row, island_in_well, label_on, mos_capacitor, place,
-    ring_riser, riser, snap, strip_array, tap_ring, tap_strip, tapped_row, via1, via2, via_stack, write_cell)
+    ring_riser, riser, snap, strip_array, tap_ring, tap_strip, tapped_row, track_riser, via1, via_stack, write_cell)
 
 TRACK = 0.5
 
@@ -175,10 +175,7 @@ def draw_bias(cv):
     taps = []
 
     def tap(net, x, y_from):
-        """A met2 line from y_from to the net's track, and the via2 onto it."""
-        y = track_y[net]
-        riser(cv, x, y_from, y + TRACK / 2 if y_from < y else y - TRACK / 2)
-        via2(cv, x, y)
+        track_riser(cv, track_y[net], TRACK, x, y_from)
         taps.append((net, x))
 
     # resistors and the capacitor

@@ -711,6 +711,13 @@ def riser(cv, x, y1, y2, width=STUB):
     return cv.box("met2", x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
 
 
+def track_riser(cv, y, track, x, y_from):
+    """A met2 line from y_from to the met3 track of the given width centred at y, and the
+    via2 onto it."""
+    riser(cv, x, y_from, y + track / 2 if y_from < y else y - track / 2)
+    via2(cv, x, y)
+
+
 def column_riser(cv, column, top):
     """via1 on a source/drain column and a met2 line from there up to top."""
     x = centre(column)[0]

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Drawn replica of hoop-photoamp: a copy of the reference's K branch, which sets ng_copy."""
 from devices import (RES_UNIT_WIDTH, TAP_TO_DIFF, TAP_WIDTH, WELL_ENCLOSURE, bar_riser, centre,
-    finger_row, label_on, ring_riser, riser, snap, strip_array, tap_ring, tap_strip,
-    tie_columns, via1, via2, via_stack, write_cell)
+    finger_row, label_on, ring_riser, riser, snap, strip_array, tap_ring, tap_strip, track_riser,
+    tie_columns, via1, via_stack, write_cell)
 
 TRACK = 0.5
 WELL_TO_PTAP = 0.6
@@ -74,10 +74,7 @@ def draw_replica(cv):
     taps = []
 
     def tap(net, x, y_from):
-        """A met2 line from y_from to the net's track, and the via2 onto it."""
-        y = track_y[net]
-        riser(cv, x, y_from, y + TRACK / 2 if y_from < y else y - TRACK / 2)
-        via2(cv, x, y)
+        track_riser(cv, track_y[net], TRACK, x, y_from)
         taps.append((net, x))
 
     # resistors

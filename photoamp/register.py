@@ -236,13 +236,16 @@ def output_times(plan):
 
 def measures(plan):
     """(name, meas line) of every figure a run prints: each window's output currents (the
-    largest for a sleeping channel), the register's outputs after reset and in each window,
+    largest size for a sleeping channel), the register's outputs after reset and in each window,
     and sdo before each rising edge of sclk of each write."""
     found = []
     for window, sleep, prefix, (_, value) in zip(plan.windows, plan.sleep_windows(), plan.names, plan.writes):
         for channel, role in zip("ab", roles(value)):
-            kind, (first, last) = {"lit": ("pp", window), "dark": ("avg", window), "asleep": ("max", sleep)}[role]
-            found.append((f"{prefix}{kind}_{channel}", f"{kind} i(vhold_{channel}) from={first:g} to={last:g}"))
+            # a sleeping output is read as its largest size, so that a leak either way shows
+            kind, trace, (first, last) = {"lit": ("pp", f"i(vhold_{channel})", window),
+                                          "dark": ("avg", f"i(vhold_{channel})", window),
+                                          "asleep": ("max", f"size_{channel}", sleep)}[role]
+            found.append((f"{prefix}{kind}_{channel}", f"{kind} {trace} from={first:g} to={last:g}"))
     for index, time in enumerate(output_times(plan)):
         found += [(f"reg{index}_{node}", f"find v({node}) at={time:.12g}") for node in CONTROLS]
     for index, (start, _) in enumerate(plan.writes):
@@ -257,6 +260,7 @@ def run_control(plan, vdd, temp):
     for name, series in waveforms(plan.writes, vdd, plan.reset_end).items():
         lines.append(f"alter @v{name}[pwl] = [ {pwl_text(series)} ]")
     lines += ["option method=gear", f"tran {plan.step:g} {plan.end:g} 0 {plan.step:g}"]
+    lines += [f"let size_{channel} = abs(i(vhold_{channel}))" for channel in "ab"]
     lines += [f"meas tran m_{name} {measure}" for name, measure in measures(plan)]
     # meas echoes its own name with the window after the value, so the figures print as copies
     for name, _ in measures(plan):
@@ -265,8 +269,8 @@ def run_control(plan, vdd, temp):
 
 
 def read_run(text, plan, vdd):
-    """Figures of a run: the lit diode's gain, the dark diode's standing current and a
-    sleeping channel's largest output current after each write. Raises unless the register's
+    """Figures of a run: the lit diode's gain, the dark diode's standing current and the
+    largest size of a sleeping channel's output current after each write. Raises unless the register's
     outputs showed every word applied and sdo read each one back, so that a run without a
     working register gives no figure."""
     plan.checked()

@@ -266,7 +266,7 @@ def test_a_sleep_window_missing_misplaced_or_spare_fails(asleep):
 def test_a_sleeping_channel_is_read_at_its_largest_over_its_own_window():
     found = dict(register.measures(STANDIN))
     assert found["sleep_pp_a"] == "pp i(vhold_a) from=0.00036 to=0.00046"
-    assert found["sleep_max_b"] == "max i(vhold_b) from=0.0004 to=0.0005"
+    assert found["sleep_max_b"] == "max size_b from=0.0004 to=0.0005"
     assert "sleep_avg_b" not in found
 
 
@@ -276,7 +276,7 @@ def test_sleep_word_on_the_other_channel_names_its_figures():
                          asleep=((100e-6, 200e-6),))
     found = dict(register.measures(plan))
     assert found["sleep_pp_b"] == "pp i(vhold_b) from=2e-05 to=0.00012"
-    assert found["sleep_max_a"] == "max i(vhold_a) from=0.0001 to=0.0002"
+    assert found["sleep_max_a"] == "max size_a from=0.0001 to=0.0002"
 
 
 def run_standin(folder, compiled):
@@ -359,3 +359,13 @@ def test_bench_without_its_compiled_register_fails(argv, name, attribute, tmp_pa
     assert out == ""
     assert err.startswith(f"{name}: ") and missing.name in err
     assert not (tmp_path / "pair_register.spice").exists()
+
+
+def test_a_sleeping_output_is_read_by_its_size():
+    # the sizes are made after the transient and before any meas reads them
+    lines = register.run_control(STANDIN, 1.8, 27)
+    tran = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    first_meas = next(index for index, line in enumerate(lines) if line.startswith("meas "))
+    for channel in "ab":
+        size = lines.index(f"let size_{channel} = abs(i(vhold_{channel}))")
+        assert tran < size < first_meas

@@ -944,7 +944,7 @@ def main():
         "both mirrors and every block of the pair extracted. After a supply ramp and reset, a word written at 40 us puts the lit diode d2 (50 nA "
         "with a 10 nA, 10 kHz signal) on A and the dark d3 on B, a second word at 2.21 ms swaps them, and a "
         "third at 2.51 ms puts d2 back on A and B to sleep. Each gain and standing current is read over the "
-        "signal periods before the next write or the end, and the sleeping output as its largest value over "
+        "signal periods before the next write or the end, and the sleeping output as its largest size over "
         "the last 20 us. d0 and d1 carry 100 nA each, so a wrong route would show at an output. The run fails "
         "unless every gate, range, trim and sleep output showed each word applied and sdo read each word back. "
         "The rows marked gate level come from the pair_register_gates bench, the same run with the flow's "

@@ -489,7 +489,7 @@ from a bridge that swings 0 to vdd. After a supply ramp and a reset, a word puts
 diode d2 (50 nA with a 10 nA, 10 kHz signal) on A and the dark d3 on B. A's gain and B's
 standing current are read after the benches' 2 ms wait, and a second word then swaps the
 two diodes. A third word puts d2 back on A and B to sleep, and A's gain is read again while
-B's output falls to leakage; its largest value over the last 20 us of A's window must stay
+B's output falls to leakage; its largest size, in either direction, over the last 20 us of A's window must stay
 under 50 nA. d0 and d1 carry 100 nA each, so that a wrong route shows at an output. The
 bench gives no figure unless every gate, range, trim and sleep output showed the word
 applied after the reset and after each write, and sdo read back each word on the next
@@ -534,7 +534,7 @@ From the register's rows of `signoff run signoff/photoamp.toml` at commit 629df1
 |---|---|---|
 | logic | checks, failures, flops, latches, cell_area_um2 | Icarus compiles and runs the testbench with seed 7; Yosys reads the RTL with `read_slang`, synthesises it, counts flip-flops and latches in the generic netlist, and maps it to the sky130_fd_sc_hd tt library for its area |
 | flow | setup_slow_ns, hold_slow_ns, setup_fast_ns, hold_fast_ns, drc_errors, antenna_nets, area_um2 | the OpenROAD flow scripts from the RTL into the run's folder on two threads, DRC and antenna counts from detailed routing, then OpenSTA at each Liberty corner |
-| pair_register | gain_a, standing_b_ua, swap_gain_b, swap_standing_a_ua, sleep_gain_a, sleep_iout_b_na | transient from a supply ramp with the RTL register under d_cosim; gains from the output's peak-to-peak over two signal periods (one after the third word), standing currents as the mean over the same windows, the sleeping output as its largest value over 20 us |
+| pair_register | gain_a, standing_b_ua, swap_gain_b, swap_standing_a_ua, sleep_gain_a, sleep_iout_b_na | transient from a supply ramp with the RTL register under d_cosim; gains from the output's peak-to-peak over two signal periods (one after the third word), standing currents as the mean over the same windows, the sleeping output as its largest size over 20 us |
 | pair_register_gates | as pair_register | the same run with the flow's gate-level netlist under d_cosim |
 
 ## Benches
