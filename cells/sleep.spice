@@ -9,8 +9,8 @@ xinvn sleep_n sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * nbias to the core
 * The series switch carries no DC current. It is an lvt PMOS in its own well at the filter
-* side, since an NMOS at the nbias level does not conduct at ss_cold; 1/0.35 adds about
-* 12 nV/rtHz to nbias's 30.
+* side, since an NMOS at the nbias level does not conduct at ss_cold. With 1/0.35 the pair's
+* input noise at 10 kHz stays within 1 fA/rtHz of the single channel's at tt (pair_noise).
 xseries filt sleep nbias filt sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnbias_off nbias sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1

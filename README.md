@@ -163,7 +163,10 @@ HOME, `.ci/run` took 22 min 48 s and 116 CPU-minutes, with every block of the ch
 of the pair drawn and extracted. The channel's configuration took 754 s in its spec check
 and 300 s in its five faults. The eight drawn blocks' own configurations took under a
 minute each, and the five of the pair about a minute together by the check times that
-signoff printed. At 0f0bbc7, with the sleep mode in and the pair's blocks still schematics,
+signoff printed. A second clean-clone run, of 8f1d657 (the same circuits, with the review's
+changes to benches and scripts), took 24 min 31 s and 135 CPU-minutes, with a spec check of
+895 s and faults of 295 s, so CI sits within two minutes of its 25-minute aim and runs of
+one tree spread by about as much. At 0f0bbc7, with the sleep mode in and the pair's blocks still schematics,
 CI took 20 min 42 s and 110 CPU-minutes (spec check 855 s on a machine that was running
 other jobs too, faults 168 s). So the extraction of the pair's blocks added no time that
 the spec check shows, and the 2 min 6 s more come from the five new configurations and
