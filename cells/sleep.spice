@@ -19,6 +19,8 @@ xnbias_off nbias sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
 * follower output to MNfb and MNcopy
 * Asleep, x is pulled low and xf is let go, so M2 and its cascode find no path for their
 * current: with pd parked, tia_out sits at the park level and M2 would otherwise conduct.
+* Awake, it sits inside the follower's loop; its resistance costs that loop its margin at
+* ss_cold with full-scale light (README, known limits).
 xfollow xf sleep_n x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xx_off x sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -5,10 +5,10 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
 requirements and the plan, and a second review of the plan added R12 and R13. A third
 round read the first cut and the plan of the drawn core and the model, and added R14 to
 R20, a fourth read the plan of the channel pair and added R21 to R25, and a fifth read
-the plan of the sleep mode and added R26 to R30. Each finding
-was worked by hand as a concrete case, so the figures in the failing cases are hand
-calculations on the plan, not simulations. The table keeps the case, how bad it was, what
-we changed, and the run that now covers it. Bench and row names are those of
+the plan of the sleep mode and added R26 to R30. Each of these findings was worked by hand
+as a concrete case, so the figures in the failing cases are hand calculations on the plan,
+not simulations. R31 was found later, by a simulation of the built pair. The table keeps
+the case, how bad it was, what we changed, and the run that now covers it. Bench and row names are those of
 ``signoff/photoamp.toml`` and of the drawn blocks' ``signoff/bias.toml``, ``core.toml`` and
 ``mirror.toml``, and every covering run is part of
 ``make test`` unless the row says otherwise.
@@ -302,6 +302,12 @@ we changed, and the run that now covers it. Bench and row names are those of
      - ``pair_standing_a`` and ``pair_standing_b`` at every corner, and
        ``pair_standing_mismatch_a`` and ``pair_standing_mismatch_b`` over the 30 samples at
        ss_cold (the ``pair_standing`` bench)
+   * - R31
+     - The sleep cell's xf-to-x pass device puts a pole inside each channel's follower loop,
+       under 50 degrees at ss_cold with full-scale light.
+     - high
+     - None yet; unmet.
+     - ``pair_fvf_phase_margin_a`` and ``_b``, open in ``signoff/pending``; no bench yet
 
 The register's timing is judged by the ``flow`` bench's own rows (``register_setup_slow``,
 ``register_hold_slow``, ``register_setup_fast``, ``register_hold_fast``, ``register_route_drc``

@@ -353,3 +353,20 @@ The planted short hold stopped reaching the simulation once the sleep cell was d
    ``layout/sleep.py`` (the timer capacitor drawn 12 um a side), rebuilt with ``make
    layout``, as the reference's start-up fault became when the reference was drawn. On the
    extraction it holds the bypass for 11.2 us at tt and reads 600 us in every wake case.
+
+The pair's follower loop falls short of its phase margin at ss_cold
+   The sleep cell's pass device from the follower's output xf to x (``xfollow``, gate on
+   sleep_n, so at vdd while the channel is awake) sits between xf, where Cx compensates the
+   follower's loop, and the gates of MNfb and MNcopy. With full-scale light x sits high, so
+   on the lowest supply at ss_cold the device, its threshold raised by its source-to-body
+   bias, has little gate drive to spare, and its channel resistance with the two gates puts
+   a pole inside the loop. A probe of core A's follower loop at xf (voltage and current
+   injection, every block extracted, outside the project's benches) read under 50 degrees
+   at ss_cold with full-scale light, with 4.7 and 70 pF and in both ranges; at zero light,
+   and at tt and ff_hot, the margin held. The schematic netlists fell short alike, so the
+   cause is the topology, not the extraction. No project run had shown it: ``fvf_loop``
+   opens the single channel's follower loop, which has no sleep cell, and ``pair_loop``
+   opens only each channel's transimpedance loop. Trial netlists with the device made ten
+   times as wide, or shorted, kept the margin, but neither is built. Not fixed: the rows
+   ``pair_fvf_phase_margin_a`` and ``_b`` stand in the configuration with no bench yet and
+   are open in ``signoff/pending``.

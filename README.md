@@ -3,18 +3,18 @@
 hoop-photoamp is the photocurrent channel of a laser Doppler blood-perfusion probe, at
 transistor level on SKY130 with the 1.8 V devices. It turns a photodiode's current into an
 output current with a trimmed AC gain of 100 A/A (33.3 A/A in the low range), adds under
-300 fA/rtHz of input noise at 10 kHz, and passes at least 80 kHz. It runs from 1.62 to 1.98 V
-and 0 to 70 C. The output carries the AC gain, the DC photocurrent times the same gain, and a
-standing current of about 5 uA, into a node held between 0.1 and 0.5 V. Its three blocks,
-the reference, the core (transimpedance stage, follower and trim array) and the output
-mirror, are drawn, and every figure of the channel is simulated with their extracted
-layouts. A Verilog-A model of the whole channel, fitted at each corner from block runs, carries the
-records that are too long for transistors. A channel pair, two of these channels on one
-reference with four photodiode inputs switched to either channel or to a park node, is the
-second view of the IP (see "Channel pair" below). Its switches, ranges and trim codes are
-set by a diode-select register in SystemVerilog, taken through the OpenROAD flow on
-sky130hd and run against the pair's transistors under ngspice's d_cosim (see "Diode-select
-register").
+300 fA/rtHz of input noise at 10 kHz in the high range, and passes at least 80 kHz. It runs
+from 1.62 to 1.98 V and 0 to 70 C. The output carries the AC gain, the DC photocurrent times
+the same gain, and a standing current of about 5 uA, into a node held between 0.1 and 0.5 V.
+Its three blocks, the reference, the core (transimpedance stage, follower and trim array)
+and the output mirror, are drawn, and every figure of the channel is simulated with their
+extracted layouts. A Verilog-A model of the whole channel, fitted at each corner from block
+runs, carries the records that are too long for transistors. A channel pair, two of these
+channels on one reference with four photodiode inputs switched to either channel or to a
+park node, is the second view of the IP (see "Channel pair" below). Its switches, ranges and
+trim codes are set by a diode-select register in SystemVerilog, taken through the OpenROAD
+flow on sky130hd and run against the pair's transistors under ngspice's d_cosim (see
+"Diode-select register").
 
 ```
             vdd
@@ -140,8 +140,9 @@ From `signoff run signoff/sleep.toml` at commit 629df13 on 2026-12-20, which end
 `doc/datasheet.md` has the frequency response, the noise spectrum, the linearity, the noise
 at 10 kHz by block, the trim table, the extraction budget, the power-up settling, the range
 change, the model's parameters at each corner beside the transistors, and the Doppler record
-through the model. Open items, with their reasons, would be in `signoff/pending`, which is
-empty at this commit. `doc/design_review.rst` also records the crossed-corner runs.
+through the model. Open items, with their reasons, are in `signoff/pending`, which holds the
+pair's follower-loop phase margin (see "Known limits of this cut"). `doc/design_review.rst`
+also records the crossed-corner runs.
 
 ## Commands
 
@@ -384,7 +385,7 @@ operating point checks Iref and both M1 currents first (`benches/pair_opcheck.ct
 | pair_trim | code_a, code_b, gain_a, gain_b, match_pct | both channels searched together at 1.8 V and 27 C as the trim bench searches one: each step is one DC sweep of the shared forcing source, 40 and 60 nA, with each channel at the middle of its own bracket (B's forcing source copies A's, and B's code source sits on A's code node at the difference of the two codes); then both gains at 10 kHz at the row's condition |
 | pair_noise | in_a_fa, in_b_fa, switch_a_ohm, switch_b_ohm | `.noise` at 10 kHz and 100 nA through each channel's switch, and the switches' on-resistance from their drop at 100 nA |
 | pair_bandwidth | f3db_a_khz, f3db_b_khz | `.ac` at 50 nA, high range, 70 pF |
-| pair_loop | pm_a_deg, pm_b_deg | Tian's probe in each channel's loop, between its sleep cell's gate switch and M1's gate |
+| pair_loop | pm_a_deg, pm_b_deg | Tian's probe in each channel's transimpedance loop, between its sleep cell's gate switch and M1's gate |
 | pair_crosstalk | xt_ab_db, xt_ba_db | `.ac` on one channel's diode with vdd and vss each shared through 2 Ohm; the largest ratio of the other output to the driven one over 20 Hz to 40 kHz |
 | pair_park | park_a_mv, park_b_mv | operating point with every diode parked, 0 or 1.2 uA in all |
 | pair_settle | settle_us, other_ua, peak_ua and each move's figures | transient from the operating point through eight moves of the switch gates, 2 ns edges through 1 kOhm, diodes lit at 100, 90, 80 and 70 nA (three times as much in the low range) |
@@ -745,10 +746,13 @@ the planted mirror fault is caught by the model's own gain, not by the agreement
 - The pair as a whole is not drawn. Each of its blocks is simulated from its own extraction,
   and the wiring between them is an estimate in `cells/pair.spice` (20 fF on each of pd_a,
   pd_b, park, ng_copy, nbias_a and nbias_b).
-- The sleep cell's pass device from the follower's output xf to x sits inside the follower's
-  loop in the pair. No row measures that loop's margin in the pair (the single channel's
-  fvf_loop bench has no sleep cell); the pair's gain, bandwidth, noise and settling rows run
-  with it in place.
+- Each pair channel's follower loop fails the specification's 50 degree phase margin at
+  ss_cold with full-scale light, in both ranges. The sleep cell's pass device from the
+  follower's output xf to x sits inside that loop, and its channel resistance with the gates
+  of MNfb and MNcopy puts a pole there. This binding row is unmet. Its rows,
+  `pair_fvf_phase_margin_a` and `_b`, stand in `signoff/photoamp.toml` with no bench yet and
+  are open in `signoff/pending`, so that configuration's run ends `SIGNOFF OPEN`, not
+  `SIGNOFF PASS`.
 - The pair's standing rows are taken at code 16, the code that the pair runs at until its
   first write, not at each mismatch sample's trimmed code. A higher code lowers the standing
   current by about 0.08 uA a code at ss_cold.

@@ -285,8 +285,8 @@ Figures from the pair's benches in `signoff run signoff/photoamp.toml` at commit
 | on-resistance of d1's switch to B | Ohm | 82.43 | 196.8 | 57.59 |
 | A's -3 dB frequency | kHz | 148.3 | 124.9 | 169.3 |
 | B's -3 dB frequency | kHz | 148.3 | 124.9 | 169.3 |
-| A's loop phase margin, 4.7 and 70 pF, both ranges | deg | 85.66 to 95.37 | 80.8 to 95.25 | 86.23 to 98.78 |
-| B's loop phase margin, 4.7 and 70 pF, both ranges | deg | 85.66 to 95.37 | 80.8 to 95.25 | 86.23 to 98.78 |
+| A's transimpedance-loop phase margin, 4.7 and 70 pF, both ranges | deg | 85.66 to 95.37 | 80.8 to 95.25 | 86.23 to 98.78 |
+| B's transimpedance-loop phase margin, 4.7 and 70 pF, both ranges | deg | 85.66 to 95.37 | 80.8 to 95.25 | 86.23 to 98.78 |
 | crosstalk from A's input to B's output, 20 Hz to 40 kHz | dB | -85.48 | -85.56 | -85.37 |
 | crosstalk from B's input to A's output, 20 Hz to 40 kHz | dB | -85.48 | -85.56 | -85.37 |
 | park less A's input, 0 and 1.2 uA parked | mV | 0.01084 to 22.85 | 0.009076 to 27.13 | 0.005169 to 19.36 |
